@@ -9,10 +9,10 @@ Akimbo-Ram addressing: every word given its own value and read back at 100 MHz
 .include harness.spice
 
 * output latches start at 1111 (bit 3 first), the inverse of the first word read
-.ic v(xram.xslice0.xsa.qlat)={vsup} v(xram.xslice0.xsa.qlat_b)=0
-.ic v(xram.xslice1.xsa.qlat)={vsup} v(xram.xslice1.xsa.qlat_b)=0
-.ic v(xram.xslice2.xsa.qlat)={vsup} v(xram.xslice2.xsa.qlat_b)=0
-.ic v(xram.xslice3.xsa.qlat)={vsup} v(xram.xslice3.xsa.qlat_b)=0
+.ic v(xram.xslice0.qlat)={vsup} v(xram.xslice0.qlat_b)=0
+.ic v(xram.xslice1.qlat)={vsup} v(xram.xslice1.qlat_b)=0
+.ic v(xram.xslice2.qlat)={vsup} v(xram.xslice2.qlat_b)=0
+.ic v(xram.xslice3.qlat)={vsup} v(xram.xslice3.qlat_b)=0
 
 .control
 save clk q0 q1 q2 q3 vdd vpwb xram.vpw xram.sae

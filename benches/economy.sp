@@ -9,10 +9,10 @@ Akimbo-Ram economy: inverse checkerboard on 32 words written and read back at 25
 .include harness.spice
 
 * output latches start at 0000 (bit 3 first), the inverse of the first word read
-.ic v(xram.xslice0.xsa.qlat)=0 v(xram.xslice0.xsa.qlat_b)={vsup}
-.ic v(xram.xslice1.xsa.qlat)=0 v(xram.xslice1.xsa.qlat_b)={vsup}
-.ic v(xram.xslice2.xsa.qlat)=0 v(xram.xslice2.xsa.qlat_b)={vsup}
-.ic v(xram.xslice3.xsa.qlat)=0 v(xram.xslice3.xsa.qlat_b)={vsup}
+.ic v(xram.xslice0.qlat)=0 v(xram.xslice0.qlat_b)={vsup}
+.ic v(xram.xslice1.qlat)=0 v(xram.xslice1.qlat_b)={vsup}
+.ic v(xram.xslice2.qlat)=0 v(xram.xslice2.qlat_b)={vsup}
+.ic v(xram.xslice3.qlat)=0 v(xram.xslice3.qlat_b)={vsup}
 
 .control
 save clk q0 q1 q2 q3 vdd vpwb xram.vpw xram.sae

@@ -156,10 +156,10 @@ rhdlb hold_dlb xslice.dlb 500
 .ic v(xarray.xr15c3.q)={vsup} v(xarray.xr15c3.qb)=0
 
 * output latch at 0, so that the read of 1 in cycle 0 must set it
-.ic v(xslice.xsa.qlat)=0 v(xslice.xsa.qlat_b)={vsup}
+.ic v(xslice.qlat)=0 v(xslice.qlat_b)={vsup}
 
 .control
-save clk sae wl15 xslice.dl xslice.dlb xslice.xsa.qlat
+save clk sae wl15 xslice.dl xslice.dlb xslice.qlat
 + xarray.xr15c0.q xarray.xr15c0.qb xarray.xr15c1.q xarray.xr15c1.qb
 + xarray.xr15c2.q xarray.xr15c2.qb xarray.xr15c3.q xarray.xr15c3.qb
 let half = vsup/2
@@ -184,7 +184,7 @@ repeat 8
   meas tran tsae when v(sae)=$&half rise=1
   meas tran dsae find diff at=$&tsae
   let tdecide = tsae + 1e-9
-  meas tran qdecide find v(xslice.xsa.qlat) at=$&tdecide
+  meas tran qdecide find v(xslice.qlat) at=$&tdecide
   if qdecide gt half
     set low = "$&lower"
     set dlow = "$&dsae"

@@ -8,14 +8,14 @@ Akimbo-Ram power: 20 cycles of alternating writes and reads at 100 MHz
 .model pins d_source(input_file="$ROOT/tests/cases/power.vec")
 .include harness.spice
 .include ../tests/cases/array_saves.spice
-.save v(xram.xslice0.xsa.qlat) v(xram.xslice0.xsa.qlat_b) v(xram.xslice1.xsa.qlat) v(xram.xslice1.xsa.qlat_b)
-.save v(xram.xslice2.xsa.qlat) v(xram.xslice2.xsa.qlat_b) v(xram.xslice3.xsa.qlat) v(xram.xslice3.xsa.qlat_b)
+.save v(xram.xslice0.qlat) v(xram.xslice0.qlat_b) v(xram.xslice1.qlat) v(xram.xslice1.qlat_b)
+.save v(xram.xslice2.qlat) v(xram.xslice2.qlat_b) v(xram.xslice3.qlat) v(xram.xslice3.qlat_b)
 
 * output latches start at 1010 (bit 3 first), the inverse of the first word read
-.ic v(xram.xslice0.xsa.qlat)=0 v(xram.xslice0.xsa.qlat_b)={vsup}
-.ic v(xram.xslice1.xsa.qlat)={vsup} v(xram.xslice1.xsa.qlat_b)=0
-.ic v(xram.xslice2.xsa.qlat)=0 v(xram.xslice2.xsa.qlat_b)={vsup}
-.ic v(xram.xslice3.xsa.qlat)={vsup} v(xram.xslice3.xsa.qlat_b)=0
+.ic v(xram.xslice0.qlat)=0 v(xram.xslice0.qlat_b)={vsup}
+.ic v(xram.xslice1.qlat)={vsup} v(xram.xslice1.qlat_b)=0
+.ic v(xram.xslice2.qlat)=0 v(xram.xslice2.qlat_b)={vsup}
+.ic v(xram.xslice3.qlat)={vsup} v(xram.xslice3.qlat_b)=0
 
 .control
 save clk q0 q1 q2 q3 vdd vpwb vdd#branch vpwb#branch xram.vpw

@@ -9,10 +9,10 @@ Akimbo-Ram wake: first read after sleep at 100 MHz, three releases
 .include harness.spice
 
 * output latches start at 0101 (bit 3 first), the inverse of the first word read
-.ic v(xram.xslice0.xsa.qlat)={vsup} v(xram.xslice0.xsa.qlat_b)=0
-.ic v(xram.xslice1.xsa.qlat)=0 v(xram.xslice1.xsa.qlat_b)={vsup}
-.ic v(xram.xslice2.xsa.qlat)={vsup} v(xram.xslice2.xsa.qlat_b)=0
-.ic v(xram.xslice3.xsa.qlat)=0 v(xram.xslice3.xsa.qlat_b)={vsup}
+.ic v(xram.xslice0.qlat)={vsup} v(xram.xslice0.qlat_b)=0
+.ic v(xram.xslice1.qlat)=0 v(xram.xslice1.qlat_b)={vsup}
+.ic v(xram.xslice2.qlat)={vsup} v(xram.xslice2.qlat_b)=0
+.ic v(xram.xslice3.qlat)=0 v(xram.xslice3.qlat_b)={vsup}
 
 .control
 save clk sleep q0 q1 q2 q3 vdd vpwb xram.vpw xram.fbb

@@ -12,7 +12,7 @@ xpc3 bl3 blb3 pch_b vdd precharge
 xmux bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 dl dlb vdd vss colmux
 xpcd dl dlb pch_b vdd precharge
 xwd d wden dl dlb vdd vss writedriver
-xsa dl dlb sae q vdd vss senseamp
+xsa dl dlb sae q qlat qlat_b vdd vss senseamp
 xws fbb vpwb vpw vdd vss wellswitch
 
 * data lines, 9.6 um across the slice and 8 um down to the amplifier at about 0.12 ff/um

@@ -1,4 +1,4 @@
-.subckt senseamp dl dlb sae q vdd vss
+.subckt senseamp dl dlb sae q qlat qlat_b vdd vss
 
 * input pair and tail
 xtail tail    sae vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

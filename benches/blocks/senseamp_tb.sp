@@ -12,7 +12,7 @@ vbench vdd 0 {vdd}
 vblock vdd_sa 0 {vdd}
 
 * block under test
-xsa dl dlb sae q vdd_sa 0 senseamp
+xsa dl dlb sae q qlat qlat_b vdd_sa 0 senseamp
 cq q 0 20f  $ q pin load from the specification
 
 * data lines
@@ -33,7 +33,7 @@ xbsae sae_in 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
 csae sae 0 20f  $ three more amplifiers on sae, about 6.4 fF each
 
 * q starts low so that the first three reads move it
-.ic v(xsa.qlat)=0 v(xsa.qlat_b)={vdd}
+.ic v(qlat)=0 v(qlat_b)={vdd}
 
 .tran 5p 25n
 .save v(dl) v(dlb) v(sae) v(q) i(vblock)
