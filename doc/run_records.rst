@@ -202,6 +202,90 @@ yet in the pending list; they are now, with their reasons.
      - met on the schematic
 
 
+Step control and initial conditions
+-----------------------------------
+
+The power bench at tt was copied from a ``signoff sim signoff/akimbo_ram.toml power --corner tt``
+run folder and rerun by hand with signoff's own start-up file, each copy changed in one respect
+and ending with ``rusage all``. CPU time is that of the ngspice process, on a shared machine, so
+within about 15%. The power is the bench's own figure from ``measure.supply``; every run found
+0 balanced storage nodes of 520 unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Initial conditions
+     - Well junction
+     - Step control
+     - Power (mW)
+     - Initial solution (s)
+     - Transient (s)
+     - Accepted steps
+   * - .ic on both nodes of each cell
+     - kit's diode
+     - trtol 1 (forced)
+     - 0.2662
+     - 50, from a 1 ns copy
+     - about 155, from the whole run's 215 s
+     - not recorded
+   * - .nodeset on both nodes
+     - kit's diode
+     - trtol 1
+     - 0.2654
+     - 18
+     - 225
+     - 3286
+   * - .nodeset on both nodes
+     - capacitance
+     - trtol 1
+     - 0.2829
+     - 19
+     - 163
+     - 3065
+   * - .nodeset on both nodes
+     - capacitance
+     - trtol 1, reltol 1e-3
+     - 0.2830
+     - 19
+     - 207
+     - 4209
+   * - .nodeset on both nodes
+     - capacitance
+     - trtol 7
+     - 0.2758, 384 nodes balanced
+     - 19
+     - 
+     - 
+   * - .ic on one node of each cell
+     - capacitance
+     - trtol 1
+     - 0.2839
+     - 16
+     - 177
+     - 3072
+   * - .ic on one node of each cell
+     - capacitance
+     - trtol 4
+     - 0.2809
+     - 16
+     - 86
+     - 1437
+   * - .ic on one node of each cell
+     - capacitance
+     - trtol 7
+     - 0.2797
+     - 16
+     - 77
+     - 1105
+
+The kit's well diode lowered the power by 6% through a false current (the note on the well
+junction diode has the cause), so every earlier power figure was low by about that much.
+A .nodeset is released during the initial solution and can leave a symmetric cell at its
+metastable point, as 384 nodes were in one run, so the benches keep .ic, on one node a cell.
+trtol 7, the value that ngspice uses for an analog circuit, moved the power by 1.5% against
+trtol 1 and took less than half its transient time, and the benches use it. A reltol of 1e-3
+moved the power by 0.04% against 2e-3.
+
 Single benches at typical
 -------------------------
 

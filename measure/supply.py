@@ -33,13 +33,13 @@ def supply_power(waves, start, stop):
     return total
 
 
-def balanced_nodes(waves, when, low=0.2, high=0.8):
-    """Storage nodes between 20% and 80% of VDD at time `when`."""
+def balanced_nodes(waves, when, expected, low=0.2, high=0.8):
+    """Storage nodes between 20% and 80% of VDD at time `when`, of the `expected` number saved."""
     time = waves["time"]
     supply = waveform.value_at(time, waveform.signal(waves, "vdd"), when)
     nodes = [name for name in waves if STORAGE.search(name)]
-    if not nodes:
-        raise waveform.WaveformError("no storage nodes in the start waveform")
+    if len(nodes) != expected:
+        raise waveform.WaveformError(f"{len(nodes)} storage nodes in the start waveform, not {expected}")
     count = 0
     for name in nodes:
         level = waveform.value_at(time, waves[name], when) / supply
@@ -71,13 +71,15 @@ def main(argv=None):
     parser.add_argument("figure", choices=["standby", "power"])
     parser.add_argument("--case", required=True, help="the bench's .reads file with its windows")
     parser.add_argument("--start-ns", type=float, default=1.0, help="when the storage nodes are counted")
+    parser.add_argument("--storage-nodes", type=int, required=True,
+                        help="how many storage nodes the bench saves (cells and output latches)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         windows = load_windows(args.case)
         waves = waveform.load(os.path.join(folder, "supply.txt"))
         start = waveform.load(os.path.join(folder, "start.txt"))
-        count, total = balanced_nodes(start, args.start_ns * 1e-9)
+        count, total = balanced_nodes(start, args.start_ns * 1e-9, args.storage_nodes)
         if args.figure == "standby":
             currents = supply_currents(waves, *windows["window_ns"])
             figures = {"current_ua": sum(abs(value) for value in currents.values()) * 1e6}

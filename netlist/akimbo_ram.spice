@@ -11,7 +11,7 @@ xtiming clk cen wen mode ready clamp wlen pch_b sae wden vdd vss timing
 xrow a2 a3 a4 a5 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss rowdec
 xcol a0 a1 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 vdd vss coldec
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss array
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss array vsup={vsup}
 xslice0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 pch_b sae wden d0 q0 fbb vpwb vpw vdd vss bitslice
 xslice1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 pch_b sae wden d1 q1 fbb vpwb vpw vdd vss bitslice
 xslice2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 pch_b sae wden d2 q2 fbb vpwb vpw vdd vss bitslice

@@ -50,7 +50,8 @@ def array_netlist(columns=COLUMNS):
         f"* {ROWS} x {columns} cell array with bitline, wordline and well loads",
         f"* typed out by netlist/array.py{option}, do not edit",
         ".include bitcell.spice",
-        f".subckt {name} {bitlines} {wordlines} vpw vdd vss",
+        ".include well_junction.spice",
+        f".subckt {name} {bitlines} {wordlines} vpw vdd vss vsup=1.8",
     ]
     for row in range(ROWS):
         for column in range(columns):
@@ -65,8 +66,9 @@ def array_netlist(columns=COLUMNS):
     for row in range(ROWS):
         lines.append(f"cwl{row} wl{row} vss {wire:g}f")
     lines.append("")
-    lines.append("* p-well to deep n-well, and deep n-well to substrate; the cell nmos junctions are in their ad and as")
-    lines.append(f"xdwell vpw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={WELL_JUNCTION_UM2 * share:g} perim={WELL_PERIMETER_UM * share:g}")
+    lines.append("* p-well to deep n-well as its capacitance at bias, and deep n-well to substrate; the cell nmos")
+    lines.append("* junctions are in their ad and as")
+    lines.append(f"xdwell vpw vdd well_junction area={WELL_JUNCTION_UM2 * share:g} perim={WELL_PERIMETER_UM * share:g} vsup={{vsup}}")
     lines.append(f"xddnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area={DNW_AREA_UM2 * share:g} perim={DNW_PERIMETER_UM * share:g}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
@@ -78,12 +80,12 @@ def initial_conditions(pattern, path, columns=COLUMNS):
         f"* storage nodes of the array from the {pattern} background",
         f"* typed out by netlist/array.py --ic {pattern} --path {path}{option}, do not edit",
     ]
+    # one node a cell: the other follows through its inverter, and each .ic costs the initial
+    # solution a pass over every node of the circuit at every iteration
     for row in range(ROWS):
         for column in range(columns):
-            value = cell_value(pattern, row, column)
-            high, low = ("q", "qb") if value else ("qb", "q")
-            cell = f"{path}.xr{row}c{column}"
-            lines.append(f".ic v({cell}.{high})={{vsup}} v({cell}.{low})=0")
+            level = "{vsup}" if cell_value(pattern, row, column) else "0"
+            lines.append(f".ic v({path}.xr{row}c{column}.q)={level}")
     return "\n".join(lines) + "\n"
 
 

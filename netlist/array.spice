@@ -1,7 +1,8 @@
 * 16 x 16 cell array with bitline, wordline and well loads
 * typed out by netlist/array.py, do not edit
 .include bitcell.spice
-.subckt array bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss
+.include well_junction.spice
+.subckt array bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss vsup=1.8
 xr0c0 bl0 blb0 wl0 vpw vdd vss bitcell
 xr0c1 bl1 blb1 wl0 vpw vdd vss bitcell
 xr0c2 bl2 blb2 wl0 vpw vdd vss bitcell
@@ -310,7 +311,8 @@ cwl13 wl13 vss 4f
 cwl14 wl14 vss 4f
 cwl15 wl15 vss 4f
 
-* p-well to deep n-well, and deep n-well to substrate; the cell nmos junctions are in their ad and as
-xdwell vpw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=1330 perim=192
+* p-well to deep n-well as its capacitance at bias, and deep n-well to substrate; the cell nmos
+* junctions are in their ad and as
+xdwell vpw vdd well_junction area=1330 perim=192 vsup={vsup}
 xddnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=2600 perim=204
 .ends array

@@ -1,7 +1,8 @@
 * 16 x 4 cell array with bitline, wordline and well loads
 * typed out by netlist/array.py --columns 4, do not edit
 .include bitcell.spice
-.subckt array_slice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss
+.include well_junction.spice
+.subckt array_slice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vpw vdd vss vsup=1.8
 xr0c0 bl0 blb0 wl0 vpw vdd vss bitcell
 xr0c1 bl1 blb1 wl0 vpw vdd vss bitcell
 xr0c2 bl2 blb2 wl0 vpw vdd vss bitcell
@@ -94,7 +95,8 @@ cwl13 wl13 vss 1f
 cwl14 wl14 vss 1f
 cwl15 wl15 vss 1f
 
-* p-well to deep n-well, and deep n-well to substrate; the cell nmos junctions are in their ad and as
-xdwell vpw vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=332.5 perim=48
+* p-well to deep n-well as its capacitance at bias, and deep n-well to substrate; the cell nmos
+* junctions are in their ad and as
+xdwell vpw vdd well_junction area=332.5 perim=48 vsup={vsup}
 xddnw vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=650 perim=51
 .ends array_slice

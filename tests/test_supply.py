@@ -56,8 +56,22 @@ def test_balanced_storage_nodes_are_counted(tmp_path):
     columns.update({name: np.full_like(time, level) for name, level in levels.items()})
     path = tmp_path / "start.txt"
     synthetic.write(path, columns)
-    count, total = supply.balanced_nodes(waveform.load(path), 1e-9)
+    count, total = supply.balanced_nodes(waveform.load(path), 1e-9, 6)
     assert (count, total) == (2, 6)
+
+
+def test_missing_latch_node_fails_the_count(tmp_path):
+    # the second slice's output latch lost its name, so only one of its nodes is saved
+    time = synthetic.timeline(2e-9, step=0.1e-9)
+    columns = {"time": time, "vdd": np.full_like(time, 1.8)}
+    levels = {"xram.xarray.xr0c0.q": 1.8, "xram.xarray.xr0c0.qb": 0.0,
+              "xram.xslice0.qlat": 1.5, "xram.xslice0.qlat_b": 0.2, "xram.xslice1.qlat": 0.0}
+    columns.update({name: np.full_like(time, level) for name, level in levels.items()})
+    path = tmp_path / "start.txt"
+    synthetic.write(path, columns)
+    with pytest.raises(waveform.WaveformError):
+        supply.balanced_nodes(waveform.load(path), 1e-9, 6)
+    assert supply.balanced_nodes(waveform.load(path), 1e-9, 5) == (0, 5)
 
 
 def test_start_waveform_without_storage_nodes_fails(tmp_path):
@@ -65,7 +79,7 @@ def test_start_waveform_without_storage_nodes_fails(tmp_path):
     path = tmp_path / "start.txt"
     synthetic.write(path, {"time": time, "vdd": np.full_like(time, 1.8)})
     with pytest.raises(waveform.WaveformError):
-        supply.balanced_nodes(waveform.load(path), 1e-9)
+        supply.balanced_nodes(waveform.load(path), 1e-9, 520)
 
 
 def test_windows_are_read_and_a_missing_one_fails(tmp_path):

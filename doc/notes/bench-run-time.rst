@@ -3,14 +3,23 @@ Whole-macro runs over their CPU budget
 
 The first full-rate run at tt, with a 20 ps print step, had not finished after 13 CPU minutes.
 ngspice keeps its largest step at the print step unless told otherwise, and the sparse solver
-was in use. A 60 ns piece of the power bench then showed about 1,100 accepted steps and 6
-Newton iterations a step even with the co-simulation removed, so the cost is the circuit's
-own: every access switches the clock gate, a chain of long-channel inverters, the decoders twice
-(inverted inputs from the falling edge, true ones at the 0.5 ns setup), the bitlines and the
-amplifiers, and each of about 2,200 transistors costs some 5 us an iteration.
+was in use. The benches then printed at 0.5 ns (1 ns in economy), used KLU and took reltol =
+2e-3, and the address check became a bench of its own at tt. A full-rate run at tt still took
+about 30 CPU minutes, against the plan's 10.
 
-Changes: the benches print at 0.5 ns (1 ns in economy), use KLU, and take reltol = 2e-3, and
-the address check runs once at tt as its own bench instead of at every corner inside the
-full-rate bench. A full-rate run at tt with the address check and the earlier settings took
-69 CPU minutes, against the plan's 10. The times of the present benches are in the run
-records, with what would bring them under the budget.
+``rusage all`` on copies of the power bench, with signoff's own start-up file, showed where the
+rest went:
+
+- Every bench runs with trtol 1, because ngspice tightens it for the whole circuit when XSPICE
+  devices are present (the pin sources, the bridges and the sequencer's co-simulation). Removing
+  the co-simulation alone did not change the iterations a step (about 7).
+- The initial solution took about 50 s of a 1 ns run. Each .ic line makes every iteration of the
+  initial solution pass over every node of the circuit, and the benches had 520 of them, one on
+  each side of every cell.
+- The kit's well diode gave the well a false current (see the note on the well junction
+  diode) and raised the iterations a step from about 6 to 9.
+
+Fixes: ``set xtrtol=7`` in every whole-macro bench, one .ic a cell, and the well junction as its
+capacitance. A .nodeset in place of the .ic was tried and dropped, because it is released during
+the initial solution and left 384 storage nodes balanced in one run. The power bench at tt went
+from 215 to 78 CPU seconds. The run records give the figures that each change moved.
