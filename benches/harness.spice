@@ -7,6 +7,11 @@
 * beyond its fourth digit (0.2651 against 0.2652 mW)
 .options klu reltol=2e-3
 
+* gear integration: at trtol 7 the trapezoidal rule rang on the clock net (0.1 V from step to
+* step) and the full-rate bench dropped reads that it made at trtol 1; gear kept every read and came
+* within 25 ps of trtol 1 on each access (run records, step control)
+.options method=gear
+
 * supplies; the input buffers have their own so that only the macro's current is in vdd and vpwb
 vdd vdd 0 {vsup}
 vss vss 0 0

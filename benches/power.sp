@@ -20,7 +20,7 @@ Akimbo-Ram power: 20 cycles of alternating writes and reads at 100 MHz
 .control
 save clk q0 q1 q2 q3 vdd vpwb vdd#branch vpwb#branch xram.vpw
 * xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 7, as for an analog
-* circuit, halves the steps and is chosen by the figures it moves (run records, step control)
+* circuit, with the harness's gear integration, takes about half the steps (run records, step control)
 set xtrtol=7
 tran 0.5n 250n
 let i_vdd = i(vdd)

@@ -17,7 +17,7 @@ Akimbo-Ram wake: first read after sleep at 100 MHz, three releases
 .control
 save clk sleep q0 q1 q2 q3 vdd vpwb xram.vpw xram.fbb
 * xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 7, as for an analog
-* circuit, halves the steps and is chosen by the figures it moves (run records, step control)
+* circuit, with the harness's gear integration, takes about half the steps (run records, step control)
 set xtrtol=7
 tran 0.5n 600n
 let vpw = v(xram.vpw)

@@ -278,13 +278,58 @@ within about 15%. The power is the bench's own figure from ``measure.supply``; e
      - 77
      - 1105
 
+   * - .ic on one node of each cell
+     - capacitance
+     - trtol 7, gear
+     - 0.2795
+     - 16
+     - 106
+     - 1682
+
 The kit's well diode lowered the power by 6% through a false current (the note on the well
 junction diode has the cause), so every earlier power figure was low by about that much.
 A .nodeset is released during the initial solution and can leave a symmetric cell at its
 metastable point, as 384 nodes were in one run, so the benches keep .ic, on one node a cell.
-trtol 7, the value that ngspice uses for an analog circuit, moved the power by 1.5% against
-trtol 1 and took less than half its transient time, and the benches use it. A reltol of 1e-3
-moved the power by 0.04% against 2e-3.
+A reltol of 1e-3 moved the power by 0.04% against 2e-3.
+
+The step control was then tried on the full-rate bench at tt, with the well capacitance and one
+.ic a cell, over its first 720 ns (the 64 writes and the first five reads), and in full at trtol
+1. The delays below are those of the five reads, from CLK at 50% to SAE and to the last Q at 50%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Reads that fired SAE
+     - CLK to SAE (ns)
+     - Access (ns)
+     - CPU seconds
+   * - trtol 1, trapezoidal (whole 1320 ns)
+     - 5 of 5 (64 of 64 in the whole run, 0 errors, slowest access 1.7364 ns)
+     - 1.417 to 1.427
+     - 1.691 to 1.719
+     - 974 for 1320 ns
+   * - trtol 7, trapezoidal
+     - 1 of 5
+     - 
+     - 
+     - 233 for 720 ns
+   * - trtol 7, trapezoidal, xmu 0.4
+     - 0 of 5
+     - 
+     - 
+     - 211 for 720 ns
+   * - trtol 7, gear
+     - 5 of 5
+     - 1.421 to 1.438
+     - 1.670 to 1.743
+     - 328 for 720 ns
+
+At trtol 7 the trapezoidal rule rang on the clock net by about 0.1 V from one step to the next
+and the clock gate dropped accesses that trtol 1 made, so the trapezoidal rule is not used at
+that tolerance. Gear integration at trtol 7 kept every read, came within 25 ps of trtol 1 on each
+access and within 1.5% on power, and takes about a third of the CPU time, and the whole-macro
+benches use it.
 
 Single benches at typical
 -------------------------
