@@ -32,11 +32,11 @@ CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads)
 BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice
 
-.PHONY: all build models wakeseq array cases
+.PHONY: all build models wakeseq array cases layout
 
 all: build
 
-build: wakeseq models
+build: wakeseq models layout
 
 wakeseq: build/wake_seq.vvp
 
@@ -63,6 +63,16 @@ cases: $(CASES)
 
 $(CASES) &: benches/patterns.py
 	$(PYTHON) benches/patterns.py
+
+# drawn bit slice; magic reads the script from a file, so a failed script must leave no gds behind
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: build/layout/bitslice.gds
+
+build/layout/bitslice.gds: layout/bitslice.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bitslice.tcl < /dev/null > build/layout/bitslice.log 2>&1
+	@test -s $@ || { tail -20 build/layout/bitslice.log; exit 1; }
 
 # model headers for the block decks under benches/blocks
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)

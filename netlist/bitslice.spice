@@ -14,8 +14,4 @@ xpcd dl dlb pch_b vdd precharge
 xwd d wden dl dlb vdd vss writedriver
 xsa dl dlb sae q qlat qlat_b vdd vss senseamp
 xws fbb vpwb vpw vdd vss wellswitch
-
-* data lines, 9.6 um across the slice and 8 um down to the amplifier at about 0.12 ff/um
-cdl dl vss 2f
-cdlb dlb vss 2f
 .ends bitslice
