@@ -1,7 +1,4 @@
-# Coordinates are in magic's internal units of 5 nm. Every device is drawn with one finger by the
-# kit's generator into a cell of its own, placed in a row on a 1.2 um slot, and wired by a channel
-# router: gate stubs in metal1 rise to metal2 tracks above the row, drain and source stubs fall to
-# tracks below it, and a net that reaches more than one channel gets a vertical metal3 trunk.
+# coordinates are in magic's internal units of 5 nm
 
 set output build/layout/bitslice.gds
 
@@ -14,7 +11,7 @@ set write_data_w 2
 set data_inverter_pw 0.84
 set data_inverter_nw 0.42
 set tail_w 2
-set input_w 1
+set input_w 1  ;# the matched pairs are split in two, so these are half widths
 set input_l 0.3
 set latch_nw 0.5
 set latch_pw 0.42
@@ -33,9 +30,8 @@ set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set hvt sky130_fd_pr__pfet_01v8_hvt
 
-proc u {um} { return [expr {int(round($um * 200))}] }
-
-# routing grid
+# routing grid: gate stubs in metal1 rise to metal2 tracks above their row, drain and source
+# stubs fall to tracks below it, and a net that reaches more than one channel gets a metal3 trunk
 set slot_pitch 240
 set track_pitch 96
 set track_width 56
@@ -109,7 +105,7 @@ foreach column {0 1 2 3} {
 }
 lappend rows [list mux_n n $devices]
 
-# write driver stacks, the amplifier's tail and the set half of the output latch
+# write driver stacks and the amplifier's tail
 lappend rows [list write n [list \
     [list xwd_xen0 $nfet $write_enable_w 0.15 dl wden xwd_n0] \
     [list xwd_xdn0 $nfet $write_data_w 0.15 xwd_n0 xwd_d_b vss] \
@@ -117,11 +113,11 @@ lappend rows [list write n [list \
     [list xwd_xdn1 $nfet $write_data_w 0.15 xwd_n1 d vss] \
     [list xwd_xni $nfet $data_inverter_nw 0.15 xwd_d_b d vss] \
     [list xsa_xtail $nfet $tail_w 0.15 xsa_tail sae vss] \
-    [list xsa_xsetn1 $nfet $output_latch_w 0.15 qlat qlat_b xsa_set] \
-    [list xsa_xsetn2 $nfet $output_latch_w 0.15 xsa_set xsa_out_dl vss]]]
+    tap]]
 
 # input pair: two fingers each in the order a b b a, common centroid, with shorted dummies at
-# the ends, every finger in the same orientation with its drain on the left
+# the ends, every finger in the same orientation with its drain on the left, so that dl and dlb
+# see the same gate, drain and source
 lappend rows [list input n [list \
     [list xsa_dummy_in0 $nfet $input_w $input_l vss vss vss] \
     [list xsa_xindl_a $nfet $input_w $input_l xsa_drain_dl dl xsa_tail] \
@@ -129,7 +125,6 @@ lappend rows [list input n [list \
     [list xsa_xindlb_b $nfet $input_w $input_l xsa_drain_dlb dlb xsa_tail] \
     [list xsa_xindl_b $nfet $input_w $input_l xsa_drain_dl dl xsa_tail] \
     [list xsa_dummy_in1 $nfet $input_w $input_l vss vss vss] \
-    [list xsa_xqn $nfet $q_nw 0.15 q qlat_b vss] \
     tap]]
 
 # latch nmos pair, a b b a with dummies like the input pair
@@ -140,21 +135,9 @@ lappend rows [list latch_n n [list \
     [list xsa_xndlb_b $nfet $latch_nw 0.15 xsa_out_dlb xsa_out_dl xsa_drain_dlb] \
     [list xsa_xndl_b $nfet $latch_nw 0.15 xsa_out_dl xsa_out_dlb xsa_drain_dl] \
     [list xsa_dummy_ln1 $nfet $latch_nw 0.15 vss vss vss] \
-    [list xsa_xrstn1 $nfet $output_latch_w 0.15 qlat_b qlat xsa_reset] \
-    [list xsa_xrstn2 $nfet $output_latch_w 0.15 xsa_reset xsa_out_dlb vss]]]
-
-# quarter well switch, nmos
-lappend rows [list well_n n [list \
-    [list xws_xin $nfet $well_inverter_w 0.15 xws_fbb_b fbb vss] \
-    [list xws_xbn1 $nfet $well_gate_nw 0.15 xws_bias_en xws_fbb_b vss] \
-    [list xws_xbn2 $nfet $well_gate_nw 0.15 xws_bias_en xws_gnd_en vss] \
-    [list xws_xgn1 $nfet $well_gate_nw 0.15 xws_gnd_en fbb vss] \
-    [list xws_xgn2 $nfet $well_gate_nw 0.15 xws_gnd_en xws_bias_en vss] \
-    [list xws_xbias $nfet $well_switch_w 0.15 vpwb xws_bias_en vpw] \
-    [list xws_xgnd $nfet $well_switch_w 0.15 vpw xws_gnd_en vss] \
     tap]]
 
-# latch pmos pair and the amplifier's precharge
+# latch pmos pair, a b b a with dummies, then the amplifier's output precharge
 lappend rows [list latch_p p [list \
     [list xsa_dummy_lp0 $pfet $latch_pw 0.15 vdd vdd vdd] \
     [list xsa_xpdl_a $pfet $latch_pw 0.15 xsa_out_dl xsa_out_dlb vdd] \
@@ -171,20 +154,40 @@ lappend rows [list amp_precharge p [list \
     [list xsa_xpidlb $pfet $inner_precharge_w 0.15 xsa_drain_dlb sae vdd] \
     [list xsa_xptail $pfet $tail_precharge_w 0.15 xsa_tail sae vdd] \
     tap - \
+    [list xwd_xpi $hvt $data_inverter_pw 0.15 xwd_d_b d vdd] \
+    [list xws_xip $hvt $well_inverter_w 0.15 xws_fbb_b fbb vdd] \
+    [list xws_xbp1 $hvt $well_gate_pw 0.15 xws_nb1 xws_fbb_b vdd]]]
+
+# high-threshold pmos: output latch, q driver, well switch
+lappend rows [list output_p p [list \
+    [list xsa_xsetp1 $hvt $output_latch_w 0.15 qlat xsa_out_dl vdd] \
+    [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
+    [list xsa_xrstp2 $hvt $output_latch_w 0.15 qlat_b qlat vdd] \
+    [list xsa_xrstp1 $hvt $output_latch_w 0.15 qlat_b xsa_out_dlb vdd] \
+    [list xsa_xqp $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xws_xbp2 $hvt $well_gate_pw 0.15 xws_bias_en xws_gnd_en xws_nb1] \
     [list xws_xgp1 $hvt $well_gate_pw 0.15 xws_ng1 fbb vdd] \
     [list xws_xgp2 $hvt $well_gate_pw 0.15 xws_gnd_en xws_bias_en xws_ng1]]]
 
-# high-threshold pmos: output latch, q driver, data inverter, well switch
-lappend rows [list high_threshold p [list \
-    [list xsa_xsetp1 $hvt $output_latch_w 0.15 qlat xsa_out_dl vdd] \
-    [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
-    [list xsa_xrstp1 $hvt $output_latch_w 0.15 qlat_b xsa_out_dlb vdd] \
-    [list xsa_xrstp2 $hvt $output_latch_w 0.15 qlat_b qlat vdd] \
-    [list xsa_xqp $hvt $q_pw 0.15 q qlat_b vdd] \
-    [list xwd_xpi $hvt $data_inverter_pw 0.15 xwd_d_b d vdd] \
-    [list xws_xip $hvt $well_inverter_w 0.15 xws_fbb_b fbb vdd] \
-    [list xws_xbp1 $hvt $well_gate_pw 0.15 xws_nb1 xws_fbb_b vdd]]]
+# output latch nmos and the q driver
+lappend rows [list output_n n [list \
+    [list xsa_xsetn2 $nfet $output_latch_w 0.15 xsa_set xsa_out_dl vss] \
+    [list xsa_xsetn1 $nfet $output_latch_w 0.15 qlat qlat_b xsa_set] \
+    [list xsa_xrstn1 $nfet $output_latch_w 0.15 qlat_b qlat xsa_reset] \
+    [list xsa_xrstn2 $nfet $output_latch_w 0.15 xsa_reset xsa_out_dlb vss] \
+    [list xsa_xqn $nfet $q_nw 0.15 q qlat_b vss] \
+    tap]]
+
+# quarter well switch, nmos
+lappend rows [list well_n n [list \
+    [list xws_xin $nfet $well_inverter_w 0.15 xws_fbb_b fbb vss] \
+    [list xws_xbn1 $nfet $well_gate_nw 0.15 xws_bias_en xws_fbb_b vss] \
+    [list xws_xbn2 $nfet $well_gate_nw 0.15 xws_bias_en xws_gnd_en vss] \
+    [list xws_xgn1 $nfet $well_gate_nw 0.15 xws_gnd_en fbb vss] \
+    [list xws_xgn2 $nfet $well_gate_nw 0.15 xws_gnd_en xws_bias_en vss] \
+    [list xws_xbias $nfet $well_switch_w 0.15 vpwb xws_bias_en vpw] \
+    [list xws_xgnd $nfet $well_switch_w 0.15 vpw xws_gnd_en vss] \
+    tap]]
 
 set ports {bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3
     pch_b sae wden d q fbb vpwb vpw vdd vss}
