@@ -32,7 +32,7 @@ CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads)
 BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice
 
-.PHONY: all build models wakeseq array cases layout
+.PHONY: all build models wakeseq array cases layout layout-image
 
 all: build
 
@@ -73,6 +73,11 @@ build/layout/bitslice.gds: layout/bitslice.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bitslice.tcl < /dev/null > build/layout/bitslice.log 2>&1
 	@test -s $@ || { tail -20 build/layout/bitslice.log; exit 1; }
+
+# the committed picture of the slice, remade by hand after a change to the script
+PYTHON_EXE ?= python3
+layout-image: build/layout/bitslice.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/bitslice.gds doc/bitslice_layout.png
 
 # model headers for the block decks under benches/blocks
 models: $(foreach c,$(CORNERS),build/models/$(c).spice)

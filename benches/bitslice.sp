@@ -1,5 +1,6 @@
-Akimbo-Ram bit slice: a read of 0 through column 0 and a read of 1 through column 3
+Akimbo-Ram bit slice: a read of 0 through column 0 and a read of 1 through column 3, timed by the timing block
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../netlist/timing.spice
 .include ../netlist/bitslice.spice
 
 .param vsup={vdd}
@@ -12,35 +13,44 @@ vss vss 0 0
 vpwb vpwb 0 0.3
 vdrv vdrv 0 {vsup}
 
-* two accesses of the timing block's shape: precharge ends, the column opens, the cell pulls one
-* line for the 1 ns wordline pulse, then sae fires and precharge resumes
-vpch pch_src 0 pwl(0 0 1n 0 {1n+edge} {vsup} 3.6n {vsup} {3.6n+edge} 0
-+ 6n 0 {6n+edge} {vsup} 8.6n {vsup} {8.6n+edge} 0)
-vsae sae_src 0 pwl(0 0 2.1n 0 {2.1n+edge} {vsup} 3.4n {vsup} {3.4n+edge} 0
-+ 7.1n 0 {7.1n+edge} {vsup} 8.4n {vsup} {8.4n+edge} 0)
-vcs0 cs0_src 0 pwl(0 0 1n 0 {1n+edge} {vsup} 3.5n {vsup} {3.5n+edge} 0)
-vcs3 cs3_src 0 pwl(0 0 6n 0 {6n+edge} {vsup} 8.5n {vsup} {8.5n+edge} 0)
-vcsb0 csb0_src 0 pwl(0 {vsup} 1n {vsup} {1n+edge} 0 3.5n 0 {3.5n+edge} {vsup})
-vcsb3 csb3_src 0 pwl(0 {vsup} 6n {vsup} {6n+edge} 0 8.5n 0 {8.5n+edge} {vsup})
+* the timing block shapes pch_b, sae and the wordline pulse; the column opens and the data
+* change on the falling edges
+.param per=10n
+.param t0=2n
+vclk clk_src 0 pulse(0 {vsup} {t0-edge/2} {edge} {edge} {per/2-edge} {per})
+vcs0 cs0_src 0 pwl(0 {vsup} {t0+per/2} {vsup} {t0+per/2+edge} 0)
+vcs3 cs3_src 0 pwl(0 0 {t0+per/2} 0 {t0+per/2+edge} {vsup})
+vcsb0 csb0_src 0 pwl(0 0 {t0+per/2} 0 {t0+per/2+edge} {vsup})
+vcsb3 csb3_src 0 pwl(0 {vsup} {t0+per/2} {vsup} {t0+per/2+edge} 0)
 vhigh high_src 0 {vsup}
 vlow low_src 0 0
 
-xbpch pch_src 0 0 vdrv vdrv pch_b sky130_fd_sc_hd__buf_4
-xbsae sae_src 0 0 vdrv vdrv sae sky130_fd_sc_hd__buf_4
+xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 xbcs0 cs0_src 0 0 vdrv vdrv cs0 sky130_fd_sc_hd__buf_2
 xbcs3 cs3_src 0 0 vdrv vdrv cs3 sky130_fd_sc_hd__buf_2
 xbcsb0 csb0_src 0 0 vdrv vdrv cs_b0 sky130_fd_sc_hd__buf_2
 xbcsb3 csb3_src 0 0 vdrv vdrv cs_b3 sky130_fd_sc_hd__buf_2
 
-* idle columns closed, write off, d low, well bias on
+* idle columns closed, reads only, d low, well bias on
 xbhigh high_src 0 0 vdrv vdrv high sky130_fd_sc_hd__buf_2
 xblow low_src 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2
 
+xtiming clk low high low high low wlen pch_b sae wden vdd vss timing
+* four slices on the control lines as in the macro; the bench measures the first
 xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 low low cs3 cs_b0 high high cs_b3
-+ pch_b sae low low q high vpwb vpw vdd vss bitslice
++ pch_b sae wden low q high vpwb vpw vdd vss bitslice
+xslice1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 cs0 low low cs3 cs_b0 high high cs_b3
++ pch_b sae wden low q1 high vpwb vpw vdd vss bitslice
+xslice2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 cs0 low low cs3 cs_b0 high high cs_b3
++ pch_b sae wden low q2 high vpwb vpw vdd vss bitslice
+xslice3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 cs0 low low cs3 cs_b0 high high cs_b3
++ pch_b sae wden low q3 high vpwb vpw vdd vss bitslice
 
-* the array side of the slice
-cbl0 bl0 vss 10f  $ 6 fF of bitline wire and about 4 fF for the drains of 16 pass gates
+* the array side of a slice: every bitline carries 6 fF of wire and about 4 fF for the drains
+* of 16 pass gates, and the selected pair the weakest cell's read current while the wordline is
+* open (a 0 from column 0 in the first cycle, a 1 from column 3 in the second)
+.subckt columns bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wlen col0 vss vsup=1.8 icell=15u
+cbl0 bl0 vss 10f
 cblb0 blb0 vss 10f
 cbl1 bl1 vss 10f
 cblb1 blb1 vss 10f
@@ -48,19 +58,32 @@ cbl2 bl2 vss 10f
 cblb2 blb2 vss 10f
 cbl3 bl3 vss 10f
 cblb3 blb3 vss 10f
-cvpw vpw vss 350f  $ a quarter of the 1.4 pF p-well
+bcell0 bl0 vss i={icell} * v(wlen)/{vsup} * v(col0)/{vsup}
+bcell3 blb3 vss i={icell} * v(wlen)/{vsup} * (1 - v(col0)/{vsup})
+.ends columns
+vcol0 col0 0 pwl(0 {vsup} {t0+per/2} {vsup} {t0+per/2+edge} 0)
+xcolumns0 bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wlen col0 vss columns vsup={vsup} icell={icell}
+xcolumns1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 wlen col0 vss columns vsup={vsup} icell={icell}
+xcolumns2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 wlen col0 vss columns vsup={vsup} icell={icell}
+xcolumns3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 wlen col0 vss columns vsup={vsup} icell={icell}
+
+* loads beyond the slices
+cvpw vpw vss 1.4p  $ the array's p-well
 cq q vss 20f  $ q pin load from the specification
-csae sae vss 20f  $ three more slices on sae, about 6.4 fF each
+cq1 q1 vss 20f
+cq2 q2 vss 20f
+cq3 q3 vss 20f
+csae sae vss 2.4f  $ 20 um from the timing block at about 0.12 fF/um
+cpch pch_b vss 2.4f
+cwden wden vss 2.4f
+cwlen wlen vss 20f  $ about 1 fF for each of the row decoder's 16 nand gates, and their wire
 
-* the weakest cell's read current, bl0 falls for a 0 and blb3 for a 1
-icell0 bl0 vss pwl(0 0 1.1n 0 1.15n {icell} 2.1n {icell} 2.15n 0)
-icell3 blb3 vss pwl(0 0 6.1n 0 6.15n {icell} 7.1n {icell} 7.15n 0)
+* q starts high in every slice so that both reads move it
+.ic v(xslice.qlat)={vsup} v(xslice.qlat_b)=0 v(xslice1.qlat)={vsup} v(xslice1.qlat_b)=0
+.ic v(xslice2.qlat)={vsup} v(xslice2.qlat_b)=0 v(xslice3.qlat)={vsup} v(xslice3.qlat_b)=0
 
-* q starts high so that both reads move it
-.ic v(xslice.qlat)={vsup} v(xslice.qlat_b)=0
-
-.tran 5p 10n
-.save v(xslice.dl) v(xslice.dlb) v(xslice.qlat) v(xslice.qlat_b) v(sae) v(q) v(vpw)
+.tran 5p {t0+2*per}
+.save v(xslice.dl) v(xslice.dlb) v(xslice.qlat) v(xslice.qlat_b) v(sae) v(q) v(vpw) v(pch_b) v(wlen)
 
 * the output latch nodes are read back, so that a lost name stops the run
 .meas tran qlat_start find v(xslice.qlat) at=0.5n
@@ -79,8 +102,8 @@ icell3 blb3 vss pwl(0 0 6.1n 0 6.15n {icell} 7.1n {icell} 7.15n 0)
 .meas tran dv_at_sae_mv param='min(dlb0 - dl0, dl1 - dlb1)*1e3'
 
 * q after each read, and the well under bias
-.meas tran q0 find v(q) at=5n
-.meas tran q1 find v(q) at=10n
+.meas tran q0 find v(q) at={t0+per/2}
+.meas tran q1 find v(q) at={t0+3*per/2}
 .meas tran errors param='(qlat_start < vsup/2) + (qlat_b_start > vsup/2) + (q0 > vsup/2) + (q1 < vsup/2)'
 .meas tran vpw_end find v(vpw) at=10n
 .meas tran well_mv param='vpw_end*1e3'

@@ -19,8 +19,8 @@ set amp_precharge_w 0.84
 set inner_precharge_w 0.42
 set tail_precharge_w 0.42
 set output_latch_w 1
-set q_pw 3
-set q_nw 1.5
+set q_pw 1  ;# the q driver is split too, to keep its rows as short as the latch's
+set q_nw 0.75
 set well_inverter_w 0.42
 set well_gate_pw 0.84
 set well_gate_nw 0.42
@@ -115,6 +115,15 @@ lappend rows [list write n [list \
     [list xsa_xtail $nfet $tail_w 0.15 xsa_tail sae vss] \
     tap]]
 
+# the amplifier's inner precharge sits between the tail and the pair; a slot is left empty
+# before the high-threshold data inverter
+lappend rows [list amp_precharge p [list \
+    [list xsa_xpidl $pfet $inner_precharge_w 0.15 xsa_drain_dl sae vdd] \
+    [list xsa_xpidlb $pfet $inner_precharge_w 0.15 xsa_drain_dlb sae vdd] \
+    [list xsa_xptail $pfet $tail_precharge_w 0.15 xsa_tail sae vdd] \
+    tap - \
+    [list xwd_xpi $hvt $data_inverter_pw 0.15 xwd_d_b d vdd]]]
+
 # input pair: two fingers each in the order a b b a, common centroid, with shorted dummies at
 # the ends, every finger in the same orientation with its drain on the left, so that dl and dlb
 # see the same gate, drain and source
@@ -148,26 +157,16 @@ lappend rows [list latch_p p [list \
     [list xsa_xprdl $pfet $amp_precharge_w 0.15 xsa_out_dl sae vdd] \
     [list xsa_xprdlb $pfet $amp_precharge_w 0.15 xsa_out_dlb sae vdd]]]
 
-# a slot is left empty between the standard and the high-threshold devices
-lappend rows [list amp_precharge p [list \
-    [list xsa_xpidl $pfet $inner_precharge_w 0.15 xsa_drain_dl sae vdd] \
-    [list xsa_xpidlb $pfet $inner_precharge_w 0.15 xsa_drain_dlb sae vdd] \
-    [list xsa_xptail $pfet $tail_precharge_w 0.15 xsa_tail sae vdd] \
-    tap - \
-    [list xwd_xpi $hvt $data_inverter_pw 0.15 xwd_d_b d vdd] \
-    [list xws_xip $hvt $well_inverter_w 0.15 xws_fbb_b fbb vdd] \
-    [list xws_xbp1 $hvt $well_gate_pw 0.15 xws_nb1 xws_fbb_b vdd]]]
-
-# high-threshold pmos: output latch, q driver, well switch
+# high-threshold output latch and q driver
 lappend rows [list output_p p [list \
     [list xsa_xsetp1 $hvt $output_latch_w 0.15 qlat xsa_out_dl vdd] \
     [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
     [list xsa_xrstp2 $hvt $output_latch_w 0.15 qlat_b qlat vdd] \
     [list xsa_xrstp1 $hvt $output_latch_w 0.15 qlat_b xsa_out_dlb vdd] \
-    [list xsa_xqp $hvt $q_pw 0.15 q qlat_b vdd] \
-    [list xws_xbp2 $hvt $well_gate_pw 0.15 xws_bias_en xws_gnd_en xws_nb1] \
-    [list xws_xgp1 $hvt $well_gate_pw 0.15 xws_ng1 fbb vdd] \
-    [list xws_xgp2 $hvt $well_gate_pw 0.15 xws_gnd_en xws_bias_en xws_ng1]]]
+    [list xsa_xqp_a $hvt $q_pw 0.15 q qlat_b vdd] \
+    [list xsa_xqp_b $hvt $q_pw 0.15 q qlat_b vdd] \
+    [list xsa_xqp_c $hvt $q_pw 0.15 q qlat_b vdd] \
+    tap]]
 
 # output latch nmos and the q driver
 lappend rows [list output_n n [list \
@@ -175,7 +174,8 @@ lappend rows [list output_n n [list \
     [list xsa_xsetn1 $nfet $output_latch_w 0.15 qlat qlat_b xsa_set] \
     [list xsa_xrstn1 $nfet $output_latch_w 0.15 qlat_b qlat xsa_reset] \
     [list xsa_xrstn2 $nfet $output_latch_w 0.15 xsa_reset xsa_out_dlb vss] \
-    [list xsa_xqn $nfet $q_nw 0.15 q qlat_b vss] \
+    [list xsa_xqn_a $nfet $q_nw 0.15 q qlat_b vss] \
+    [list xsa_xqn_b $nfet $q_nw 0.15 q qlat_b vss] \
     tap]]
 
 # quarter well switch, nmos
@@ -187,6 +187,15 @@ lappend rows [list well_n n [list \
     [list xws_xgn2 $nfet $well_gate_nw 0.15 xws_gnd_en xws_bias_en vss] \
     [list xws_xbias $nfet $well_switch_w 0.15 vpwb xws_bias_en vpw] \
     [list xws_xgnd $nfet $well_switch_w 0.15 vpw xws_gnd_en vss] \
+    tap]]
+
+# quarter well switch, high-threshold pmos
+lappend rows [list well_p p [list \
+    [list xws_xip $hvt $well_inverter_w 0.15 xws_fbb_b fbb vdd] \
+    [list xws_xbp1 $hvt $well_gate_pw 0.15 xws_nb1 xws_fbb_b vdd] \
+    [list xws_xbp2 $hvt $well_gate_pw 0.15 xws_bias_en xws_gnd_en xws_nb1] \
+    [list xws_xgp1 $hvt $well_gate_pw 0.15 xws_ng1 fbb vdd] \
+    [list xws_xgp2 $hvt $well_gate_pw 0.15 xws_gnd_en xws_bias_en xws_ng1] \
     tap]]
 
 set ports {bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3
