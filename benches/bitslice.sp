@@ -105,7 +105,7 @@ cwlen wlen vss 20f  $ about 1 fF for each of the row decoder's 16 nand gates, an
 .meas tran q0 find v(q) at={t0+per/2}
 .meas tran q1 find v(q) at={t0+3*per/2}
 .meas tran errors param='(qlat_start < vsup/2) + (qlat_b_start > vsup/2) + (q0 > vsup/2) + (q1 < vsup/2)'
-.meas tran vpw_end find v(vpw) at={t0+2*per}
+.meas tran vpw_end find v(vpw) at={t0+2*per-1n}
 .meas tran well_mv param='vpw_end*1e3'
 
 .end
