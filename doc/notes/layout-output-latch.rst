@@ -21,7 +21,9 @@ lengthened from l = 0.15 to 0.5 um, which delays the end of SAE and of the acces
 end of a write, the slice's read bench passed at all three corners on the extracted slice,
 with SAE to Q of 0.617 ns at tt, 0.973 ns at ss_cold and 0.490 ns at ff_hot. Widening only
 the two PMOS that the amplifier drives (xsetp1 and xrstp1) to w = 2 um passed at tt and
-ss_cold but not at ff_hot, where SAE is high for only about 0.27 ns. The schematic gives
+ss_cold but not at ff_hot, where SAE is high for only about 0.27 ns. With the longer chain, the power bench at tt on the
+whole macro with the drawn slice gave all 40 Q edges, about 0.37 ns later than on the
+schematic, and 0.3628 mW against 0.2637 mW on the schematic. The schematic gives
 0.300 ns at tt, 0.460 ns at ss_cold and 0.243 ns at ff_hot on the same bench.
 
 The schematic benches cannot show this failure. Their amplifier nodes carry no wiring, and
