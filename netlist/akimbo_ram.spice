@@ -17,18 +17,21 @@ xslice1 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs
 xslice2 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 pch_b sae wden d2 q2 fbb vpwb vpw vdd vss bitslice
 xslice3 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 pch_b sae wden d3 q3 fbb vpwb vpw vdd vss bitslice
 
-* control wires across four 9.6 um slices plus 20 um to the timing block, at about 0.12 ff/um
+* wordline enable, 58 um to the row decoder at about 0.12 ff/um
 cwlen wlen vss 7f
-cpch pch_b vss 8f
-csae sae vss 8f
-cwden wden vss 8f
-cfbb fbb vss 8f
-ccs0 cs0 vss 8f
-ccs1 cs1 vss 8f
-ccs2 cs2 vss 8f
-ccs3 cs3 vss 8f
-ccsb0 cs_b0 vss 8f
-ccsb1 cs_b1 vss 8f
-ccsb2 cs_b2 vss 8f
-ccsb3 cs_b3 vss 8f
+
+* control wires, 20 um from the timing block to the first slice at about 0.12 ff/um; the wire
+* across the four slices is in the drawn slice's extraction
+cpch pch_b vss 2.4f
+csae sae vss 2.4f
+cwden wden vss 2.4f
+cfbb fbb vss 2.4f
+ccs0 cs0 vss 2.4f
+ccs1 cs1 vss 2.4f
+ccs2 cs2 vss 2.4f
+ccs3 cs3 vss 2.4f
+ccsb0 cs_b0 vss 2.4f
+ccsb1 cs_b1 vss 2.4f
+ccsb2 cs_b2 vss 2.4f
+ccsb3 cs_b3 vss 2.4f
 .ends akimbo_ram
