@@ -58,8 +58,8 @@ xsa dl dlb sae q qlat qlat_b vdd 0 senseamp
 cq q 0 20f
 
 * data lines of the amplifier, 110 mV apart from the rising edge of each read, the least
-* differential that the read margin allows: dlb low for the 1 of cycle 2, dl low for the 0 of
-* cycle 4
+* differential at SAE in the read-margin budget: dlb low for the 1 of cycle 2, dl low for the
+* 0 of cycle 4
 vdl dl 0 pwl(0 {vsup} {rising(4)} {vsup} {rising(4)+edge} {vsup-dv} {falling(4)} {vsup-dv} {falling(4)+edge} {vsup})
 vdlb dlb 0 pwl(0 {vsup} {rising(2)} {vsup} {rising(2)+edge} {vsup-dv} {falling(2)} {vsup-dv} {falling(2)+edge} {vsup})
 .ic v(qlat)=0 v(qlat_b)={vsup}
