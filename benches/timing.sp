@@ -64,7 +64,9 @@ vdl dl 0 pwl(0 {vsup} {rising(4)} {vsup} {rising(4)+edge} {vsup-dv} {falling(4)}
 vdlb dlb 0 pwl(0 {vsup} {rising(2)} {vsup} {rising(2)+edge} {vsup-dv} {falling(2)} {vsup-dv} {falling(2)+edge} {vsup})
 .ic v(qlat)=0 v(qlat_b)={vsup}
 
-.tran 50p {rising(7)}
+* a 20 ps step keeps SAE's width within 1% of a 5 ps run at reltol 1e-4 (0.486 against
+* 0.482 ns at ff_hot, full rate, 0 C), where 50 ps gave 0.501 ns
+.tran 20p {rising(7)}
 .save v(clk) v(wlen) v(pch_b) v(sae) v(wden) v(q) v(xdut.latch)
 
 * clock-gate latch at each rising edge, as a share of the supply toward the value that the

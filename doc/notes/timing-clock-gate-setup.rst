@@ -32,7 +32,7 @@ on clk_b, so a CEN that rises at setup blocks the access as before.
 Results
 -------
 
-Timing bench, block of commit ccb39f3, schematic:
+Timing bench with a 20 ps step, block of commit ccb39f3, schematic:
 
 .. list-table::
    :header-rows: 1
@@ -42,10 +42,10 @@ Timing bench, block of commit ccb39f3, schematic:
      - Latch at the edge, worst
    * - Every corner, both modes, 0 C and 85 C, 0.5 ns of setup
      - 0
-     - 70% (sf_cold, economy, 0 C)
+     - 69% (sf_cold, economy, 0 C)
    * - ss_cold and sf_cold, economy, 0 C, 0.2 ns of setup
      - 0
-     - 3%
+     - 2% and 3%
    * - ss_cold and sf_cold, economy, 0 C, 0.1 ns of setup
      - 3 and 4
      - below 0

@@ -29,9 +29,9 @@ SAE's width, its area over the supply, in the read after a write:
      - no access at 0 C, 0.76 ns at 85 C
 
 The sense amplifier needs about as long to set its output latch from 110 mV (SAE at half
-supply to the latch at half supply): 0.24 ns at ff_hot full rate, 0.44 ns at ff_hot economy
-and 1.02 ns at ss_cold economy in the timing bench below. The pulse therefore left little or
-no time beyond the resolve time, and none once the SAE load or mismatch slowed its edges.
+supply to the latch at half supply): 0.24 to 0.27 ns at ff_hot full rate, 0.44 ns at ff_hot
+economy and 1.02 ns at ss_cold economy in the timing bench below. The pulse therefore left
+little or no time beyond the resolve time.
 
 Fix
 ---
@@ -40,14 +40,14 @@ The end of the access now comes from a later tap. Three stages were added betwee
 end and the access end, two of them with L = 0.5 um, and the last stage drives the precharge
 and sense-enable gates at twice the former width. The wordline pulse, the rise of SAE and the
 write end are unchanged. SAE and PCH_B still fall together, so SAE is held until precharge
-returns. At full rate on ss_cold and 0 C, PCH_B now falls 3.26 ns after the clock edge at the
-block and WLEN 2.04 ns after it, ahead of the falling edge at 5.07 ns.
+returns. At full rate on ss_cold and 0 C, PCH_B now falls 3.25 ns after the clock edge at the
+block and WLEN 2.03 ns after it, ahead of the falling edge at 5.07 ns.
 
 Results
 -------
 
-Timing bench, block of commit ccb39f3, schematic, with one sense amplifier on SAE and 110 mV
-on its data lines. Width and resolve time are in the read after a write.
+Timing bench with a 20 ps step, block of commit ccb39f3, schematic, with one sense amplifier
+on SAE and 110 mV on its data lines. Width and resolve time are in the read after a write.
 
 .. list-table::
    :header-rows: 1
@@ -57,24 +57,28 @@ on its data lines. Width and resolve time are in the read after a write.
      - SAE width
      - Resolve time
    * - ff_hot, full rate, 0 C
-     - 101%
-     - 0.50 ns
+     - 102%
+     - 0.49 ns
      - 0.24 ns
+   * - ff_hot, full rate, 85 C
+     - 101%
+     - 0.51 ns
+     - 0.27 ns
    * - ff_hot, economy, 85 C
      - 102%
-     - 0.92 ns
+     - 0.91 ns
      - 0.43 ns
    * - ss_cold, full rate, 0 C
      - 102%
      - 1.12 ns
      - 0.50 ns
    * - ss_cold, economy, 0 C
-     - 102%
+     - 103%
      - 2.73 ns
      - 1.02 ns
 
-Over every corner, both modes and both temperature ends, SAE lasts 1.97 times the resolve
+Over every corner, both modes and both temperature ends, SAE lasts 1.9 times the resolve
 time or more (the least at ff_hot, full rate, 85 C), and no read leaves the output latch
 wrong. The margins bench on the same block, one
-nominal run at ff_hot in economy, gave a read margin of 1466 mV at 0 C and 1477 mV at 85 C,
+nominal run at ff_hot in economy (no mismatch), gave a read margin of 1466 mV at 0 C and 1477 mV at 85 C,
 write levels of 99.96% and 99.45%, disturb of 8.7% and 9.9%, and no flips.
