@@ -121,3 +121,93 @@ fix column says that the work is still open. None of the fixes eases a requireme
        gate's enable path needs more than 0.5 ns, and accesses are dropped. The timing block
        is still to be fixed, and the economy rows stand in the pending list.
      - every whole-macro bench; ``tests/test_patterns.py``
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed in the same way, from its netlists, benches, run records and the
+logs of a sign-off run, with the CPU time of the longest runs recomputed on copies of the
+benches. Nine cases came out of it (L1 to L9). The figures of the repairs are in the run
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The whole sign-off run took 322 CPU minutes on 8 cores, which a 2-core machine would
+       need about 160 minutes for. The margins runs were about 40% of it, and every
+       whole-macro bench ran at trtol 1, because the XSPICE devices tighten it.
+     - serious
+     - The time was found with ``rusage all`` first. The whole-macro benches run by gear at
+       trtol 7, with one .ic a cell and the well junction as its capacitance; the margins
+       bench runs one main transient and a shorter offset search.
+     - the step-control runs and the CPU time of every run of the final sign-off run, in the
+       run records
+   * - L2
+     - With CEN true 0.5 ns before the rising edge, the enable path reached the clock-gate
+       latch too late at ss_cold in economy, and accesses were dropped.
+     - serious
+     - CEN enters the latch through one gate (a clocked NOR of CEN and the READY and CLAMP
+       enable), whose pull-up and keeper close on CLK delayed by two inverters.
+     - the ``timing`` bench's ``timing_setup`` row at every corner, both modes, 0 C and
+       85 C; the economy rows
+   * - L3
+     - SAE's width came from four short inverters after the tap, so a read after a write gave
+       a 0.29 V runt at ff_hot in economy, and no SAE at fs_hot in economy with seed 27.
+     - serious
+     - The access ends three stages later, two of them long-channel, so SAE outlasts the
+       amplifier's resolve time at every corner.
+     - ``timing_sae_peak``, ``timing_sae_width`` and ``timing_sense`` at every corner, both
+       modes and temperatures; the nominal margins run at ff_hot in economy
+   * - L4
+     - The margins bench never checked the value read: an SAE that crosses half supply but
+       is too short to regenerate still gave a large margin, and a lost write was not
+       counted.
+     - serious
+     - A wrong read (the output latch 1 ns after SAE) and a lost write (the written node
+       after the wordline falls) count as errors beside the margin.
+     - the ``margins_errors`` row on the same mismatch runs as the margins rows
+   * - L5
+     - After extraction, nets inside the slice would take Magic's names, and an .ic on a
+       missing node only warns, so the output latches would start balanced and the balanced
+       count would drop them without a word.
+     - serious
+     - The layout labels DL, DLB, QLAT, QLAT_B and every port; every whole-macro bench fails
+       when its log names a missing node (``measure/nodes.py``), and the balanced count fails
+       unless it finds every storage node.
+     - every bench on the extracted slice; ``tests/test_nodes.py`` and the missing-latch case
+       of ``tests/test_supply.py``
+   * - L6
+     - Top-level wire estimates counted 38.4 um across the slices, which extraction counts
+       again, while the margins bench's dummy slices stayed schematic.
+     - moderate
+     - The top level keeps only the 20 um from the timing block to the first slice; the slice
+       lost its data-line estimates when it was drawn.
+     - wordline-to-SAE and CLK-to-SAE of the margins bench against the whole macro, in the
+       run records
+   * - L7
+     - The mismatch rows run at fs_hot and sf_cold, while the nominal sweep put the worst
+       full-rate read margin at ss_cold and the worst disturb at ff_hot.
+     - moderate
+     - The nominal sweep is run again after the timing repairs.
+     - nominal margins at five corners in both modes, in the run records
+   * - L8
+     - The amplifier's offset sigma was 24 to 31 mV, twice the plan's, hidden while SAE fires
+       at more than a volt of differential.
+     - moderate
+     - No change for the rows; the offset is recorded by corner and mode before SAE moves
+       earlier.
+     - offset statistics of the margins runs in the run records
+   * - L9
+     - The kit's well diode has a series resistance near 1e-12 Ohm at the array's area, which
+       stiffened the well node and gave it a false current.
+     - minor
+     - The junction is carried as its capacitance at bias, with its basis beside it.
+     - ``benches/blocks/well_junction_ff_hot_tb.sp`` and ``..._ss_cold_tb.sp``: charge over the
+       well's swing within 2% of the diode, leakage 22 pA at most
