@@ -331,6 +331,54 @@ that tolerance. Gear integration at trtol 7 kept every read, came within 25 ps o
 access and within 1.5% on power, and takes about a third of the CPU time, and the whole-macro
 benches use it.
 
+Crossings
+---------
+
+Each block's shortest bench ran once, outside CI, at corners that the specification's ranges
+allow but the lock does not hold: fast and hot at the low supply, slow and hot, slow and cold at
+the high supply, and the passives (res and cap) of the other extreme against slow and fast
+transistors. The corners were added to scratch copies of ``signoff/akimbo_ram.toml`` and
+``signoff/bitslice.toml`` and run with ``signoff sim`` on the extracted slice. The timing bench
+runs each corner at 0 C and 85 C in both modes, so its corner temperature does not apply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, economy supply, temperature, res and cap
+     - Timing bench (20 runs a row)
+     - Slice read, SAE to Q (ns)
+     - Address check (bits wrong)
+   * - x_ff_hot_low
+     - ff, 1.62 V, 1.33 V, 85 C, low
+     - every row met
+     - 0.655
+     - 0
+   * - x_ss_hot
+     - ss, 1.62 V, 1.33 V, 85 C, high
+     - every row met
+     - 0.952
+     - 0
+   * - x_ss_cold_high
+     - ss, 1.98 V, 1.47 V, 0 C, high
+     - every row met
+     - 0.622
+     - 0
+   * - x_ss_rc_low
+     - ss, 1.62 V, 1.33 V, 0 C, low
+     - every row met
+     - 0.970
+     - 0
+   * - x_ff_rc_high
+     - ff, 1.98 V, 1.47 V, 85 C, high
+     - every row met
+     - 0.489
+     - 0
+
+Over the five crossings the timing bench gave 0 setup errors and 0 read errors, SAE's peak at
+101.4% or more, SAE at least 0.486 ns wide and WLEN 0.693 to 3.633 ns wide, the same bounds
+as at the locked corners. No block stopped working, so no crossing became a project row.
+
 Single benches at typical
 -------------------------
 
