@@ -30,7 +30,8 @@ corner_temp_sf_cold := 0
 CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 
 CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads)
-BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice
+BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice \
+	tests/cases/array_ic_inverse_slice.spice
 
 .PHONY: all build models wakeseq array cases
 
@@ -55,6 +56,10 @@ netlist/array_slice.spice: netlist/array.py
 
 tests/cases/array_ic_%.spice: netlist/array.py
 	$(PYTHON) netlist/array.py --ic $* --path xram.xarray > $@
+
+# the margins bench's slice, row 15 and its neighbours included
+tests/cases/array_ic_inverse_slice.spice: netlist/array.py
+	$(PYTHON) netlist/array.py --ic inverse --path xarray --columns 4 > $@
 
 tests/cases/array_saves.spice: netlist/array.py
 	$(PYTHON) netlist/array.py --saves --path xram.xarray > $@

@@ -6,6 +6,7 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .include ../netlist/array_slice.spice
 .include ../netlist/bitslice.spice
 .include margins_loads.spice
+.include ../tests/cases/array_ic_inverse_slice.spice
 
 * mode 1 is economy, at vdd_eco and 25 MHz
 .param mode=0
@@ -17,6 +18,7 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .csparam vsup={vsup}
 .csparam per={per}
 .csparam t0={t0}
+.csparam edge={edge}
 
 * supplies, with their own for the input buffers
 vdd vdd 0 {vsup}
@@ -24,17 +26,14 @@ vss vss 0 0
 vpwb vpwb 0 0.3
 vdrv vdrv 0 {vsup}
 
-* cycles: 0 read the target, 1 to 3 write 1, 0, 1 to its neighbours in columns 0 to 2,
-* 4 write 0 to the target, 5 read it, 6 write 1, 7 read it
+* cycles: 0 read 1 from the target, 1 write 0, 2 read 0, 3 write 1, 4 read 1
 * clk rises at t0 + k*per, and inputs change on the falling edges
 vclk clk_src 0 pulse(0 {vsup} {t0-edge/2} {edge} {edge} {per/2-edge} {per})
-vwen wen_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(4)} 0 {falling(4)+edge} {vsup}
-+ {falling(5)} {vsup} {falling(5)+edge} 0 {falling(6)} 0 {falling(6)+edge} {vsup})
-va0 a0_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(1)} 0 {falling(1)+edge} {vsup}
+vwen wen_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(1)} 0 {falling(1)+edge} {vsup}
 + {falling(2)} {vsup} {falling(2)+edge} 0 {falling(3)} 0 {falling(3)+edge} {vsup})
-va1 a1_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(2)} 0 {falling(2)+edge} {vsup})
-vd d_src 0 pwl(0 {vsup} {falling(1)} {vsup} {falling(1)+edge} 0 {falling(2)} 0 {falling(2)+edge} {vsup}
-+ {falling(3)} {vsup} {falling(3)+edge} 0 {falling(5)} 0 {falling(5)+edge} {vsup})
+va0 a0_src 0 {vsup}
+va1 a1_src 0 {vsup}
+vd d_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(2)} 0 {falling(2)+edge} {vsup})
 vhigh high_src 0 {vsup}
 vlow low_src 0 0
 vmode mode_src 0 {mode*vsup}
@@ -78,84 +77,19 @@ ccsb3 cs_b3 vss 8f
 
 * the offset search holds both data lines near the supply through 500 ohm and lowers one of them.
 * the cell swings its data line to ground before sae, so a current on dl alone would meet the
-* amplifier's flip only with both inputs near ground, where it cannot decide.
+* amplifier's flip only with both inputs near ground, where it cannot decide. the resistors are
+* open in the main run.
 vhdl hold_dl 0 {vsup}
 vhdlb hold_dlb 0 {vsup}
-rhdl hold_dl xslice.dl 500
-rhdlb hold_dlb xslice.dlb 500
+rhdl hold_dl xslice.dl 1e12
+rhdlb hold_dlb xslice.dlb 1e12
 
-* the target is row 15, column 3 (bl3 and blb3), with its neighbours in columns 0 to 2.
-* the schematic lumps each bitline and wordline, so no cell of the slice is electrically worse
-* than another here. row 15 is taken as the far end of the bitline from the precharge and the
-* amplifier, which the drawn slice must keep true.
+* the target is row 15, column 3 (bl3 and blb3), holding 1, with its neighbours in columns 0 to 2
+* holding 0, 1 and 0. the schematic lumps each bitline and wordline, so no cell of the slice is
+* electrically worse than another here. row 15 is taken as the far end of the bitline from the
+* precharge and the amplifier, which the drawn slice must keep true.
 
-* array from the inverse background, from netlist/array.py --ic inverse --path xarray --columns 4
-.ic v(xarray.xr0c0.q)={vsup} v(xarray.xr0c0.qb)=0
-.ic v(xarray.xr0c1.qb)={vsup} v(xarray.xr0c1.q)=0
-.ic v(xarray.xr0c2.q)={vsup} v(xarray.xr0c2.qb)=0
-.ic v(xarray.xr0c3.qb)={vsup} v(xarray.xr0c3.q)=0
-.ic v(xarray.xr1c0.qb)={vsup} v(xarray.xr1c0.q)=0
-.ic v(xarray.xr1c1.q)={vsup} v(xarray.xr1c1.qb)=0
-.ic v(xarray.xr1c2.qb)={vsup} v(xarray.xr1c2.q)=0
-.ic v(xarray.xr1c3.q)={vsup} v(xarray.xr1c3.qb)=0
-.ic v(xarray.xr2c0.q)={vsup} v(xarray.xr2c0.qb)=0
-.ic v(xarray.xr2c1.qb)={vsup} v(xarray.xr2c1.q)=0
-.ic v(xarray.xr2c2.q)={vsup} v(xarray.xr2c2.qb)=0
-.ic v(xarray.xr2c3.qb)={vsup} v(xarray.xr2c3.q)=0
-.ic v(xarray.xr3c0.qb)={vsup} v(xarray.xr3c0.q)=0
-.ic v(xarray.xr3c1.q)={vsup} v(xarray.xr3c1.qb)=0
-.ic v(xarray.xr3c2.qb)={vsup} v(xarray.xr3c2.q)=0
-.ic v(xarray.xr3c3.q)={vsup} v(xarray.xr3c3.qb)=0
-.ic v(xarray.xr4c0.q)={vsup} v(xarray.xr4c0.qb)=0
-.ic v(xarray.xr4c1.qb)={vsup} v(xarray.xr4c1.q)=0
-.ic v(xarray.xr4c2.q)={vsup} v(xarray.xr4c2.qb)=0
-.ic v(xarray.xr4c3.qb)={vsup} v(xarray.xr4c3.q)=0
-.ic v(xarray.xr5c0.qb)={vsup} v(xarray.xr5c0.q)=0
-.ic v(xarray.xr5c1.q)={vsup} v(xarray.xr5c1.qb)=0
-.ic v(xarray.xr5c2.qb)={vsup} v(xarray.xr5c2.q)=0
-.ic v(xarray.xr5c3.q)={vsup} v(xarray.xr5c3.qb)=0
-.ic v(xarray.xr6c0.q)={vsup} v(xarray.xr6c0.qb)=0
-.ic v(xarray.xr6c1.qb)={vsup} v(xarray.xr6c1.q)=0
-.ic v(xarray.xr6c2.q)={vsup} v(xarray.xr6c2.qb)=0
-.ic v(xarray.xr6c3.qb)={vsup} v(xarray.xr6c3.q)=0
-.ic v(xarray.xr7c0.qb)={vsup} v(xarray.xr7c0.q)=0
-.ic v(xarray.xr7c1.q)={vsup} v(xarray.xr7c1.qb)=0
-.ic v(xarray.xr7c2.qb)={vsup} v(xarray.xr7c2.q)=0
-.ic v(xarray.xr7c3.q)={vsup} v(xarray.xr7c3.qb)=0
-.ic v(xarray.xr8c0.q)={vsup} v(xarray.xr8c0.qb)=0
-.ic v(xarray.xr8c1.qb)={vsup} v(xarray.xr8c1.q)=0
-.ic v(xarray.xr8c2.q)={vsup} v(xarray.xr8c2.qb)=0
-.ic v(xarray.xr8c3.qb)={vsup} v(xarray.xr8c3.q)=0
-.ic v(xarray.xr9c0.qb)={vsup} v(xarray.xr9c0.q)=0
-.ic v(xarray.xr9c1.q)={vsup} v(xarray.xr9c1.qb)=0
-.ic v(xarray.xr9c2.qb)={vsup} v(xarray.xr9c2.q)=0
-.ic v(xarray.xr9c3.q)={vsup} v(xarray.xr9c3.qb)=0
-.ic v(xarray.xr10c0.q)={vsup} v(xarray.xr10c0.qb)=0
-.ic v(xarray.xr10c1.qb)={vsup} v(xarray.xr10c1.q)=0
-.ic v(xarray.xr10c2.q)={vsup} v(xarray.xr10c2.qb)=0
-.ic v(xarray.xr10c3.qb)={vsup} v(xarray.xr10c3.q)=0
-.ic v(xarray.xr11c0.qb)={vsup} v(xarray.xr11c0.q)=0
-.ic v(xarray.xr11c1.q)={vsup} v(xarray.xr11c1.qb)=0
-.ic v(xarray.xr11c2.qb)={vsup} v(xarray.xr11c2.q)=0
-.ic v(xarray.xr11c3.q)={vsup} v(xarray.xr11c3.qb)=0
-.ic v(xarray.xr12c0.q)={vsup} v(xarray.xr12c0.qb)=0
-.ic v(xarray.xr12c1.qb)={vsup} v(xarray.xr12c1.q)=0
-.ic v(xarray.xr12c2.q)={vsup} v(xarray.xr12c2.qb)=0
-.ic v(xarray.xr12c3.qb)={vsup} v(xarray.xr12c3.q)=0
-.ic v(xarray.xr13c0.qb)={vsup} v(xarray.xr13c0.q)=0
-.ic v(xarray.xr13c1.q)={vsup} v(xarray.xr13c1.qb)=0
-.ic v(xarray.xr13c2.qb)={vsup} v(xarray.xr13c2.q)=0
-.ic v(xarray.xr13c3.q)={vsup} v(xarray.xr13c3.qb)=0
-.ic v(xarray.xr14c0.q)={vsup} v(xarray.xr14c0.qb)=0
-.ic v(xarray.xr14c1.qb)={vsup} v(xarray.xr14c1.q)=0
-.ic v(xarray.xr14c2.q)={vsup} v(xarray.xr14c2.qb)=0
-.ic v(xarray.xr14c3.qb)={vsup} v(xarray.xr14c3.q)=0
-.ic v(xarray.xr15c0.qb)={vsup} v(xarray.xr15c0.q)=0
-.ic v(xarray.xr15c1.q)={vsup} v(xarray.xr15c1.qb)=0
-.ic v(xarray.xr15c2.qb)={vsup} v(xarray.xr15c2.q)=0
-.ic v(xarray.xr15c3.q)={vsup} v(xarray.xr15c3.qb)=0
-
-* output latch at 0, so that the read of 1 in cycle 0 must set it
+* output latch at 0, so that the first read of 1 must set it
 .ic v(xslice.qlat)=0 v(xslice.qlat_b)={vsup}
 
 .control
@@ -163,17 +97,71 @@ save clk sae wl15 xslice.dl xslice.dlb xslice.qlat
 + xarray.xr15c0.q xarray.xr15c0.qb xarray.xr15c1.q xarray.xr15c1.qb
 + xarray.xr15c2.q xarray.xr15c2.qb xarray.xr15c3.q xarray.xr15c3.qb
 let half = vsup/2
+let start0 = t0 - edge
+let start1 = start0 + per
+let start2 = start0 + 2*per
+let start3 = start0 + 3*per
+let start4 = start0 + 4*per
+let start5 = start0 + 5*per
+let fall4 = t0 + 4.5*per
+
+* main run, the hold open
 let step = per/100
+tran $&step $&fall4
+set mainplot = $curplot
+let diff = v(xslice.dl) - v(xslice.dlb)
+
+* reads of 1, 0 and 1; the latch 1 ns after sae must hold the stored value
+meas tran tsae0 when v(sae)=$&half rise=1 from=$&start0 to=$&start1
+meas tran tclk1 when v(clk)=$&half rise=1 from=$&start2 to=$&start3
+meas tran twl1 when v(wl15)=$&half rise=1 from=$&start2 to=$&start3
+meas tran tsae1 when v(sae)=$&half rise=1 from=$&start2 to=$&start3
+meas tran dread0 find diff at=$&tsae1
+meas tran tclk2 when v(clk)=$&half rise=1 from=$&start4 to=$&start5
+meas tran twl2 when v(wl15)=$&half rise=1 from=$&start4 to=$&start5
+meas tran tsae2 when v(sae)=$&half rise=1 from=$&start4 to=$&start5
+meas tran dread1 find diff at=$&tsae2
+let tlatch0 = tsae0 + 1e-9
+let tlatch1 = tsae1 + 1e-9
+let tlatch2 = tsae2 + 1e-9
+meas tran latch0 find v(xslice.qlat) at=$&tlatch0
+meas tran latch1 find v(xslice.qlat) at=$&tlatch1
+meas tran latch2 find v(xslice.qlat) at=$&tlatch2
+
+* writes of 0 and 1, at the wordline's fall and 1 ns later
+meas tran twrite0 when v(wl15)=$&half fall=1 from=$&start1 to=$&start2
+meas tran level0 find v(xarray.xr15c3.qb) at=$&twrite0
+meas tran twrite1 when v(wl15)=$&half fall=1 from=$&start3 to=$&start4
+meas tran level1 find v(xarray.xr15c3.q) at=$&twrite1
+let tkept0 = twrite0 + 1e-9
+let tkept1 = twrite1 + 1e-9
+meas tran kept0 find v(xarray.xr15c3.q) at=$&tkept0
+meas tran keptb0 find v(xarray.xr15c3.qb) at=$&tkept0
+meas tran kept1 find v(xarray.xr15c3.q) at=$&tkept1
+meas tran keptb1 find v(xarray.xr15c3.qb) at=$&tkept1
+
+* neighbours hold 0, 1, 0, so their low nodes are watched from the target's first write on
+meas tran low0 max v(xarray.xr15c0.q) from=$&start1 to=$&fall4
+meas tran low1 max v(xarray.xr15c1.qb) from=$&start1 to=$&fall4
+meas tran low2 max v(xarray.xr15c2.q) from=$&start1 to=$&fall4
+meas tran end0 find v(xarray.xr15c0.q) at=$&fall4
+meas tran end1 find v(xarray.xr15c1.q) at=$&fall4
+meas tran end2 find v(xarray.xr15c2.q) at=$&fall4
 
 * offset search on the read of 1 in cycle 0, bisected over the lowering of dl (of dlb where
-* negative) from -0.1 to 0.3 v. the first run ends at the fall of clk, the others 1.2 ns after sae.
-let tstop = t0 + per/2
+* negative) from -0.12 to 0.2 v, to within 5 mV. each firing is a transient of its own that ends
+* 1.2 ns after the main run's sae; a 50 ps step keeps the amplifier's regeneration resolved
+* against the stiff hold.
+let tstop = tsae0 + 1.2e-9
 set tstop = "$&tstop"
-set low = -0.1
-set high = 0.3
+alter rhdl = 500
+alter rhdlb = 500
+set low = -0.12
+set high = 0.2
 set dlow = 10
 set dhigh = 10
-repeat 8
+repeat 6
+  setplot const
   let lower = ($low + $high)/2
   let vdl = vsup - (abs(lower) + lower)/2
   let vdlb = vsup - (abs(lower) - lower)/2
@@ -192,51 +180,14 @@ repeat 8
     set high = "$&lower"
     set dhigh = "$&dsae"
   end
-  let tstop = tsae + 1.2e-9
-  set tstop = "$&tstop"
-  destroy all
+  destroy $curplot
 end
+setplot $mainplot
 if ($dlow gt 5) or ($dhigh gt 5)
-  echo "Error: the offset search found no flip within 0.3 V"
+  echo "Error: the offset search found no flip between the bracket's ends"
   quit 1
 end
 let offset = ($dlow + $dhigh)/2
-
-* main run, the hold lifted
-alter rhdl = 1e12
-alter rhdlb = 1e12
-let tmain = t0 + 7.5*per + 1e-10
-tran $&step $&tmain
-let diff = v(xslice.dl) - v(xslice.dlb)
-let fall3 = t0 + 3.5*per
-let fall4 = t0 + 4.5*per
-let fall5 = t0 + 5.5*per
-let fall6 = t0 + 6.5*per
-let fall7 = t0 + 7.5*per
-
-* reads of 0 and 1, each event within its own cycle
-meas tran tclk0 when v(clk)=$&half rise=1 from=$&fall4 to=$&fall5
-meas tran twl0 when v(wl15)=$&half rise=1 from=$&fall4 to=$&fall5
-meas tran tsae0 when v(sae)=$&half rise=1 from=$&fall4 to=$&fall5
-meas tran dread0 find diff at=$&tsae0
-meas tran tclk1 when v(clk)=$&half rise=1 from=$&fall6 to=$&fall7
-meas tran twl1 when v(wl15)=$&half rise=1 from=$&fall6 to=$&fall7
-meas tran tsae1 when v(sae)=$&half rise=1 from=$&fall6 to=$&fall7
-meas tran dread1 find diff at=$&tsae1
-
-* writes of 0 and 1, at the wordline's fall
-meas tran twrite0 when v(wl15)=$&half fall=1 from=$&fall3 to=$&fall4
-meas tran level0 find v(xarray.xr15c3.qb) at=$&twrite0
-meas tran twrite1 when v(wl15)=$&half fall=1 from=$&fall5 to=$&fall6
-meas tran level1 find v(xarray.xr15c3.q) at=$&twrite1
-
-* neighbours hold 1, 0, 1, so their low nodes are watched from the target's first write on
-meas tran low0 max v(xarray.xr15c0.qb) from=$&fall3 to=$&fall7
-meas tran low1 max v(xarray.xr15c1.q) from=$&fall3 to=$&fall7
-meas tran low2 max v(xarray.xr15c2.qb) from=$&fall3 to=$&fall7
-meas tran end0 find v(xarray.xr15c0.q) at=$&fall7
-meas tran end1 find v(xarray.xr15c1.q) at=$&fall7
-meas tran end2 find v(xarray.xr15c2.q) at=$&fall7
 
 * figures
 let margin0 = offset - dread0
@@ -245,10 +196,13 @@ let read_margin_mv = 1e3*(margin0 + margin1 - abs(margin0 - margin1))/2
 let write_level_pct = 100*(level0 + level1 - abs(level0 - level1))/2/vsup
 let low01 = (low0 + low1 + abs(low0 - low1))/2
 let disturb_pct = 100*(low01 + low2 + abs(low01 - low2))/2/vsup
-let flips = (end0 lt half) + (end1 gt half) + (end2 lt half)
+let flips = (end0 gt half) + (end1 lt half) + (end2 gt half)
+let wrong_reads = (latch0 lt half) + (latch1 gt half) + (latch2 lt half)
+let lost_writes = (kept0 gt half) + (keptb0 lt half) + (kept1 lt half) + (keptb1 gt half)
+let errors = wrong_reads + lost_writes
 let offset_mv = 1e3*offset
-let wl_to_sae_ns = 1e9*(tsae0 - twl0 + tsae1 - twl1 + abs(tsae0 - twl0 - tsae1 + twl1))/2
-let clk_to_sae_ns = 1e9*(tsae0 - tclk0 + tsae1 - tclk1 + abs(tsae0 - tclk0 - tsae1 + tclk1))/2
-print read_margin_mv write_level_pct disturb_pct flips offset_mv wl_to_sae_ns clk_to_sae_ns
+let wl_to_sae_ns = 1e9*(tsae1 - twl1 + tsae2 - twl2 + abs(tsae1 - twl1 - tsae2 + twl2))/2
+let clk_to_sae_ns = 1e9*(tsae1 - tclk1 + tsae2 - tclk2 + abs(tsae1 - tclk1 - tsae2 + tclk2))/2
+print read_margin_mv write_level_pct disturb_pct flips errors offset_mv wl_to_sae_ns clk_to_sae_ns
 .endc
 .end

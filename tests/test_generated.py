@@ -12,6 +12,7 @@ ARRAY_FILES = [
     (["--ic", "inverse", "--path", "xram.xarray"], "tests/cases/array_ic_inverse.spice"),
     (["--ic", "checker", "--path", "xram.xarray"], "tests/cases/array_ic_checker.spice"),
     (["--saves", "--path", "xram.xarray"], "tests/cases/array_saves.spice"),
+    (["--ic", "inverse", "--path", "xarray", "--columns", "4"], "tests/cases/array_ic_inverse_slice.spice"),
 ]
 
 
