@@ -105,8 +105,9 @@ let start4 = start0 + 4*per
 let start5 = start0 + 5*per
 let fall4 = t0 + 4.5*per
 
-* main run, the hold open
-let step = per/100
+* main run, the hold open. a step limit of per/100 put sae about 120 ps late in economy and the
+* read margin 3% low against per/400, where per/200 came within 6 ps and 5 mv.
+let step = per/200
 tran $&step $&fall4
 set mainplot = $curplot
 let diff = v(xslice.dl) - v(xslice.dlb)
@@ -149,7 +150,7 @@ meas tran end1 find v(xarray.xr15c1.q) at=$&fall4
 meas tran end2 find v(xarray.xr15c2.q) at=$&fall4
 
 * offset search on the read of 1 in cycle 0, bisected over the lowering of dl (of dlb where
-* negative) from -0.12 to 0.2 v, to within 5 mV. each firing is a transient of its own that ends
+* negative) from -0.12 to 0.2 v, to within 5 mv. each firing is a transient of its own that ends
 * 1.2 ns after the main run's sae; a 50 ps step keeps the amplifier's regeneration resolved
 * against the stiff hold.
 let tstop = tsae0 + 1.2e-9
