@@ -1,6 +1,6 @@
 * the other three bit slices as the wordlines, control lines and well of one slice see them
 .subckt margins_loads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ sae pch_b wden cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 fbb vpwb vpw vdd vss
++ sae pch_b wden cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 fbb vpwb vpw vdd vss vsup=1.8
 
 * wordlines, 12 cells a row, with the pass gates on the low nodes turning on and those on the high nodes off
 xon0 vss wl0 vss vpw sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
@@ -83,8 +83,6 @@ xwsgnd vpw vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.
 xpdoff vdd vss vss vpw sky130_fd_pr__nfet_01v8 w=122.88 l=0.15 ad=35.635 as=35.635 pd=246.34 ps=246.34
 xpdon vss vdd vss vpw sky130_fd_pr__nfet_01v8 w=122.88 l=0.15 ad=35.635 as=35.635 pd=246.34 ps=246.34
 
-* p-well to deep n-well, three quarters of 1330 um2, 96 ff a quarter at tt and scaled as the kit scales that junction
-* a capacitor stands in for the kit's pw2dn diode, whose series resistance comes out near 1e-12 ohm at
-* this area, so that the well node's currents drown in rounding and the transient stalls.
-cwell vpw vdd {288e-15*sw_pw_dnw_cj/3.824e-4}
+* p-well to deep n-well, three quarters of the array's 1330 um2 and 192 um
+xwell vpw vdd well_junction area=997.5 perim=144 vsup={vsup}
 .ends margins_loads
