@@ -10,15 +10,16 @@ set write_enable_w 2
 set write_data_w 2
 set data_inverter_pw 0.84
 set data_inverter_nw 0.42
-set tail_w 2
-set input_w 1  ;# the matched pairs are split in two, so these are half widths
+set tail_w 4
+set input_w 2  ;# the matched pairs are split in two, so these are half widths
 set input_l 0.3
-set latch_nw 0.5
+set latch_nw 1
 set latch_pw 0.42
 set amp_precharge_w 0.84
 set inner_precharge_w 0.42
 set tail_precharge_w 0.42
 set output_latch_w 1
+set output_set_pw 2  ;# the pull-ups that the amplifier drives, to set the latch through the drawn wiring
 set q_pw 1  ;# the q driver is split too, to keep its rows as short as the latch's
 set q_nw 0.75
 set well_inverter_w 0.42
@@ -159,10 +160,10 @@ lappend rows [list latch_p p [list \
 
 # high-threshold output latch and q driver
 lappend rows [list output_p p [list \
-    [list xsa_xsetp1 $hvt $output_latch_w 0.15 qlat xsa_out_dl vdd] \
+    [list xsa_xsetp1 $pfet $output_set_pw 0.15 qlat xsa_out_dl vdd] \
     [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
     [list xsa_xrstp2 $hvt $output_latch_w 0.15 qlat_b qlat vdd] \
-    [list xsa_xrstp1 $hvt $output_latch_w 0.15 qlat_b xsa_out_dlb vdd] \
+    [list xsa_xrstp1 $pfet $output_set_pw 0.15 qlat_b xsa_out_dlb vdd] \
     [list xsa_xqp_a $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_b $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_c $hvt $q_pw 0.15 q qlat_b vdd] \

@@ -28,3 +28,15 @@ schematic, and 0.3628 mW against 0.2637 mW on the schematic. The schematic gives
 
 The schematic benches cannot show this failure. Their amplifier nodes carry no wiring, and
 the slice's own block check deck holds SAE high for 1.5 ns.
+
+Fix, applied: the timing block's access now ends three stages later (see the note on the runt
+SAE), so SAE stays high until the output latch is set. That was not enough for the margins
+bench's error count, which reads the output latch 1 ns after SAE: at fs_hot and sf_cold in
+economy the nominal run left the latch at 0.8 V of 1.33 V after 1 ns, because the amplifier took
+0.7 ns to pull an output through its 12 to 13 fF of wiring and the high-threshold pull-ups of the
+output latch then took as long again. The amplifier's tail, input pair and latch NMOS were
+doubled (w = 4, 4 and 2 um), and the two pull-ups that the amplifier drives became standard
+threshold at w = 2 um. The nominal margins runs in economy then read 1.31 and 0.006 V at fs_hot
+and 1.33 and 0.09 V at sf_cold 1 ns after SAE, with 0 errors. The standard-threshold pull-ups
+raised the standby current at ff_hot from 0.19 to 0.57 uA (``signoff sim`` standby at ff_hot),
+within the 2 uA row.
