@@ -102,8 +102,9 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the drawn slice's own configuration first, then the macro's; both run even if the first fails
 signoff: build
-	signoff run $(CONFIG)
+	@status=0; signoff run signoff/bitslice.toml || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 # block check decks at typical, outside ci; the netlists are copied with $$ROOT filled in, as signoff does
 BLOCK_DECKS := $(wildcard benches/blocks/*_tb.sp)
