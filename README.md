@@ -42,8 +42,9 @@ bit slice, the datasheet and the planted faults (see `signoff/pending`).
 
 ## Commands
 
-The main job writes the full-rate checkerboard and the address check into the macro at the
-typical corner, reads them back and prints the access time and the count of wrong bits:
+The main job writes the full-rate checkerboard into the macro at the typical corner, reads it
+back and prints the access time and the count of wrong bits. It runs on the drawn bit slice's
+extraction and takes about 11 CPU minutes:
 
     make fullrate
 
@@ -51,14 +52,15 @@ The tests (the measurement code's unit tests, then the whole sign-off run at eve
 
     make test
 
-`make blocks` runs the block check decks under `benches/blocks/` at typical, outside CI.
+`make blocks` runs the block check decks under `benches/blocks/`, outside CI. `make layout` draws
+the bit slice in Magic (part of `make build`), and `make layout-image` redraws its picture.
 
 ## Tools
 
 The project needs the `signoff` command, which judges every row of the specification from the
 benches under `benches/`. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
 met or not built yet are listed with their reasons in `signoff/pending`, and CI prints that list.
-It also needs ngspice with XSPICE and `d_cosim`, Icarus Verilog, the SKY130 PDK under
+It also needs ngspice with XSPICE and `d_cosim`, Icarus Verilog, Magic, the SKY130 PDK under
 `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
 
 ## Layout of the repository
@@ -66,10 +68,11 @@ It also needs ngspice with XSPICE and `d_cosim`, Icarus Verilog, the SKY130 PDK 
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block; `array.spice` and `array_slice.spice` are typed out by `array.py` |
+| `layout/` | the bit slice drawn in Magic Tcl from the kit's device generators, and the script that draws its picture |
 | `rtl/` | the wake sequencer in synthesisable SystemVerilog |
 | `benches/` | the ngspice decks that signoff runs, their shared harness, and `patterns.py`, which writes their pin vectors |
 | `benches/blocks/` | block check decks, run by `make blocks` |
 | `measure/` | measurement code that reads the benches' waveforms |
-| `tests/` | unit tests of the measurement code; `tests/cases/` holds the generated bench inputs |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code; `tests/cases/` holds the generated bench inputs and `tests/faults/` the planted faults |
+| `signoff/` | the sign-off configurations of the macro and of the drawn slice, the locked limits and the pending list |
 | `doc/` | the design review, run records and design notes |
