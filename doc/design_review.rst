@@ -146,7 +146,9 @@ records.
      - serious
      - The time was found with ``rusage all`` first. The whole-macro benches run by gear at
        trtol 7, with one .ic a cell and the well junction as its capacitance; the margins
-       bench runs one main transient and a shorter offset search.
+       bench runs one main transient and a shorter offset search. The run fell from 322 to
+       205 CPU minutes, with the drawn slice and the faults in it, and is still 3% over, so
+       the budget stands in the pending list.
      - the step-control runs and the CPU time of every run of the final sign-off run, in the
        run records
    * - L2
@@ -172,7 +174,8 @@ records.
      - serious
      - A wrong read (the output latch 1 ns after SAE) and a lost write (the written node
        after the wordline falls) count as errors beside the margin.
-     - the ``margins_errors`` row on the same mismatch runs as the margins rows
+     - the ``margins_errors`` row on the same mismatch runs as the margins rows (0 in all
+       120); the nominal run at ss_cold in economy counts 1, which is pending
    * - L5
      - After extraction, nets inside the slice would take Magic's names, and an .ic on a
        missing node only warns, so the output latches would start balanced and the balanced

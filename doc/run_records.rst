@@ -1,17 +1,47 @@
 Run records
 ===========
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads,
-no layout yet). Each table names the run that made it.
+Each figure below names the run that made it. Unless a section says otherwise, the bit slice is
+the drawn slice's capacitance extraction and every other block is its hand-written schematic.
 
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit efef69c with an empty HOME, which ran
-``signoff run signoff/akimbo_ram.toml`` (81.7 minutes on 8 cores, 508 CPU minutes). Every row
-at every corner of the row, on the schematic. The verdict was SIGNOFF FAIL, because the
-economy rows at ss_cold and the four margins rows (one run of 120 gave no figure) were not
-yet in the pending list; they are now, with their reasons.
+``bash .ci/run`` in a fresh clone of commit 8e2caf1 with an empty HOME, which ran
+``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores.
+The run took 28.4 minutes and 205.4 CPU minutes (user and system time of the whole of
+``.ci/run``, as ``/usr/bin/time`` gave them), of which 194.7 were ngspice. The verdicts were SIGNOFF
+PASS for the slice and SIGNOFF OPEN for the macro, whose failed rows are all in the pending list.
+A run of the commit before (04fb83f, the same circuits and benches with a shorter pending list)
+gave the same figures in 28.5 minutes and 205.6 CPU minutes.
+
+The slice's own configuration: zero DRC errors, an LVS match of 71 devices and 26 ports, the
+layout fault caught, and its row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - SAE to Q into 20 fF, the worse of a read of 0 and a read of 1 through the drawn slice, timed by the timing block
+     - at most 1.5
+     - 0.69855
+     - ns
+     - ss_cold
+     - 0.3478
+     - 0.69855
+     - met
+
+The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
+words every status "on the schematic" because four blocks have no layout; the bit slice in these
+runs is extracted. The timing block's fault (``tests/faults/sae_write_end_tap.patch``) was
+caught.
 
 .. list-table::
    :header-rows: 1
@@ -34,67 +64,67 @@ yet in the pending list; they are now, with their reasons.
      - met on the schematic
    * - Full rate: clock edge to data out at 50% into 20 fF, slowest of the 64 reads (whole circuit)
      - at most 4.5
-     - 2.5675
+     - 3.0049
      - ns
      - ss_cold
-     - 1.3839
-     - 2.5675
+     - 1.577
+     - 3.0049
      - met on the schematic
    * - Economy at 25 MHz and vdd_eco: bits read back wrong after the inverse checkerboard is written to 32 words
      - at most 0
-     - 
+     - 96
      - bits
-     - 
-     - 
-     - 
-     - not measured
+     - sf_cold
+     - 0
+     - 96
+     - missed on the schematic
    * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
      - at most 12
-     - 
-     - ns
-     - 
-     - 
-     - 
-     - not measured
-   * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
-     - at least 40
-     - 
-     - mV
-     - 
-     - 
-     - 
-     - not measured
-   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
-     - at least 80
-     - 
-     - %
-     - 
-     - 
-     - 
-     - not measured
-   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
-     - at most 30
-     - 
-     - %
-     - 
-     - 
-     - 
-     - not measured
-   * - Half-selected cells that flip, every seed
-     - at most 0
-     - 
-     - cells
-     - 
-     - 
-     - 
-     - not measured
-   * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
-     - at most 30
-     - 26.923
+     - 7.1438
      - ns
      - ss_cold
-     - 25.775
-     - 26.923
+     - 3.2274
+     - 7.1438
+     - met on the schematic
+   * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
+     - at least 40
+     - 1019
+     - mV
+     - fs_hot mode=1, 3sigma of 30 samples
+     - 1019
+     - 1421.3
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
+     - at least 80
+     - 98.905
+     - %
+     - sf_cold mode=1 sample 5
+     - 98.905
+     - 99.582
+     - met on the schematic
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
+     - at most 30
+     - 13.049
+     - %
+     - fs_hot mode=0 sample 26
+     - 7.7327
+     - 13.049
+     - met on the schematic
+   * - Half-selected cells that flip, every seed
+     - at most 0
+     - 0
+     - cells
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
+     - at most 30
+     - 27.313
+     - ns
+     - ss_cold
+     - 25.958
+     - 27.313
      - met on the schematic
    * - At 100 MHz: bits of the first read after sleep that differ from the data written before sleep
      - at most 0
@@ -106,19 +136,19 @@ yet in the pending list; they are now, with their reasons.
      - met on the schematic
    * - Current from every supply in sleep with CLK held low and inputs static, from the settled end of a transient
      - at most 2
-     - 0.1965
+     - 0.5723
      - uA
      - ff_hot
-     - 0.1965
-     - 0.1965
+     - 0.5723
+     - 0.5723
      - met on the schematic
    * - Power at 100 MHz with an alternating pattern, the well-bias source included
      - at most 0.6
-     - 0.2662
+     - 0.378
      - mW
      - tt
-     - 0.2662
-     - 0.2662
+     - 0.378
+     - 0.378
      - met on the schematic
    * - Full rate at typical: bits read back wrong after the checkerboard
      - at most 0
@@ -178,19 +208,19 @@ yet in the pending list; they are now, with their reasons.
      - not measured
    * - Stretch: full-rate access at typical, drawn core extracted
      - at most 3
-     - 1.7361
+     - 2.0031
      - ns
      - tt
-     - 1.7361
-     - 1.7361
+     - 2.0031
+     - 2.0031
      - met on the schematic (stretch)
    * - Stretch: standby current at typical, 1.8 V and 85 C
      - at most 0.5
-     - 0.0504
+     - 0.0808
      - uA
      - tt temp=85
-     - 0.0504
-     - 0.0504
+     - 0.0808
+     - 0.0808
      - met on the schematic (stretch)
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
      - at most 0
@@ -200,7 +230,281 @@ yet in the pending list; they are now, with their reasons.
      - 0
      - 0
      - met on the schematic
+   * - Timing block: cycles with a wrong WLEN, SAE, WDEN or PCH_B when CEN and WEN take their values 0.5 ns before the edge (accesses, a CEN that rises at setup, READY low, CLAMP high)
+     - at most 0
+     - 0
+     - cycles
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: peak of SAE in a read that follows a write, as a share of the supply of the mode
+     - at least 90
+     - 101.4
+     - %
+     - ff_hot mode=0 temp=85
+     - 101.4
+     - 102.83
+     - met on the schematic
+   * - Timing block: width of SAE in a read that follows a write, its area over the supply
+     - at least 0.45
+     - 0.48492
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.48492
+     - 2.7284
+     - met on the schematic
+   * - Timing block with one sense amplifier on SAE: reads with the data lines 110 mV apart that leave the output latch wrong
+     - at most 0
+     - 0
+     - reads
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: width of WLEN in a read, the narrower of two, its area over the supply
+     - at least 0.21, at most 5
+     - 0.69262
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.69262
+     - 3.7289
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed
+     - at most 0
+     - 0
+     - errors
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
 
+The economy read-back at sf_cold and the CPU budget are not met and stand in the pending list.
+
+CPU time
+--------
+
+CPU time of each ngspice run of that sign-off run, read every 5 s from the process table (so
+within 5 s), with up to eight runs sharing the 8 cores. The total was 194.7 CPU minutes of
+ngspice, and 205.4 for the whole of ``.ci/run``, 3% over the 200 that a 2-core machine allows.
+A full-rate run is 11 to 13 CPU minutes against the plan's 10.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (bench, corner)
+     - CPU minutes
+   * - fullrate, tt
+     - 12.6
+   * - fullrate, ss_cold
+     - 12.2
+   * - fullrate, ff_hot
+     - 12.7
+   * - fullrate, fs_hot
+     - 11.2
+   * - fullrate, sf_cold
+     - 13.2
+   * - economy, tt
+     - 6.8
+   * - economy, ss_cold
+     - 6.6
+   * - economy, ff_hot
+     - 6.8
+   * - economy, fs_hot
+     - 6.2
+   * - economy, sf_cold
+     - 7.3
+   * - wake, tt
+     - 2.6
+   * - wake, ss_cold
+     - 2.7
+   * - wake, ff_hot
+     - 2.8
+   * - wake, fs_hot
+     - 2.5
+   * - wake, sf_cold
+     - 2.8
+   * - addressing, tt
+     - 3.8
+   * - power, tt
+     - 2.4
+   * - standby, ff_hot
+     - 1.2
+   * - standby, tt at 85 C
+     - 1.0
+   * - margins, 120 runs
+     - 74.2 in all, 27 to 48 s a run
+   * - timing, 20 runs
+     - 1.2 in all (runs under 5 s are undercounted)
+   * - timing with the planted fault, 20 runs
+     - 1.2 in all (as above)
+   * - bitslice read, 3 corners (its own configuration)
+     - 0.7
+
+Margins over mismatch
+---------------------
+
+The four margins rows and the error count over the 120 mismatch runs of that sign-off run, by
+corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense amplifier's input
+offset from the bench's search, resolved to 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Offset mean (mV)
+     - Offset sigma (mV)
+     - Offset range (mV)
+     - CLK to SAE, mean (ns)
+     - Errors
+   * - fs_hot, 0
+     - 32.9
+     - 31.6
+     - -31.6 to 107.7
+     - 1.837
+     - 0
+   * - fs_hot, 1
+     - 36.7
+     - 29.5
+     - -26.4 to 107.1
+     - 3.573
+     - 0
+   * - sf_cold, 0
+     - 27.7
+     - 29.4
+     - -23.2 to 96.8
+     - 1.961
+     - 0
+   * - sf_cold, 1
+     - 50.5
+     - 24.2
+     - 4.1 to 103.2
+     - 5.187
+     - 0
+
+The sigma stays at 24 to 32 mV, twice the plan's, and the drawn slice adds a mean of 28 to
+50 mV, against 6 to 8 mV on the schematic. The slice's routing is not alike on the two sides
+(the amplifier's inner nodes carry 7.8 and 6.5 fF, QLAT and QLAT_B 5.3 and 7.8 fF), which is the
+likely cause. The read margin, mean minus 3 sigma, is still 1019 mV at its worst.
+
+Against the whole macro, the margins bench's CLK to SAE in these runs lies within the spread of
+the macro's reads in economy (fs_hot 3.562 to 3.625 ns, sf_cold 5.182 to 5.562 ns, over the
+economy bench's 32 reads) and 26 and 13 ps below the macro's fastest read at full rate (fs_hot
+1.863 ns, sf_cold 1.974 ns, over the full-rate bench's 64 reads). The macro's own reads spread
+by 25 to 380 ps with the address, so the bench, which reads row 15 of one slice, is compared with
+that spread. At tt, ss_cold and ff_hot the nominal runs below give the bench's side.
+
+Nominal margins at the five corners
+-----------------------------------
+
+``make margins-corners`` after that sign-off run (``signoff sim signoff/akimbo_ram.toml margins
+--corner CORNER --samples 0 --at mode=MODE``), once for each corner and mode, with no mismatch
+sample. The last two columns compare CLK to SAE with the macro's reads in the sign-off run
+(median and range over the full-rate bench's 64 reads in mode 0 and the economy bench's 32 in
+mode 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Read margin (mV)
+     - Write level (%)
+     - Disturb (%)
+     - Errors
+     - Offset (mV)
+     - CLK to SAE, bench (ns)
+     - CLK to SAE, macro (ns)
+   * - tt, 0
+     - 1485
+     - 99.16
+     - 10.95
+     - 0
+     - 30.5
+     - 1.469
+     - 1.519 (1.498 to 1.527)
+   * - ss_cold, 0
+     - 1353
+     - 99.19
+     - 9.26
+     - 0
+     - 25.4
+     - 2.143
+     - 2.202 (2.174 to 2.246)
+   * - ff_hot, 0
+     - 1590
+     - 99.24
+     - 12.47
+     - 0
+     - 32.4
+     - 1.177
+     - 1.213 (1.195 to 1.224)
+   * - fs_hot, 0
+     - 1277
+     - 99.29
+     - 10.63
+     - 0
+     - 31.3
+     - 1.834
+     - 1.878 (1.863 to 1.903)
+   * - sf_cold, 0
+     - 1373
+     - 99.03
+     - 10.42
+     - 0
+     - 24.7
+     - 1.961
+     - 1.999 (1.974 to 2.017)
+   * - tt, 1
+     - 1166
+     - 99.02
+     - 9.76
+     - 0
+     - 32.7
+     - 3.374
+     - 3.478 (3.351 to 3.586)
+   * - ss_cold, 1
+     - 1095
+     - 99.44
+     - 7.91
+     - 1
+     - 64.8
+     - 5.216
+     - 5.452 (5.301 to 5.617)
+   * - ff_hot, 1
+     - 1236
+     - 99.59
+     - 11.49
+     - 0
+     - 29.8
+     - 2.473
+     - 2.498 (2.471 to 2.563)
+   * - fs_hot, 1
+     - 1114
+     - 99.33
+     - 9.40
+     - 0
+     - 37.1
+     - 3.572
+     - 3.595 (3.562 to 3.625)
+   * - sf_cold, 1
+     - 1099
+     - 99.40
+     - 8.15
+     - 0
+     - 48.4
+     - 5.190
+     - 5.319 (5.182 to 5.562)
+
+The bench's CLK to SAE is 13 to 31 ps below the macro's fastest read at full rate and lies within
+or 85 ps below the macro's range in economy, so the 30 ps match holds only against some of the
+macro's reads. The bench's SAE is a single read of row 15 with three dummy slices, and the macro's
+reads differ by up to 380 ps with the address. No further cause was found.
+
+The worst read margin at full rate is at fs_hot and in economy at ss_cold (1095 mV) with sf_cold
+next (1099 mV); the greatest disturb is at ff_hot at full rate (12.47%), outside the rows'
+corners, but far from the 30% limit. At ss_cold in economy one read left the output latch unset
+1 ns after SAE (the error count is 1), a corner outside the margins rows' fs_hot and sf_cold.
+It stands in the pending list.
 
 Step control and initial conditions
 -----------------------------------
@@ -338,7 +642,8 @@ Each block's shortest bench ran once, outside CI, at corners that the specificat
 allow but the lock does not hold: fast and hot at the low supply, slow and hot, slow and cold at
 the high supply, and the passives (res and cap) of the other extreme against slow and fast
 transistors. The corners were added to scratch copies of ``signoff/akimbo_ram.toml`` and
-``signoff/bitslice.toml`` and run with ``signoff sim`` on the extracted slice. The timing bench
+``signoff/bitslice.toml`` and run with ``signoff sim`` on the extracted slice, with the circuits of
+the sign-off run below. The timing bench
 runs each corner at 0 C and 85 C in both modes, so its corner temperature does not apply.
 
 .. list-table::
@@ -352,64 +657,41 @@ runs each corner at 0 C and 85 C in both modes, so its corner temperature does n
    * - x_ff_hot_low
      - ff, 1.62 V, 1.33 V, 85 C, low
      - every row met
-     - 0.655
+     - 0.488
      - 0
    * - x_ss_hot
      - ss, 1.62 V, 1.33 V, 85 C, high
      - every row met
-     - 0.952
+     - 0.691
      - 0
    * - x_ss_cold_high
      - ss, 1.98 V, 1.47 V, 0 C, high
      - every row met
-     - 0.622
+     - 0.441
      - 0
    * - x_ss_rc_low
      - ss, 1.62 V, 1.33 V, 0 C, low
      - every row met
-     - 0.970
+     - 0.699
      - 0
    * - x_ff_rc_high
      - ff, 1.98 V, 1.47 V, 85 C, high
      - every row met
-     - 0.489
+     - 0.348
      - 0
 
 Over the five crossings the timing bench gave 0 setup errors and 0 read errors, SAE's peak at
-101.4% or more, SAE at least 0.486 ns wide and WLEN 0.693 to 3.633 ns wide, the same bounds
-as at the locked corners. No block stopped working, so no crossing became a project row.
-
-Single benches at typical
--------------------------
-
-These ran with ``signoff sim signoff/akimbo_ram.toml BENCH --corner CORNER`` before the last
-changes to the benches: reltol was 1e-3 (now 2e-3), and the full-rate bench still held the
-address check (19 more writes and reads after the checkerboard, now the
-``addressing`` bench). The circuits were those of the sign-off run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench and corner
-     - Figures
-   * - fullrate, tt
-     - 0 bit errors over the 64 checkerboard reads and the 19 address-check reads, access
-       1.718 ns, CLK to SAE 1.418 ns, well dip 33.1 mV below VPWB; 69 CPU minutes
-   * - power, tt
-     - 0.2651 mW, 0 balanced storage nodes of 520
-   * - wake, tt
-     - 0 bit errors, wake 21.11 ns (release after a rising edge), 26.12 ns (after a falling
-       edge) and 26.11 ns (one-edge sleep)
-   * - standby, ff_hot
-     - 0.194 uA from VDD and 0.002 uA into VPWB with CLK held low, the well at 0.2 uV;
-       0.58 uA with CLK running. The bench's post stopped on a window that ended at the
-       last time point, so these figures were taken from the same waveform with the same
-       functions of ``measure/supply.py``, and the transient now runs 10 ns longer.
+101.4% or more, SAE at least 0.485 ns wide and WLEN 0.693 to 3.633 ns wide, the same bounds
+as at the locked corners. The address check ran at the crossings with the sense amplifier as it
+was before its pull-down devices were doubled and its set pull-ups changed, and was not run
+again. No block stopped working, so no crossing became a project row.
 
 Block check decks
 -----------------
 
-``make blocks`` at tt, the decks under ``benches/blocks/``:
+``make blocks``, the decks under ``benches/blocks/``. Apart from the well junction decks, these
+figures are from the first landing's netlists (commit efef69c) and were not run again; the
+timing block and the sense amplifier have changed since.
 
 .. list-table::
    :header-rows: 1
@@ -430,167 +712,4 @@ Block check decks
    * - wakeseq_tb
      - release edge to READY 10.59 ns with WAKE at 2, READY, FBB and CLAMP within 58 ps of
        each other at sleep entry, 0 errors over 37 checks
-
-Margins at the five corners
----------------------------
-
-``make margins-corners``: the margins bench with no mismatch (``signoff sim
-signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE``), once for each
-corner and mode, with the margins bench of the sign-off run.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner, mode
-     - Read margin (mV)
-     - Write level (%)
-     - Disturb (%)
-     - Flips
-     - Offset (mV)
-     - Wordline to SAE (ns)
-   * - tt, full rate
-     - 1790.7
-     - 99.24
-     - 10.88
-     - 0
-     - 1.33
-     - 0.959
-   * - ss_cold, full rate
-     - 1613.5
-     - 99.24
-     - 9.18
-     - 0
-     - -0.31
-     - 1.361
-   * - ff_hot, full rate
-     - 1934.6
-     - 99.35
-     - 12.13
-     - 0
-     - -2.13
-     - 0.716
-   * - fs_hot, full rate
-     - 1644.2
-     - 99.38
-     - 10.14
-     - 0
-     - -2.05
-     - 1.202
-   * - sf_cold, full rate
-     - 1622.4
-     - 99.32
-     - 9.60
-     - 0
-     - 0.39
-     - 1.258
-   * - tt, economy
-     - 1383.4
-     - 99.69
-     - 9.31
-     - 0
-     - 2.03
-     - 2.366
-   * - ss_cold, economy
-     - 1310.9
-     - 99.45
-     - 7.59
-     - 0
-     - 4.47
-     - 3.571
-   * - ff_hot, economy
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-     - not measured
-   * - fs_hot, economy
-     - 1380.9
-     - 99.47
-     - 9.40
-     - 0
-     - 0.74
-     - 2.495
-   * - sf_cold, economy
-     - 1289.3
-     - 99.44
-     - 7.89
-     - 0
-     - 2.27
-     - 3.824
-
-The worst read margin is at sf_cold in economy and at ss_cold at full rate, with sf_cold and
-fs_hot next; the plan expected fs_hot and sf_cold to be the worst. The write level lies between
-99.2% and 99.7% at every corner, so no corner stands out for it. The differential at SAE is
-far above the 110 mV that the plan asks for, because SAE fires at the end of a wordline pulse
-long enough to discharge the bitline almost fully; that costs access time and power, and is
-left for the polishing of the timing block.
-
-At ff_hot in economy the bench gave no figure: its offset search ran, but the main run found
-no SAE rise in the read of 0 (``measure tsae0 ... out of interval``). SAE there is a runt that
-peaks at 0.29 V in a read that follows a write, because the timing block ends the access too
-soon after the economy tap at that corner. The economy bench, whose reads mostly follow reads,
-read back without error at ff_hot. The case stands in the pending list.
-
-Against the whole macro at tt (R11), the bench's wordline-to-SAE and CLK-to-SAE delays came
-within 16 ps of the full-rate macro's (0.959 and 1.454 ns against 0.943 and 1.442 ns) and
-about 0.26 ns early in economy (2.366 and 3.307 ns against 2.627 and 3.562 ns); these macro
-figures came from a run of the macro without the wake sequencer, and the economy gap is not
-yet explained. The single full-rate run at tt above gave 1.418 ns from CLK to SAE.
-
-CPU time
---------
-
-CPU time of each ngspice run of that sign-off run, read every 10 s from the process table
-(so within 10 s), with up to ten runs sharing the 8 cores. The total was 497 CPU minutes of
-ngspice. A whole-macro run is 2 to 5 times the plan's 10 CPU minutes, and the margins runs
-about 1.7 minutes each against 0.4. The cost lies in about 200 accepted steps for each 10 ns
-cycle; fewer stages in the timing chain, a capacitor in place of the stiff well diode, and a
-shorter wordline pulse are the changes expected to bring the runs toward the budget.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run (bench, corner)
-     - CPU minutes
-   * - addressing, tt
-     - 9.2
-   * - economy, ff_hot
-     - 19.3
-   * - economy, fs_hot
-     - 21.9
-   * - economy, sf_cold
-     - 30.3
-   * - economy, ss_cold
-     - 20.7
-   * - economy, tt
-     - 17.9
-   * - fullrate, ff_hot
-     - 34.3
-   * - fullrate, fs_hot
-     - 36.5
-   * - fullrate, sf_cold
-     - 32.3
-   * - fullrate, ss_cold
-     - 35.4
-   * - fullrate, tt
-     - 36.1
-   * - power, tt
-     - 4.6
-   * - standby, ff_hot
-     - 1.6
-   * - standby, tt_temp_85
-     - 1.4
-   * - wake, ff_hot
-     - 5.5
-   * - wake, fs_hot
-     - 4.4
-   * - wake, sf_cold
-     - 4.7
-   * - wake, ss_cold
-     - 4.6
-   * - wake, tt
-     - 4.3
-   * - margins, 120 runs
-     - 172.2 in all, 2.2 the longest
 
