@@ -643,7 +643,7 @@ allow but the lock does not hold: fast and hot at the low supply, slow and hot, 
 the high supply, and the passives (res and cap) of the other extreme against slow and fast
 transistors. The corners were added to scratch copies of ``signoff/akimbo_ram.toml`` and
 ``signoff/bitslice.toml`` and run with ``signoff sim`` on the extracted slice, with the circuits of
-the sign-off run below. The timing bench
+the sign-off run above. The timing bench
 runs each corner at 0 C and 85 C in both modes, so its corner temperature does not apply.
 
 .. list-table::
