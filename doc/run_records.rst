@@ -13,7 +13,10 @@ The run took 28.4 minutes and 205.4 CPU minutes (user and system time of the who
 ``.ci/run``, as ``/usr/bin/time`` gave them), of which 194.7 were ngspice. The verdicts were SIGNOFF
 PASS for the slice and SIGNOFF OPEN for the macro, whose failed rows are all in the pending list.
 A run of the commit before (04fb83f, the same circuits and benches with a shorter pending list)
-gave the same figures in 28.5 minutes and 205.6 CPU minutes.
+gave the same figures in 28.5 minutes and 205.6 CPU minutes, and a run of commit 02f97d4
+(the same circuits and benches, with the documents and the pending list changed) gave the same
+verdicts in 27.4 minutes and 197.7 CPU minutes. The CPU time of the same run varies by about 4%,
+and two of the three runs were over 200 CPU minutes, so the budget stays in the pending list.
 
 The slice's own configuration: zero DRC errors, an LVS match of 71 devices and 26 ports, the
 layout fault caught, and its row:
