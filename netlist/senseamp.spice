@@ -1,12 +1,12 @@
 .subckt senseamp dl dlb sae q qlat qlat_b vdd vss
 
 * input pair and tail
-xtail tail    sae vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtail tail    sae vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ w = 4 with the pair and latch doubled, to pull an output through 12 fF of drawn wiring in time
 xindl drain_dl  dl  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long channel for 10 to 15 mV offset sigma
 xindlb drain_dlb dlb tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ long channel for 10 to 15 mV offset sigma
 
 * cross-coupled latch
-xndl  out_dl  out_dlb drain_dl  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndl  out_dl  out_dlb drain_dl  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ doubled with the tail
 xndlb out_dlb out_dl  drain_dlb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpdl  out_dl  out_dlb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xpdlb out_dlb out_dl  vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
