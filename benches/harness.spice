@@ -7,6 +7,11 @@
 * beyond its fourth digit (0.2651 against 0.2652 mW)
 .options klu reltol=2e-3
 
+* device bypass skips re-evaluating a transistor whose terminal voltages have not moved, most of the
+* array's cells in any step. it took a fifth off the full-rate bench at tt and moved its access by
+* 1 ps and the power bench's figure by 0.1% (run records, step control)
+.options bypass=1
+
 * gear integration: at trtol 7 the trapezoidal rule rang on the clock net (0.1 V from step to
 * step) and the full-rate bench dropped reads that it made at trtol 1; gear kept every read and came
 * within 25 ps of trtol 1 on each access (run records, step control)

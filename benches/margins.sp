@@ -20,6 +20,10 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .csparam t0={t0}
 .csparam edge={edge}
 
+* klu and device bypass took a third off a run at tt and moved no figure by more than 0.2 mv,
+* 0.002% or 1 ps (run records, step control)
+.options klu bypass=1
+
 * supplies, with their own for the input buffers
 vdd vdd 0 {vsup}
 vss vss 0 0

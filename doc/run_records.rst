@@ -638,6 +638,82 @@ that tolerance. Gear integration at trtol 7 kept every read, came within 25 ps o
 access and within 1.5% on power, and takes about a third of the CPU time, and the whole-macro
 benches use it.
 
+Device bypass and the other options
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``rusage all`` on the full-rate bench at tt (a copy of a ``signoff sim`` run folder of commit
+c1a5734, run with signoff's start-up file) put 565 of its 710 s of transient into loading the
+matrix, over 10290 accepted and 2933 rejected time points and 75265 iterations. The options below
+were each tried on a copy of the deck, first over its first 240 ns, then over the whole run where
+the short run looked worth it. CPU time is the ngspice process's user time on the shared machine,
+so within about 15%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt, options added
+     - CPU seconds
+     - Figures against the same deck without the change
+     - Taken
+   * - full rate, bypass
+     - 567 against 714
+     - 0 errors, access 2.0019 against 2.0031 ns, CLK to SAE 1.5265 ns in both, well dip 32.41
+       against 32.75 mV
+     - yes
+   * - economy, bypass
+     - 301 against 388
+     - 0 errors, access 4.5226 against 4.5187 ns, CLK to SAE 3.5862 against 3.5861 ns
+     - yes
+   * - power, bypass
+     - 134
+     - 0.3775 against 0.3780 mW
+     - yes
+   * - wake, bypass
+     - 
+     - 26.3858 against 26.3934 ns (the sign-off run of commit 04fb83f)
+     - yes
+   * - standby at ff_hot, bypass
+     - 
+     - 0.5766 against 0.5723 uA (as above)
+     - yes
+   * - full rate, bypass and trtol 12
+     - 449
+     - access 1.9602 ns, CLK to SAE 1.5712 ns, 45 ps off
+     - no
+   * - full rate, bypass and chgtol 1e-13
+     - 246
+     - a read at 670 ns fired no SAE
+     - no
+   * - full rate over 240 ns, bypass and itl4 of 4 or 30
+     - 98, as bypass alone
+     - the same time points and iterations, so no step was cut for want of convergence
+     - no
+   * - full rate over 240 ns, bypass and abstol 1e-10, or vntol 1e-5
+     - 94 and 104 against 98
+     - 
+     - no
+   * - margins, klu and bypass
+     - 24.3 against 31.3 (mode 0), 24.0 against 43.9 (mode 1)
+     - read margin 1485.28 against 1485.38 mV and 1166.37 against 1166.25 mV, offset within
+       0.01 mV, CLK to SAE within 0.5 ps
+     - yes
+   * - margins at fs_hot economy, seed 1: klu, bypass and chgtol 1e-13
+     - 22.3 against 35.6
+     - CLK to SAE 62 ps late
+     - no
+   * - as above, klu, bypass and gear
+     - 23.2
+     - CLK to SAE 29 ps late, no faster than klu and bypass (23.1)
+     - no
+   * - as above, klu, bypass, trtol 1 and a step limit of per/50
+     - 28.8
+     - offset 46.0 against 51.0 mV
+     - no
+
+The rejected time points are those of the truncation error, as the itl4 runs show, and chgtol
+and trtol, which set that error, moved the delays. Device bypass and, in the margins bench, klu
+were taken. Both whole-macro benches and the margins bench keep their step control.
+
 Crossings
 ---------
 
