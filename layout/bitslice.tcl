@@ -10,7 +10,7 @@ set write_enable_w 2
 set write_data_w 2
 set data_inverter_pw 0.84
 set data_inverter_nw 0.42
-set tail_w 4
+set tail_w 2  ;# a half width too, split for the mirror
 set input_w 2  ;# the matched pairs are split in two, so these are half widths
 set input_l 0.3
 set latch_nw 1
@@ -106,78 +106,80 @@ foreach column {0 1 2 3} {
 }
 lappend rows [list mux_n n $devices]
 
-# write driver stacks and the amplifier's tail
+# the amplifier's rows mirror about the axis between slots 2 and 3, a device on one side
+# listed with its contacts swapped against its twin, so that each net of a pair sees the
+# same devices and, with its trunk mirrored, the same wiring as its twin
+set axis 720
+
+# write driver stacks around the amplifier's tail, split in two for the mirror
 lappend rows [list write n [list \
     [list xwd_xen0 $nfet $write_enable_w 0.15 dl wden xwd_n0] \
     [list xwd_xdn0 $nfet $write_data_w 0.15 xwd_n0 xwd_d_b vss] \
-    [list xwd_xen1 $nfet $write_enable_w 0.15 dlb wden xwd_n1] \
-    [list xwd_xdn1 $nfet $write_data_w 0.15 xwd_n1 d vss] \
+    [list xsa_xtail_a $nfet $tail_w 0.15 xsa_tail sae vss] \
+    [list xsa_xtail_b $nfet $tail_w 0.15 vss sae xsa_tail] \
+    [list xwd_xdn1 $nfet $write_data_w 0.15 vss d xwd_n1] \
+    [list xwd_xen1 $nfet $write_enable_w 0.15 xwd_n1 wden dlb] \
     [list xwd_xni $nfet $data_inverter_nw 0.15 xwd_d_b d vss] \
-    [list xsa_xtail $nfet $tail_w 0.15 xsa_tail sae vss] \
     tap]]
 
-# the amplifier's inner precharge sits between the tail and the pair; a slot is left empty
-# before the high-threshold data inverter
+# the amplifier's inner precharge either side of the axis
 lappend rows [list amp_precharge p [list \
+    tap \
+    [list xsa_xptail $pfet $tail_precharge_w 0.15 vdd sae xsa_tail] \
     [list xsa_xpidl $pfet $inner_precharge_w 0.15 xsa_drain_dl sae vdd] \
-    [list xsa_xpidlb $pfet $inner_precharge_w 0.15 xsa_drain_dlb sae vdd] \
-    [list xsa_xptail $pfet $tail_precharge_w 0.15 xsa_tail sae vdd] \
-    tap - \
+    [list xsa_xpidlb $pfet $inner_precharge_w 0.15 vdd sae xsa_drain_dlb] \
+    - \
     [list xwd_xpi $hvt $data_inverter_pw 0.15 xwd_d_b d vdd]]]
 
-# input pair: two fingers each in the order a b b a, common centroid, with shorted dummies at
-# the ends, every finger in the same orientation with its drain on the left, so that dl and dlb
-# see the same gate, drain and source
+# input pair: two fingers each, a b a b between shorted dummies. the common centroid of a b b a
+# is given up because only a b a b mirrors dl onto dlb.
 lappend rows [list input n [list \
     [list xsa_dummy_in0 $nfet $input_w $input_l vss vss vss] \
     [list xsa_xindl_a $nfet $input_w $input_l xsa_drain_dl dl xsa_tail] \
     [list xsa_xindlb_a $nfet $input_w $input_l xsa_drain_dlb dlb xsa_tail] \
-    [list xsa_xindlb_b $nfet $input_w $input_l xsa_drain_dlb dlb xsa_tail] \
-    [list xsa_xindl_b $nfet $input_w $input_l xsa_drain_dl dl xsa_tail] \
+    [list xsa_xindl_b $nfet $input_w $input_l xsa_tail dl xsa_drain_dl] \
+    [list xsa_xindlb_b $nfet $input_w $input_l xsa_tail dlb xsa_drain_dlb] \
     [list xsa_dummy_in1 $nfet $input_w $input_l vss vss vss] \
     tap]]
 
-# latch nmos pair, a b b a with dummies like the input pair
+# latch nmos pair, a b a b with dummies like the input pair
 lappend rows [list latch_n n [list \
     [list xsa_dummy_ln0 $nfet $latch_nw 0.15 vss vss vss] \
     [list xsa_xndl_a $nfet $latch_nw 0.15 xsa_out_dl xsa_out_dlb xsa_drain_dl] \
     [list xsa_xndlb_a $nfet $latch_nw 0.15 xsa_out_dlb xsa_out_dl xsa_drain_dlb] \
-    [list xsa_xndlb_b $nfet $latch_nw 0.15 xsa_out_dlb xsa_out_dl xsa_drain_dlb] \
-    [list xsa_xndl_b $nfet $latch_nw 0.15 xsa_out_dl xsa_out_dlb xsa_drain_dl] \
+    [list xsa_xndl_b $nfet $latch_nw 0.15 xsa_drain_dl xsa_out_dlb xsa_out_dl] \
+    [list xsa_xndlb_b $nfet $latch_nw 0.15 xsa_drain_dlb xsa_out_dl xsa_out_dlb] \
     [list xsa_dummy_ln1 $nfet $latch_nw 0.15 vss vss vss] \
     tap]]
 
-# latch pmos pair, a b b a with dummies, then the amplifier's output precharge
+# latch pmos pair, a b a b between the amplifier's output precharge
 lappend rows [list latch_p p [list \
-    [list xsa_dummy_lp0 $pfet $latch_pw 0.15 vdd vdd vdd] \
+    [list xsa_xprdl $pfet $amp_precharge_w 0.15 xsa_out_dl sae vdd] \
     [list xsa_xpdl_a $pfet $latch_pw 0.15 xsa_out_dl xsa_out_dlb vdd] \
     [list xsa_xpdlb_a $pfet $latch_pw 0.15 xsa_out_dlb xsa_out_dl vdd] \
-    [list xsa_xpdlb_b $pfet $latch_pw 0.15 xsa_out_dlb xsa_out_dl vdd] \
-    [list xsa_xpdl_b $pfet $latch_pw 0.15 xsa_out_dl xsa_out_dlb vdd] \
-    [list xsa_dummy_lp1 $pfet $latch_pw 0.15 vdd vdd vdd] \
-    [list xsa_xprdl $pfet $amp_precharge_w 0.15 xsa_out_dl sae vdd] \
-    [list xsa_xprdlb $pfet $amp_precharge_w 0.15 xsa_out_dlb sae vdd]]]
+    [list xsa_xpdl_b $pfet $latch_pw 0.15 vdd xsa_out_dlb xsa_out_dl] \
+    [list xsa_xpdlb_b $pfet $latch_pw 0.15 vdd xsa_out_dl xsa_out_dlb] \
+    [list xsa_xprdlb $pfet $amp_precharge_w 0.15 vdd sae xsa_out_dlb]]]
 
-# high-threshold output latch and q driver
+# output latch, the q driver on the side of qlat_b, which drives it
 lappend rows [list output_p p [list \
+    tap \
     [list xsa_xsetp1 $pfet $output_set_pw 0.15 qlat xsa_out_dl vdd] \
     [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
-    [list xsa_xrstp2 $hvt $output_latch_w 0.15 qlat_b qlat vdd] \
-    [list xsa_xrstp1 $pfet $output_set_pw 0.15 qlat_b xsa_out_dlb vdd] \
+    [list xsa_xrstp2 $hvt $output_latch_w 0.15 vdd qlat qlat_b] \
+    [list xsa_xrstp1 $pfet $output_set_pw 0.15 vdd xsa_out_dlb qlat_b] \
     [list xsa_xqp_a $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_b $hvt $q_pw 0.15 q qlat_b vdd] \
-    [list xsa_xqp_c $hvt $q_pw 0.15 q qlat_b vdd] \
-    tap]]
+    [list xsa_xqp_c $hvt $q_pw 0.15 q qlat_b vdd]]]
 
-# output latch nmos and the q driver
 lappend rows [list output_n n [list \
-    [list xsa_xsetn2 $nfet $output_latch_w 0.15 xsa_set xsa_out_dl vss] \
-    [list xsa_xsetn1 $nfet $output_latch_w 0.15 qlat qlat_b xsa_set] \
+    tap \
+    [list xsa_xsetn2 $nfet $output_latch_w 0.15 vss xsa_out_dl xsa_set] \
+    [list xsa_xsetn1 $nfet $output_latch_w 0.15 xsa_set qlat_b qlat] \
     [list xsa_xrstn1 $nfet $output_latch_w 0.15 qlat_b qlat xsa_reset] \
     [list xsa_xrstn2 $nfet $output_latch_w 0.15 xsa_reset xsa_out_dlb vss] \
     [list xsa_xqn_a $nfet $q_nw 0.15 q qlat_b vss] \
-    [list xsa_xqn_b $nfet $q_nw 0.15 q qlat_b vss] \
-    tap]]
+    [list xsa_xqn_b $nfet $q_nw 0.15 q qlat_b vss]]]
 
 # quarter well switch, nmos
 lappend rows [list well_n n [list \
@@ -241,51 +243,150 @@ foreach channel [lsort -integer [array names pins]] {
     }
 }
 
-# trunks, longest first, each in the free slot nearest its mean position
+# the amplifier's pairs, each net on the side of dl first and listed from the outside in, and
+# its nets that are their own mirror image
+set pairs {{dl dlb} {qlat qlat_b} {xsa_set xsa_reset} {xsa_out_dl xsa_out_dlb} {xsa_drain_dl xsa_drain_dlb}}
+set centred {xsa_tail sae}
+
+# trunks on a grid with a slot on the amplifier's axis. the pairs come first, from the inside
+# out, each in the two free slots mirrored about the axis nearest its pins. the tail and sae
+# follow, each on the axis or else on two trunks mirrored about it, because a single trunk
+# beside the axis coupled sae into one side of the amplifier only. the rest come last, longest
+# first, each in the free slot nearest its mean position
+set trunk_origin [expr {$axis - 5 * $trunk_pitch}]
+set trunk_slots {}
+
+proc slot_free {slot from to} {
+    global trunk_slots
+    foreach taken [lindex $trunk_slots $slot] {
+        lassign $taken taken_from taken_to
+        if {$from <= $taken_to && $to >= $taken_from} { return 0 }
+    }
+    return 1
+}
+
+proc take_slot {net slot from to} {
+    global trunk_slots trunk trunk_origin trunk_pitch
+    while {[llength $trunk_slots] <= $slot} { lappend trunk_slots {} }
+    lset trunk_slots $slot [concat [lindex $trunk_slots $slot] [list [list $from $to]]]
+    lappend trunk($net) [expr {$trunk_origin + $slot * $trunk_pitch}]
+}
+
+set axis_slot [expr {($axis - $trunk_origin) / $trunk_pitch}]
+foreach pair [lreverse $pairs] {
+    lassign $pair net twin
+    set from [expr {min($first($net), $first($twin))}]
+    set to [expr {max($last($net), $last($twin))}]
+    if {$from == $to} continue
+    set left_mean [expr {min($xsum($net) / $xcount($net), $xsum($twin) / $xcount($twin))}]
+    set right_mean [expr {max($xsum($net) / $xcount($net), $xsum($twin) / $xcount($twin))}]
+    set best -1
+    for {set offset 1} {$offset <= $axis_slot} {incr offset} {
+        set left [expr {$axis_slot - $offset}]
+        set right [expr {$axis_slot + $offset}]
+        if {![slot_free $left $from $to] || ![slot_free $right $from $to]} continue
+        set cost [expr {abs($trunk_origin + $left * $trunk_pitch - $left_mean) + \
+            abs($trunk_origin + $right * $trunk_pitch - $right_mean)}]
+        if {$best < 0 || $cost < $best_cost} {
+            set best $offset
+            set best_cost $cost
+        }
+    }
+    if {$best < 0} { error "no mirrored trunk slots for $net and $twin" }
+    if {$xsum($net) / $xcount($net) <= $xsum($twin) / $xcount($twin)} {
+        take_slot $net [expr {$axis_slot - $best}] $from $to
+        take_slot $twin [expr {$axis_slot + $best}] $from $to
+    } else {
+        take_slot $twin [expr {$axis_slot - $best}] $from $to
+        take_slot $net [expr {$axis_slot + $best}] $from $to
+    }
+}
+foreach net $centred {
+    if {[slot_free $axis_slot $first($net) $last($net)]} {
+        take_slot $net $axis_slot $first($net) $last($net)
+        continue
+    }
+    for {set offset 1} {$offset <= $axis_slot} {incr offset} {
+        set left [expr {$axis_slot - $offset}]
+        set right [expr {$axis_slot + $offset}]
+        if {[slot_free $left $first($net) $last($net)] && [slot_free $right $first($net) $last($net)]} {
+            take_slot $net $left $first($net) $last($net)
+            take_slot $net $right $first($net) $last($net)
+            break
+        }
+    }
+    if {![info exists trunk($net)]} { error "no trunk slots about the axis for $net" }
+}
+
 set spans {}
 foreach net [array names first] {
-    if {$last($net) > $first($net)} {
+    if {$last($net) > $first($net) && ![info exists trunk($net)]} {
         lappend spans [list $net [expr {$last($net) - $first($net)}]]
     }
 }
-set trunk_slots {}
 foreach span [lsort -integer -decreasing -index 1 $spans] {
     set net [lindex $span 0]
     set mean [expr {$xsum($net) / $xcount($net)}]
     set best -1
     for {set slot 0} {$slot < 60} {incr slot} {
-        set free 1
-        foreach taken [lindex $trunk_slots $slot] {
-            lassign $taken from to
-            if {$first($net) <= $to && $last($net) >= $from} { set free 0 }
-        }
-        if {$free && ($best < 0 || abs(60 + $slot * $trunk_pitch - $mean) < abs(60 + $best * $trunk_pitch - $mean))} {
+        if {[slot_free $slot $first($net) $last($net)] && ($best < 0 || \
+            abs($trunk_origin + $slot * $trunk_pitch - $mean) < abs($trunk_origin + $best * $trunk_pitch - $mean))} {
             set best $slot
         }
     }
-    while {[llength $trunk_slots] <= $best} { lappend trunk_slots {} }
-    lset trunk_slots $best [concat [lindex $trunk_slots $best] [list [list $first($net) $last($net)]]]
-    set trunk($net) [expr {60 + $best * $trunk_pitch}]
+    take_slot $net $best $first($net) $last($net)
 }
 
-# tracks by the left-edge rule: a net's track covers its pins and its trunk
+# tracks by the left-edge rule: a net's track covers its pins and its trunk. the pairs and
+# centred nets of a channel take one block of adjacent tracks, free over all their spans and
+# nested so that twins lie at equal distances from the block's middle, where the centred nets
+# go. adjacent pairs coupled sae into the upper net only.
 for {set channel 0} {$channel < $channel_count} {incr channel} {
-    set intervals {}
+    array unset extent
     foreach net [lsort -unique [lmap pin $pins($channel) {lindex $pin 0}]] {
         set xs {}
         foreach pin $pins($channel) {
             if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] }
         }
-        if {[info exists trunk($net)]} { lappend xs $trunk($net) }
-        lappend intervals [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        if {[info exists trunk($net)]} { lappend xs {*}$trunk($net) }
+        set extent($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set upper {}
+    set lower {}
+    foreach pair $pairs {
+        lassign $pair net twin
+        if {[info exists extent($net)] && [info exists extent($twin)]} {
+            lappend upper $net
+            set lower [linsert $lower 0 $twin]
+        }
+    }
+    set block [concat $upper [lmap net $centred {expr {[info exists extent($net)] ? $net : [continue]}}] $lower]
+    set units {}
+    if {[llength $block] > 0} {
+        lappend units [list $block [tcl::mathfunc::min {*}[lmap net $block {lindex $extent($net) 0}]] \
+            [tcl::mathfunc::max {*}[lmap net $block {lindex $extent($net) 1}]]]
+    }
+    foreach net [lsort [array names extent]] {
+        if {$net ni $block} { lappend units [list [list $net] {*}$extent($net)] }
     }
     set ends {}
-    foreach interval [lsort -integer -index 1 $intervals] {
-        lassign $interval net left right
+    foreach unit [lsort -integer -index 1 $units] {
+        lassign $unit nets left right
         set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] + 120 > $left} { incr track }
-        if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
-        set track_of($channel,$net) [list $track $left $right]
+        while {1} {
+            set free 1
+            for {set next $track} {$next < $track + [llength $nets]} {incr next} {
+                if {$next < [llength $ends] && [lindex $ends $next] + 120 > $left} { set free 0 }
+            }
+            if {$free} break
+            incr track
+        }
+        foreach net $nets {
+            while {[llength $ends] <= $track} { lappend ends 0 }
+            lset ends $track $right
+            set track_of($channel,$net) [list $track {*}$extent($net)]
+            incr track
+        }
     }
     set tracks($channel) [llength $ends]
 }
@@ -301,6 +402,7 @@ load bitslice -force
 set y 0
 set row_index 0
 set well_boxes {}
+set hvt_group 0
 foreach row $rows {
     lassign $row row_name kind devices
     set top_channel [expr {2 * $row_index}]
@@ -329,6 +431,7 @@ foreach row $rows {
     foreach device $devices {
         set x [expr {120 + $slot * $slot_pitch}]
         incr slot
+        if {[llength $device] == 1} { incr hvt_group }
         if {$device eq "-"} continue
         if {$device eq "tap"} {
             set center [expr {$diff_top - 41}]
@@ -361,8 +464,10 @@ foreach row $rows {
         set row_bottom [expr {min($row_bottom, $origin_y + $dlly)}]
         set row_left [expr {min($row_left, $x + $dllx)}]
         set row_right [expr {max($row_right, $x + $durx)}]
-        if {$model eq $hvt} {
-            lappend hvt_boxes($row_index) [list [expr {$x + $dllx - 40}] [expr {$origin_y + $dlly - 40}] \
+        if {$model ne $hvt} {
+            incr hvt_group
+        } else {
+            lappend hvt_boxes($row_index,$hvt_group) [list [expr {$x + $dllx - 40}] [expr {$origin_y + $dlly - 40}] \
                 [expr {$x + $durx + 40}] [expr {$contact_y + 40}]]
         }
     }
@@ -393,7 +498,8 @@ foreach well $well_boxes {
 }
 paint_box nwell {*}[lrange $previous 1 end]
 
-# the high-threshold implant as one box a row, since the devices' own are too close to space
+# the high-threshold implant as one box over each run of such devices in a row, since the
+# devices' own are too close to space, and none over a standard device between them
 foreach key [array names hvt_boxes] {
     set areas $hvt_boxes($key)
     paint_box hvtp [tcl::mathfunc::min {*}[lmap a $areas {lindex $a 0}]] \
@@ -423,14 +529,15 @@ for {set channel 0} {$channel < $channel_count} {incr channel} {
     }
 }
 foreach net [array names trunk] {
-    set x $trunk($net)
     set top [tcl::mathfunc::max {*}$trunk_ends($net)]
     set bottom [tcl::mathfunc::min {*}$trunk_ends($net)]
-    paint_box metal3 [expr {$x - 33}] [expr {$bottom - 33}] [expr {$x + 33}] [expr {$top + 33}]
-    foreach ty $trunk_ends($net) {
-        paint_box via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
+    foreach x $trunk($net) {
+        paint_box metal3 [expr {$x - 33}] [expr {$bottom - 33}] [expr {$x + 33}] [expr {$top + 33}]
+        foreach ty $trunk_ends($net) {
+            paint_box via2 [expr {$x - 28}] [expr {$ty - 28}] [expr {$x + 28}] [expr {$ty + 28}]
+        }
     }
-    set label_at($net) [list $x [expr {$top - 60}] metal3]
+    set label_at($net) [list [lindex $trunk($net) 0] [expr {$top - 60}] metal3]
 }
 
 # ports and probed nets, labelled on their metal
