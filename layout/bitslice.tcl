@@ -10,7 +10,7 @@ set write_enable_w 2
 set write_data_w 2
 set data_inverter_pw 0.84
 set data_inverter_nw 0.42
-set tail_w 2  ;# a half width too, split for the mirror
+set tail_w 3  ;# a half width too, split for the mirror
 set input_w 2  ;# the matched pairs are split in two, so these are half widths
 set input_l 0.3
 set latch_nw 1
@@ -19,7 +19,8 @@ set amp_precharge_w 0.84
 set inner_precharge_w 0.42
 set tail_precharge_w 0.42
 set output_latch_w 1
-set output_set_pw 2  ;# the pull-ups that the amplifier drives, to set the latch through the drawn wiring
+set output_keeper_w 0.42
+set output_set_pw 3  ;# the pull-ups that the amplifier drives, to set the latch through the drawn wiring
 set q_pw 1  ;# the q driver is split too, to keep its rows as short as the latch's
 set q_nw 0.75
 set well_inverter_w 0.42
@@ -165,8 +166,8 @@ lappend rows [list latch_p p [list \
 lappend rows [list output_p p [list \
     tap \
     [list xsa_xsetp1 $pfet $output_set_pw 0.15 qlat xsa_out_dl vdd] \
-    [list xsa_xsetp2 $hvt $output_latch_w 0.15 qlat qlat_b vdd] \
-    [list xsa_xrstp2 $hvt $output_latch_w 0.15 vdd qlat qlat_b] \
+    [list xsa_xsetp2 $hvt $output_keeper_w 0.15 qlat qlat_b vdd] \
+    [list xsa_xrstp2 $hvt $output_keeper_w 0.15 vdd qlat qlat_b] \
     [list xsa_xrstp1 $pfet $output_set_pw 0.15 vdd xsa_out_dlb qlat_b] \
     [list xsa_xqp_a $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_b $hvt $q_pw 0.15 q qlat_b vdd] \
@@ -243,9 +244,11 @@ foreach channel [lsort -integer [array names pins]] {
     }
 }
 
-# the amplifier's pairs, each net on the side of dl first and listed from the outside in, and
-# its nets that are their own mirror image
-set pairs {{dl dlb} {qlat qlat_b} {xsa_set xsa_reset} {xsa_out_dl xsa_out_dlb} {xsa_drain_dl xsa_drain_dlb}}
+# the amplifier's pairs from the outside in, the net whose trunk goes left first, and its nets
+# that are their own mirror image. the output latch's pair is crossed, so qlat_b runs beside
+# out_dl and qlat beside out_dlb, each pair of neighbours falling together. run the other way,
+# qlat_b rose beside a falling out_dlb, and that slowed a read of 0 at ss_cold in economy.
+set pairs {{dl dlb} {qlat_b qlat} {xsa_set xsa_reset} {xsa_out_dl xsa_out_dlb} {xsa_drain_dl xsa_drain_dlb}}
 set centred {xsa_tail sae}
 
 # trunks on a grid with a slot on the amplifier's axis. the pairs come first, from the inside
@@ -278,8 +281,8 @@ foreach pair [lreverse $pairs] {
     set from [expr {min($first($net), $first($twin))}]
     set to [expr {max($last($net), $last($twin))}]
     if {$from == $to} continue
-    set left_mean [expr {min($xsum($net) / $xcount($net), $xsum($twin) / $xcount($twin))}]
-    set right_mean [expr {max($xsum($net) / $xcount($net), $xsum($twin) / $xcount($twin))}]
+    set left_mean [expr {$xsum($net) / $xcount($net)}]
+    set right_mean [expr {$xsum($twin) / $xcount($twin)}]
     set best -1
     for {set offset 1} {$offset <= $axis_slot} {incr offset} {
         set left [expr {$axis_slot - $offset}]
@@ -293,13 +296,8 @@ foreach pair [lreverse $pairs] {
         }
     }
     if {$best < 0} { error "no mirrored trunk slots for $net and $twin" }
-    if {$xsum($net) / $xcount($net) <= $xsum($twin) / $xcount($twin)} {
-        take_slot $net [expr {$axis_slot - $best}] $from $to
-        take_slot $twin [expr {$axis_slot + $best}] $from $to
-    } else {
-        take_slot $twin [expr {$axis_slot - $best}] $from $to
-        take_slot $net [expr {$axis_slot + $best}] $from $to
-    }
+    take_slot $net [expr {$axis_slot - $best}] $from $to
+    take_slot $twin [expr {$axis_slot + $best}] $from $to
 }
 foreach net $centred {
     if {[slot_free $axis_slot $first($net) $last($net)]} {

@@ -11,14 +11,15 @@ The slice is drawn by ``layout/bitslice.tcl`` as rows of single-finger devices f
 generators, on a 1.2 um slot, so each column of precharge, equalize and mux devices sits on
 the array's 2.4 um column pitch. A channel router joins them. Gate stubs in metal1 rise to
 metal2 tracks above their row, drain and source stubs fall to tracks below it, and nets that
-reach several channels run on metal3 trunks. The slice is 9.93 um wide and 67.9 um tall
-(674.5 um2), because the trunks take slightly more than the 9.6 um of four columns.
+reach several channels run on metal3 trunks. The slice is 9.93 um wide and 74.4 um tall
+(738 um2), because the trunks take slightly more than the 9.6 um of four columns.
 
-The amplifier's input pair and its two latch pairs are each split into two fingers, placed
-a b b a between shorted dummies, in one orientation, so DL and DLB see the same devices and
-the same wiring inside the pair.
+The amplifier's input pair and its two latch pairs are each split into two fingers. The
+amplifier is now drawn as a mirror image about one axis, and its wiring is given in the note on
+the amplifier offset and output latch timing on the drawn slice.
 
-Extraction (capacitance only) gives far more wiring than the schematic's estimates:
+Extraction (capacitance only) of the first drawn slice gave far more wiring than the
+schematic's estimates:
 
 .. list-table::
    :header-rows: 1
