@@ -281,15 +281,15 @@ foreach pair [lreverse $pairs] {
     set from [expr {min($first($net), $first($twin))}]
     set to [expr {max($last($net), $last($twin))}]
     if {$from == $to} continue
-    set left_mean [expr {$xsum($net) / $xcount($net)}]
-    set right_mean [expr {$xsum($twin) / $xcount($twin)}]
+    set net_mean [expr {$xsum($net) / $xcount($net)}]
+    set twin_mean [expr {$xsum($twin) / $xcount($twin)}]
     set best -1
     for {set offset 1} {$offset <= $axis_slot} {incr offset} {
         set left [expr {$axis_slot - $offset}]
         set right [expr {$axis_slot + $offset}]
         if {![slot_free $left $from $to] || ![slot_free $right $from $to]} continue
-        set cost [expr {abs($trunk_origin + $left * $trunk_pitch - $left_mean) + \
-            abs($trunk_origin + $right * $trunk_pitch - $right_mean)}]
+        set cost [expr {abs($trunk_origin + $left * $trunk_pitch - $net_mean) + \
+            abs($trunk_origin + $right * $trunk_pitch - $twin_mean)}]
         if {$best < 0 || $cost < $best_cost} {
             set best $offset
             set best_cost $cost

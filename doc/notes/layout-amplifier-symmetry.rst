@@ -1,34 +1,39 @@
 Amplifier offset and output latch timing on the drawn slice
 ===========================================================
 
-The sense amplifier of the drawn slice is placed and routed as a mirror image about one
-vertical axis. Each device on the side of DL has a twin on the side of DLB at the mirrored slot,
-drawn with its contacts swapped. The input pair and the latch NMOS pair are two fingers each,
-placed a b a b between shorted dummies, and the latch PMOS pair a b a b between the two output
-precharge devices. The tail device is split into two fingers of 3 um either side of the axis.
-The common centroid of the earlier a b b a order is given up, because only a b a b maps DL onto
-DLB under the mirror.
+The sense amplifier of the drawn slice is placed and routed as a mirror image about one vertical
+axis. Each device on the side of DL has a twin on the side of DLB at the mirrored slot, drawn
+with its contacts swapped. The input pair and the latch NMOS pair are two fingers each, placed a
+b a b between shorted dummies, and the latch PMOS pair a b a b between the two output precharge
+devices. The tail device is split into two fingers of 3 um either side of the axis. The common
+centroid of the earlier a b b a order is given up, because only a b a b maps DL onto DLB under
+the mirror.
 
 The router of ``layout/bitslice.tcl`` puts the metal3 trunks on a grid that has a slot on the
-axis. The pairs (DL and DLB, the amplifier's inner drains, its outputs, the set and reset nodes,
-QLAT and QLAT_B) take two slots mirrored about the axis, the tail takes the axis, and SAE takes
-two trunks mirrored about it. In each channel the pairs and these two nets take one block of
-adjacent metal2 tracks, nested so that twins lie at equal distances from the middle of the
-block, with the tail or SAE in the middle.
+axis. The pairs that reach more than one channel (DL and DLB, the amplifier's inner drains, its
+outputs, QLAT and QLAT_B) take two slots mirrored about the axis, the tail takes the axis, and
+SAE takes two trunks mirrored about it. In each channel the pairs and these two nets take one
+block of adjacent metal2 tracks, nested so that twins lie at equal distances from the middle of
+the block, with the tail or SAE in the middle. The set and reset nodes are a pair of the same
+kind within their one channel.
+
+The high-threshold implant is drawn over each run of such devices in a row rather than as one
+box a row, because the output row now has a standard-threshold pull-up between its keepers and
+the Q driver.
 
 Offset from unlike wiring
 -------------------------
 
-The first drawn slice placed every trunk at the free slot nearest the mean position of its
-net's pins, so the two halves of the amplifier had different trunk slots, track spans and
-neighbours. At nominal the amplifier's offset was 25 to 32 mV at full rate and 30 to 65 mV in
-economy, against 6 to 8 mV on the schematic.
+The first drawn slice placed every trunk at the free slot nearest the mean position of its net's
+pins, so the two halves of the amplifier had different trunk slots, track spans and neighbours.
+At nominal the amplifier's offset was 25 to 32 mV at full rate and 30 to 65 mV in economy,
+against 6 to 8 mV on the schematic.
 
-A first mirrored trial still had a single SAE trunk on the DL side of the axis. It coupled
-1.19 fF into OUT_DL and 0.21 fF into OUT_DLB, and the offset at tt rose to 116 mV. A second trial put SAE on
-the axis and the tail on two trunks. It kept SAE's wiring at 8.9 fF, but the SAE trunk ran beside
-both drain trunks (1.38 fF each), the tail's wiring grew to 12.6 fF, and QLAT 1 ns after SAE at
-ss_cold in economy was 0.27 V further from its value than with the layout kept.
+A first mirrored trial still had a single SAE trunk on the DL side of the axis. It coupled 1.19
+fF into OUT_DL and 0.21 fF into OUT_DLB, and the offset at tt rose to 116 mV. A second trial put
+SAE on the axis and the tail on two trunks. It kept SAE's wiring at 8.9 fF, but the SAE trunk
+ran beside both drain trunks (1.38 fF each), the tail's wiring grew to 12.6 fF, and QLAT 1 ns
+after SAE at ss_cold in economy was 0.27 V further from its value than with the layout kept.
 
 The totals of Magic's wiring capacitors on each net, and the couplings between some of them,
 from the extracted slice of the margins runs at tt (the same extraction as the slice's own
@@ -86,17 +91,17 @@ sign-off run, capacitance only):
      - 0.93, 1.21
      - 0.18, 0.56
 
-QLAT_B stays the heavier of the latch nodes because it drives the Q driver. SAE's wiring grew
-by 5.8 fF a slice with its second trunk. The margins bench still loads SAE with the other
-three slices' wiring as 9.0 fF each and their tails as 2 um each, so it is now light on SAE by
-about 20 fF of wiring and 12 um of gate.
+QLAT_B stays the heavier of the latch nodes because it drives the Q driver. SAE's wiring grew by
+5.8 fF a slice with its second trunk. The margins bench still loads SAE with the other three
+slices' wiring as 9.0 fF each and their tails as 2 um each, so it is now light on SAE by about
+20 fF of wiring and 12 um of gate.
 
 Output latch late at ss_cold in economy
 ---------------------------------------
 
 The nominal margins run at ss_cold in economy (1.33 V, 0 C) counted 1 error on the first drawn
-slice and on the mirrored one. The read of 0 in cycle 2 left QLAT at 1.03 V 1 ns after SAE.
-A copy of the run folder, probed by hand with signoff's start-up file, gave for the mirrored
+slice and on the mirrored one. The read of 0 in cycle 2 left QLAT at 1.03 V 1 ns after SAE. A
+copy of the run folder, probed by hand with signoff's start-up file, gave for the mirrored
 slice:
 
 .. list-table::
@@ -125,10 +130,11 @@ set in time with all four of these together:
 * The tail is 6 um wide instead of 4 um.
 
 In those trials QLAT was still at 0.80 V without the wider pull-ups and at 0.50 V without the
-narrower keepers. In the nominal run the read of 0 now leaves QLAT at 0.35 V 1 ns after SAE. SAE to Q on the slice's read
-bench is 0.657 ns at worst (ss_cold), against 0.699 ns before. Standby current at ff_hot
-(``signoff sim signoff/akimbo_ram.toml standby --corner ff_hot``) is 0.739 uA, against the 0.57 uA given in
-the note on the output latch not set within the SAE pulse, and the 2 uA row.
+narrower keepers. In the nominal run the read of 0 now leaves QLAT at 0.35 V 1 ns after SAE. SAE
+to Q on the slice's read bench is 0.657 ns at worst (ss_cold), against 0.699 ns before. Standby
+current at ff_hot (``signoff sim signoff/akimbo_ram.toml standby --corner ff_hot``) is 0.739 uA,
+against the 0.57 uA given in the note on the output latch not set within the SAE pulse, and the
+2 uA row.
 
 Results
 -------
@@ -230,10 +236,13 @@ ss_cold in economy were rerun here with the same figures.
      - 7.57
      - 0
 
-In economy the offset search's decision is whether QLAT has risen 1 ns after SAE, and at
-ss_cold and sf_cold QLAT rises only part of the way near the flip, so those offsets include the
+In economy the offset search's decision is whether QLAT has risen 1 ns after SAE, and at ss_cold
+and sf_cold QLAT rises only part of the way near the flip, so those offsets include the
 amplifier's slow resolution of a small input as well as its offset. The latch changes moved the
 full-rate offsets up by 0 to 10 mV. The timing bench at ss_cold (``signoff sim
 signoff/akimbo_ram.toml timing --corner ss_cold``) met its five rows on the schematic.
 
-The whole-macro benches (full rate, economy, power) were not run after these changes.
+On the whole macro with the final slice, the economy bench at ss_cold read back every bit, with
+the slowest clock edge to data out at 7.326 ns against 7.144 ns in the run records' sign-off
+run. The full-rate bench at tt read back every bit, with the slowest access at 2.003 ns as
+before. The standby bench gave 0.014 uA at tt and 0.092 uA at tt and 85 C, against 0.081 uA.
