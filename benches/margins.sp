@@ -65,21 +65,21 @@ xloads wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 cq q vss 20f
 
 * control wires of the macro: 2.4 ff from the timing block to the first slice, as at the top level,
-* and the wire of the three other slices as the drawn slice's extraction gives one slice (sae 9.0,
-* pch_b 5.9, wden 1.35, fbb 4.35 and each column select 0.85 ff)
+* and the wire of the three other slices as the drawn slice's extraction gives one slice (sae 15.5,
+* pch_b 5.85, wden 2.15, fbb 4.0 and each column select 0.84 ff)
 cwlen wlen vss 7f
-cpch pch_b vss 20.1f
-csae sae vss 29.4f
-cwden wden vss 6.45f
-cfbb high vss 15.45f
-ccs0 cs0 vss 4.95f
-ccs1 cs1 vss 4.95f
-ccs2 cs2 vss 4.95f
-ccs3 cs3 vss 4.95f
-ccsb0 cs_b0 vss 4.95f
-ccsb1 cs_b1 vss 4.95f
-ccsb2 cs_b2 vss 4.95f
-ccsb3 cs_b3 vss 4.95f
+cpch pch_b vss 19.95f
+csae sae vss 48.9f
+cwden wden vss 8.85f
+cfbb high vss 14.4f
+ccs0 cs0 vss 4.92f
+ccs1 cs1 vss 4.92f
+ccs2 cs2 vss 4.92f
+ccs3 cs3 vss 4.92f
+ccsb0 cs_b0 vss 4.92f
+ccsb1 cs_b1 vss 4.92f
+ccsb2 cs_b2 vss 4.92f
+ccsb3 cs_b3 vss 4.92f
 
 * the offset search holds both data lines near the supply through 500 ohm and lowers one of them.
 * the cell swings its data line to ground before sae, so a current on dl alone would meet the

@@ -55,7 +55,7 @@ cwl14 wl14 vss 3f
 cwl15 wl15 vss 3f
 
 * gates of three sense amplifiers on sae, the tails and the precharge devices with their nodes at vdd
-xsatail vss sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsatail vss sae vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xsapre vdd sae vdd vdd sky130_fd_pr__pfet_01v8 w=8.82 l=0.15 ad=2.5578 as=2.5578 pd=18.22 ps=18.22
 
 * 12 bitline and 3 data-line precharges, lines at vdd

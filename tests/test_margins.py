@@ -69,8 +69,8 @@ def control_wires(path, names):
 
 
 # wire of one drawn slice on each control net, from its extraction; wlen does not cross the slices
-SLICE_WIRE_FF = {"wlen": 0.0, "pch_b": 5.9, "sae": 9.0, "wden": 1.35, "fbb": 4.35,
-                 **{f"cs{index}": 0.85 for index in range(4)}, **{f"cs_b{index}": 0.85 for index in range(4)}}
+SLICE_WIRE_FF = {"wlen": 0.0, "pch_b": 5.85, "sae": 15.5, "wden": 2.15, "fbb": 4.0,
+                 **{f"cs{index}": 0.84 for index in range(4)}, **{f"cs_b{index}": 0.84 for index in range(4)}}
 
 
 def test_bench_control_wires_match_the_macro():
