@@ -51,9 +51,9 @@ xdut clk cen wen mode ready clamp wlen pch_b sae wden vdd 0 timing
 
 * loads of the macro, one amplifier on sae as transistors
 cwlen wlen 0 30f  $ 16 nand3 inputs at 1.5 fF, 6 fF of wire along 58 um of decoder
-cpch pch_b 0 110f  $ 48 precharge and equalize gates at 1.6 fF, 12 data-line precharge gates at 1.9 fF, 10 fF of wire
-csae sae 0 40f  $ 3 more amplifiers at 10 fF, 10 fF of wire
-cwden wden 0 26f  $ 4 write drivers at 5 fF, 6 fF of wire
+cpch pch_b 0 126f  $ 48 precharge and equalize gates at 1.6 fF, 12 data-line precharge gates at 1.9 fF, 5.85 fF of drawn wire a slice and 2.4 fF to the first
+csae sae 0 106f  $ 3 more amplifiers at 14 fF, 15.5 fF of drawn wire a slice and 2.4 fF to the first
+cwden wden 0 31f  $ 4 write drivers at 5 fF, 2.15 fF of drawn wire a slice and 2.4 fF to the first
 xsa dl dlb sae q qlat qlat_b vdd 0 senseamp
 cq q 0 20f
 

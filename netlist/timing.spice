@@ -120,8 +120,8 @@ xsan3   sa_n2   access_end_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4
 xsap1   sae_n   wen     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap2   sae_n   tap     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap3   sae_n   access_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdrn   sae     sae_n   vss     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdrp   sae     sae_n   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsdrn   sae     sae_n   vss     vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsdrp   sae     sae_n   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 110 fF of tails and drawn wire; at 6 um the latch was still unset 1 ns after sae at ss_cold in economy
 
 * write driver enable, writes only
 xwdn1   wd_n    wen_b   wd_n1   vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
