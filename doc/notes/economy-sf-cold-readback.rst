@@ -3,24 +3,29 @@ Economy read-back wrong at sf_cold
 
 In the sign-off run of commit 8e2caf1 the economy bench read back 96 bits wrong at sf_cold
 (1.33 V, 0 C), and none at the other four corners. The first eight reads (rows 0 and 1) were
-right, and every read from word 8 (row 2) on returned the inverse of the stored word, which the
-read order makes equal to the previous read's value. The same bench at commit c1a5734 on the
-extracted slice gave the same 96 bits, with an access of 6.8289 ns and CLK to SAE of 5.5624 ns
-(``signoff sim`` economy at sf_cold, about 7.5 CPU minutes).
+right, and every read from word 8 (row 2) on returned the inverse of the word written there,
+which the read order makes equal to the previous read's value. The same bench at commit c1a5734
+on the extracted slice gave the same 96 bits, with an access of 6.8289 ns and CLK to SAE of
+5.5624 ns (``signoff sim`` economy at sf_cold, about 7.5 CPU minutes).
 
 What was seen
 -------------
 
 A copy of that run to 1850 ns, with the column selects, wordlines, bitlines, data lines, the
 output latch and four cells saved, showed that the reads were right and the cells were wrong.
-Each economy access holds its wordline for about 4 ns, so the selected cell and the half-selected
-cells of its row take one bitline of every column to 0 V. During the read of word 6 (row 1,
-column 2, clock edge at 1640 ns) the cells of words 8 and 9 (row 2, columns 0 and 1) lost their
-values between two accepted time points, 1644.307 and 1644.835 ns, from 1.330 V to 0.043 V on
-the high node. Their wordline stayed within 4 mV of ground and their bitline at 0.3 mV. From
-then on the amplifier read the flipped cells correctly and set its output latch within 1 ns of
-SAE. In the write of word 9 the select of column 0 stayed below 10 mV; its bitline moved only
-because the half-selected cell of word 8 discharged it, so a late column select is ruled out.
+Each economy access holds its wordline for about 4 ns, so the selected cell and the half-
+selected cells of its row take one bitline of every column to 0 V. During the read of word 6
+(row 1, column 2, clock edge at 1640 ns) bit 0 of words 8 and 9 (row 2, array columns 0 and 1)
+lost its value in both cells between two accepted time points, 1644.307 and 1644.835 ns, the
+high node falling from 1.330 V to 0.043 V. Their wordline stayed within 4 mV of ground, and the
+bitline on each high node's side at 0.3 and 0.9 mV.
+
+In the reads of words 8 to 11 the data lines stood 1.13 to 1.15 V apart at SAE in the direction
+of the flipped cells, SAE peaked at 1.34 V or more, and the output latch followed within 0.95 ns
+of SAE, so the amplifier read the flipped cells correctly. The select of column 0 stayed below
+10 mV through the write of word 9, because between accesses the bench holds the address of
+column 3. The bitline pair of column 0 moved then only because the half-selected cell of word 8
+discharged one side, so a late column select is ruled out.
 
 A single cell at sf, 0 C and 1.33 V, holding 1 with its wordline at 0 V, its bitline at -50 mV
 and the well at 0.3 V, keeps 1.33 V for 50 ns at a 10 ps step. Its pass gate leaks 12 pA against
@@ -30,12 +35,13 @@ Cause
 -----
 
 The bench ran at trtol 7, set through ``xtrtol`` over the limit of 1 that the XSPICE devices
-impose. ngspice limits the step by the truncation error of each charge, with chgtol (1e-14 C)
-as its absolute floor. A storage node holds about 1.3 fC, so its charge never limits the step.
-In a step of 0.53 ns the storage node's capacitance is a conductance of about 3 uS against the
-latch's tens of uS, and the flipped state of a cell whose high node faces a 0 V bitline is then
-also a solution of the step's equations. The Newton iteration reached that solution, and the
-error check, blind to those nodes, accepted it. No circuit is at fault.
+impose. ngspice judges the truncation error of each device charge against a tolerance whose
+floor is set by chgtol (1e-14 C), well above the charge of a storage node of about 1 fF, and
+trtol multiplies that tolerance. In a step of 0.53 ns such a node's capacitance is a
+conductance of a few uS against the latch's tens of uS, so the flipped state of a cell whose
+high node faces a 0 V bitline is also a solution of the step's equations. The Newton iteration
+reached that solution, and at trtol 7 the error check accepted the step. No circuit is at
+fault.
 
 Fix
 ---
@@ -57,7 +63,9 @@ Runs
 ----
 
 Runs on the extracted slice, circuits of commit c1a5734, each with signoff's start-up file.
-CPU time is that of the single ngspice process.
+CPU time is that of the single ngspice process, from ``time`` for the copies run by hand and for
+``signoff sim`` from the process table or the run's wall time, which agreed within 2% where both
+were read.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +112,59 @@ CPU time is that of the single ngspice process.
      - 6.6967
      - 5.4026
      - 10.9
+
+The economy bench at trtol 3 then ran at every corner with ``signoff sim``, on the same circuits.
+The CPU minutes at trtol 7 are those of the sign-off run of commit 8e2caf1, whose circuits differ
+from these only in comments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bits wrong
+     - Access (ns)
+     - CLK to SAE (ns)
+     - Well dip (mV)
+     - CPU minutes, trtol 3
+     - CPU minutes, trtol 7
+   * - tt
+     - 0
+     - 4.3654
+     - 3.4582
+     - 31.68
+     - 9.6
+     - 6.8
+   * - ss_cold
+     - 0
+     - 7.0652
+     - 5.5056
+     - 32.58
+     - 9.3
+     - 6.6
+   * - ff_hot
+     - 0
+     - 3.1585
+     - 2.5036
+     - 30.37
+     - 9.5
+     - 6.8
+   * - fs_hot
+     - 0
+     - 4.6578
+     - 3.6022
+     - 33.88
+     - 9.1
+     - 6.2
+   * - sf_cold
+     - 0
+     - 6.6967
+     - 5.4026
+     - 27.18
+     - 10.9
+     - 7.3
+
+The five runs take 48.4 CPU minutes against 33.7 at trtol 7, and the run at sf_cold is over the
+10 CPU minutes that a whole-macro run is planned at. The slowest access is 7.0652 ns at ss_cold,
+against 7.1438 ns at trtol 7 in the sign-off run. The circuits did not change, so the timing
+bench (``signoff sim`` timing at sf_cold, every row met) and the full-rate bench were not run
+again for this fix.
