@@ -638,6 +638,14 @@ that tolerance. Gear integration at trtol 7 kept every read, came within 25 ps o
 access and within 1.5% on power, and takes about a third of the CPU time, and the whole-macro
 benches use it.
 
+At trtol 7 the economy bench at sf_cold flipped idle cells of row 2 (the two that were probed)
+in one 0.53 ns step of a read of row 1, and read back 96 bits wrong (the note on the economy read-back at sf_cold has the cause),
+so the economy bench runs at trtol 3. With ``signoff sim`` on the circuits of commit c1a5734 it
+read back every bit at all five corners, with the slowest access 7.0652 ns at ss_cold, in 9.1 to
+10.9 CPU minutes a run and 48.4 in all, against 33.7 at trtol 7. At sf_cold the access was
+6.8289 ns at trtol 7, 6.6967 ns at trtol 3 and 6.5177 ns at trtol 1, so the economy bench's step
+error is larger than the 25 ps found at full rate on tt.
+
 Crossings
 ---------
 

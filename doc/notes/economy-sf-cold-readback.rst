@@ -13,8 +13,8 @@ What was seen
 
 A copy of that run to 1850 ns, with the column selects, wordlines, bitlines, data lines, the
 output latch and four cells saved, showed that the reads were right and the cells were wrong.
-Each economy access holds its wordline for about 4 ns, so the selected cell and the half-
-selected cells of its row take one bitline of every column to 0 V. During the read of word 6
+Each economy access holds its wordline for about 4 ns, so the selected cell and the
+half-selected cells of its row take one bitline of every column to 0 V. During the read of word 6
 (row 1, column 2, clock edge at 1640 ns) bit 0 of words 8 and 9 (row 2, array columns 0 and 1)
 lost its value in both cells between two accepted time points, 1644.307 and 1644.835 ns, the
 high node falling from 1.330 V to 0.043 V. Their wordline stayed within 4 mV of ground, and the
