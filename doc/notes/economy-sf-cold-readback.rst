@@ -46,18 +46,20 @@ fault.
 Fix
 ---
 
-The economy bench now runs at trtol 3. A copy of the failing run to 1700 ns at trtol 7 with
-chgtol 1e-16 kept every cell and read word 8 right, and so did the whole bench at trtol 1, but
-they took about 3.5 and 2.1 times the CPU time of trtol 7. Trtol 3 is the largest value
-that was tried and passed, at about 1.45 times the CPU time. It is still a step control that no
-error check covers on these nodes, so a flip stays possible in principle. The bench's own error
-count detects one, because every word is written before it is read, so a flip fails the row
-rather than hiding a fault. The other whole-macro benches keep trtol 7 and were not checked for
-the same hazard.
+The economy bench now runs at trtol 3. At sf_cold the whole bench read back every bit at trtol
+1, 3 and 5, and at trtol 7 with chgtol 1e-15, and a copy of the failing run to 1700 ns at trtol 7
+with chgtol 1e-16 kept every cell. None of these is shown to rule a flip out, so they are
+compared by how often they take a step longer than 0.5 ns, like the 0.53 ns step in which the
+cells flipped. Over the 64 accesses, from 2 to 6 ns after each clock edge while a wordline is high, trtol 7 took 178
+steps longer than 0.5 ns, trtol 5 took 15, trtol 3 took 3, and trtol 1 and chgtol 1e-15 took
+none. Trtol 3 costs about 1.45 times the CPU time of trtol 7, trtol 1 and chgtol 1e-15 about
+twice. The bench's own error count detects a flip, because every word is written before it is
+read, so a flip fails the row rather than hiding a fault. The other whole-macro benches keep
+trtol 7 and were not checked for the same hazard.
 
-The step control also moves the access time. At sf_cold it was 6.8289 ns at trtol 7, 6.6967 ns
-at trtol 3 and 6.5177 ns at trtol 1, so trtol 7 read 4.8% slow and trtol 3 2.7% slow against
-trtol 1.
+The step control also moves the access time. At sf_cold it was 6.8289 ns at trtol 7, 6.7325 ns
+at trtol 5, 6.6967 ns at trtol 3, 6.5177 ns at trtol 1 and 6.4963 ns at trtol 7 with chgtol
+1e-15, so trtol 7 read 4.8% and trtol 3 2.7% slower than trtol 1.
 
 Runs
 ----
@@ -112,6 +114,18 @@ were read.
      - 6.6967
      - 5.4026
      - 10.9
+   * - economy, sf_cold, ``signoff sim``
+     - trtol 5
+     - 0
+     - 6.7325
+     - 5.4576
+     - 8.3
+   * - economy, sf_cold, ``signoff sim``
+     - trtol 7, chgtol 1e-15
+     - 0
+     - 6.4963
+     - 5.2468
+     - 14.5
 
 The economy bench at trtol 3 then ran at every corner with ``signoff sim``, on the same circuits.
 The CPU minutes at trtol 7 are those of the sign-off run of commit 8e2caf1, whose circuits differ
