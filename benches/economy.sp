@@ -17,9 +17,9 @@ Akimbo-Ram economy: inverse checkerboard on 32 words written and read back at 25
 .control
 save clk q0 q1 q2 q3 vdd vpwb xram.vpw xram.sae
 * xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 3 with the harness's
-* gear integration takes about three fifths of its steps. At trtol 7 one 0.53 ns step at sf_cold
-* flipped idle cells whose bitline a read had taken to 0 V, because a storage node's charge lies
-* far below chgtol and never limits the step (note on the economy read-back at sf_cold)
+* gear integration takes about three fifths of its steps. Not 7: at sf_cold one 0.53 ns step
+* flipped idle cells whose bitline a read had taken to 0 V, and the error check, whose charge
+* floor lies above a storage node's charge, passed it (note on the economy read-back at sf_cold)
 set xtrtol=3
 tran 1n 2680n
 let vpw = v(xram.vpw)
