@@ -92,9 +92,9 @@ sign-off run, capacitance only):
      - 0.18, 0.56
 
 QLAT_B stays the heavier of the latch nodes because it drives the Q driver. SAE's wiring grew by
-5.8 fF a slice with its second trunk. The margins bench still loads SAE with the other three
-slices' wiring as 9.0 fF each and their tails as 2 um each, so it is now light on SAE by about
-20 fF of wiring and 12 um of gate.
+5.8 fF a slice with its second trunk. The margins bench then still loaded SAE with the other
+three slices' wiring as 9.0 fF each and their tails as 2 um each, light on SAE by about 20 fF of
+wiring and 12 um of gate. The section on SAE's load below has what that hid.
 
 Output latch late at ss_cold in economy
 ---------------------------------------
@@ -246,3 +246,104 @@ On the whole macro with the final slice, the economy bench at ss_cold read back 
 the slowest clock edge to data out at 7.326 ns against 7.144 ns in the run records' sign-off
 run. The full-rate bench at tt read back every bit, with the slowest access at 2.003 ns as
 before. The standby bench gave 0.014 uA at tt and 0.092 uA at tt and 85 C, against 0.081 uA.
+
+SAE's load and driver
+---------------------
+
+Once the margins bench carried the mirrored slice's SAE wiring (15.5 fF a slice) and the other
+three slices' 6 um tails, SAE at ss_cold in economy rose slower, CLK to SAE grew from 5.216 to
+5.378 ns, and the read of 0 again left QLAT at 0.86 V 1 ns after SAE (1 error). SAE's driver
+was still the 6 um high-threshold PMOS sized for the first slice. With 12 um (and the NMOS
+from 2 to 3 um) QLAT was at 0.20 V and the error count 0. Widening the NAND3 before it from
+1.5 to 2.5 um moved SAE 70 ps earlier and gained nothing at the latch, so it was left. The
+timing bench now loads SAE, PCH_B and WDEN with the drawn slices' wiring as well (106, 126 and
+31 fF), and every one of its rows is met at all five corners, at 0 C and 85 C and in both modes
+(SAE at least 0.543 ns wide, ff_hot, full rate, 0 C).
+
+Nominal margins runs with the SAE driver of 12 um and the bench's SAE load corrected, run as
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Offset (mV)
+     - Read margin (mV)
+     - Write level (%)
+     - Disturb (%)
+     - Errors
+     - CLK to SAE (ns)
+   * - tt, 0
+     - 15.7
+     - 1472
+     - 99.13
+     - 10.82
+     - 0
+     - 1.487
+   * - ss_cold, 0
+     - 12.4
+     - 1343
+     - 99.19
+     - 9.19
+     - 0
+     - 2.167
+   * - ff_hot, 0
+     - 17.8
+     - 1579
+     - 99.24
+     - 12.38
+     - 0
+     - 1.186
+   * - fs_hot, 0
+     - 12.2
+     - 1278
+     - 99.28
+     - 10.56
+     - 0
+     - 1.866
+   * - sf_cold, 0
+     - 12.1
+     - 1361
+     - 99.03
+     - 10.33
+     - 0
+     - 1.975
+   * - tt, 1
+     - 20.3
+     - 1148
+     - 99.02
+     - 9.92
+     - 0
+     - 3.394
+   * - ss_cold, 1
+     - 38.6
+     - 1102
+     - 99.44
+     - 7.84
+     - 0
+     - 5.244
+   * - ff_hot, 1
+     - 16.8
+     - 1232
+     - 99.60
+     - 11.42
+     - 0
+     - 2.499
+   * - fs_hot, 1
+     - 19.6
+     - 1096
+     - 99.35
+     - 9.32
+     - 0
+     - 3.621
+   * - sf_cold, 1
+     - 27.1
+     - 1102
+     - 99.38
+     - 8.10
+     - 0
+     - 5.193
+
+The greatest disturb is at ff_hot at full rate and the lowest write level at tt in economy
+(99.024% against 99.032% at sf_cold at full rate), both outside the margin rows' fs_hot and
+sf_cold, so each has a project row of 30 seeds there.
