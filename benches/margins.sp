@@ -20,6 +20,10 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .csparam t0={t0}
 .csparam edge={edge}
 
+* the offset search can be left out where a row needs only the write and the disturb
+.param offset_search=1
+.csparam offset_search={offset_search}
+
 * klu and device bypass took a third off a run at tt and moved no figure by more than 0.2 mv,
 * 0.002% or 1 ps (run records, step control)
 .options klu bypass=1
@@ -159,47 +163,46 @@ meas tran end2 find v(xarray.xr15c2.q) at=$&fall4
 * negative) from -0.12 to 0.2 v, to within 5 mv. each firing is a transient of its own that ends
 * 1.2 ns after the main run's sae; a 50 ps step keeps the amplifier's regeneration resolved
 * against the stiff hold.
-let tstop = tsae0 + 1.2e-9
-set tstop = "$&tstop"
-alter rhdl = 500
-alter rhdlb = 500
-set low = -0.12
-set high = 0.2
-set dlow = 10
-set dhigh = 10
-repeat 6
-  setplot const
-  let lower = ($low + $high)/2
-  let vdl = vsup - (abs(lower) + lower)/2
-  let vdlb = vsup - (abs(lower) - lower)/2
-  alter vhdl dc = $&vdl
-  alter vhdlb dc = $&vdlb
-  tran 50p $tstop
-  let diff = v(xslice.dl) - v(xslice.dlb)
-  meas tran tsae when v(sae)=$&half rise=1
-  meas tran dsae find diff at=$&tsae
-  let tdecide = tsae + 1e-9
-  meas tran qdecide find v(xslice.qlat) at=$&tdecide
-  if qdecide gt half
-    set low = "$&lower"
-    set dlow = "$&dsae"
-  else
-    set high = "$&lower"
-    set dhigh = "$&dsae"
+if offset_search > 0
+  let tstop = tsae0 + 1.2e-9
+  set tstop = "$&tstop"
+  alter rhdl = 500
+  alter rhdlb = 500
+  set low = -0.12
+  set high = 0.2
+  set dlow = 10
+  set dhigh = 10
+  repeat 6
+    setplot const
+    let lower = ($low + $high)/2
+    let vdl = vsup - (abs(lower) + lower)/2
+    let vdlb = vsup - (abs(lower) - lower)/2
+    alter vhdl dc = $&vdl
+    alter vhdlb dc = $&vdlb
+    tran 50p $tstop
+    let diff = v(xslice.dl) - v(xslice.dlb)
+    meas tran tsae when v(sae)=$&half rise=1
+    meas tran dsae find diff at=$&tsae
+    let tdecide = tsae + 1e-9
+    meas tran qdecide find v(xslice.qlat) at=$&tdecide
+    if qdecide gt half
+      set low = "$&lower"
+      set dlow = "$&dsae"
+    else
+      set high = "$&lower"
+      set dhigh = "$&dsae"
+    end
+    destroy $curplot
   end
-  destroy $curplot
+  setplot $mainplot
+  if ($dlow gt 5) or ($dhigh gt 5)
+    echo "Error: the offset search found no flip between the bracket's ends"
+    quit 1
+  end
+  let offset = ($dlow + $dhigh)/2
 end
-setplot $mainplot
-if ($dlow gt 5) or ($dhigh gt 5)
-  echo "Error: the offset search found no flip between the bracket's ends"
-  quit 1
-end
-let offset = ($dlow + $dhigh)/2
 
 * figures
-let margin0 = offset - dread0
-let margin1 = dread1 - offset
-let read_margin_mv = 1e3*(margin0 + margin1 - abs(margin0 - margin1))/2
 let write_level_pct = 100*(level0 + level1 - abs(level0 - level1))/2/vsup
 let low01 = (low0 + low1 + abs(low0 - low1))/2
 let disturb_pct = 100*(low01 + low2 + abs(low01 - low2))/2/vsup
@@ -207,9 +210,17 @@ let flips = (end0 gt half) + (end1 lt half) + (end2 gt half)
 let wrong_reads = (latch0 lt half) + (latch1 gt half) + (latch2 lt half)
 let lost_writes = (kept0 gt half) + (keptb0 lt half) + (kept1 lt half) + (keptb1 gt half)
 let errors = wrong_reads + lost_writes
-let offset_mv = 1e3*offset
 let wl_to_sae_ns = 1e9*(tsae1 - twl1 + tsae2 - twl2 + abs(tsae1 - twl1 - tsae2 + twl2))/2
 let clk_to_sae_ns = 1e9*(tsae1 - tclk1 + tsae2 - tclk2 + abs(tsae1 - tclk1 - tsae2 + tclk2))/2
-print read_margin_mv write_level_pct disturb_pct flips errors offset_mv wl_to_sae_ns clk_to_sae_ns
+print write_level_pct disturb_pct flips errors wl_to_sae_ns clk_to_sae_ns
+if offset_search > 0
+  let margin0 = offset - dread0
+  let margin1 = dread1 - offset
+  let read_margin_mv = 1e3*(margin0 + margin1 - abs(margin0 - margin1))/2
+  let offset_mv = 1e3*offset
+  print read_margin_mv offset_mv
+else
+  echo "offset search left out"
+end
 .endc
 .end

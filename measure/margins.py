@@ -1,4 +1,4 @@
-"""Checks the ngspice log of the margins bench for initial conditions that went nowhere.
+"""Checks the ngspice log of the margins bench for its figures and for initial conditions that went nowhere.
 
 ngspice only warns when an .ic or .nodeset names a node that does not exist, and the run goes on
 from a balanced latch or a floating hold, so the bench fails on that warning instead.
@@ -9,7 +9,9 @@ import re
 import sys
 
 IGNORED = re.compile(r"^\s*warning\s*:\s*(ic|nodeset) on non-existent node - (\S+), ignored", re.IGNORECASE | re.MULTILINE)
-FIGURE = re.compile(r"^read_margin_mv\s*=", re.MULTILINE)
+FIGURE = re.compile(r"^disturb_pct\s*=", re.MULTILINE)
+MARGIN = re.compile(r"^read_margin_mv\s*=", re.MULTILINE)
+NO_SEARCH = re.compile(r"^offset search left out$", re.MULTILINE)
 
 
 class LogError(ValueError):
@@ -23,7 +25,9 @@ def ignored_nodes(text):
 
 def check(text):
     if not FIGURE.search(text):
-        raise LogError("the log holds no read_margin_mv figure, so the run did not finish")
+        raise LogError("the log holds no disturb_pct figure, so the run did not finish")
+    if not MARGIN.search(text) and not NO_SEARCH.search(text):
+        raise LogError("the log holds no read_margin_mv figure, and the offset search was not left out")
     nodes = ignored_nodes(text)
     if nodes:
         raise LogError(f"initial conditions on missing nodes: {', '.join(nodes)}")

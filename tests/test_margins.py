@@ -9,13 +9,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 CLEAN = """Circuit: * run at fs, 1.62 v, 85 c
 Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
-read_margin_mv = 1.3808546870e+03
+disturb_pct = 1.0818483333e+01
 errors = 0.0000000000e+00
+read_margin_mv = 1.3808546870e+03
+"""
+
+NO_SEARCH = """disturb_pct = 1.0818483333e+01
+errors = 0.0000000000e+00
+offset search left out
 """
 
 MISSING = """Warning : IC on non-existent node - xslice.qlat, ignored
 Warning : Nodeset on non-existent node - xslice.dl, ignored
    Please check line .nodeset v(xslice.dl)=1
+disturb_pct = 1.0818483333e+01
 read_margin_mv = 1.3808546870e+03
 """
 
@@ -38,6 +45,14 @@ def test_unfinished_or_empty_log_fails():
         margins.check("")
     with pytest.raises(margins.LogError):
         margins.check(CLEAN.replace("read_margin_mv", "read_margin"))
+    with pytest.raises(margins.LogError):
+        margins.check(CLEAN.replace("disturb_pct", "disturb"))
+
+
+def test_search_left_out_needs_its_line():
+    margins.check(NO_SEARCH)
+    with pytest.raises(margins.LogError, match="read_margin_mv"):
+        margins.check(NO_SEARCH.replace("offset search left out", ""))
 
 
 def test_missing_log_fails(tmp_path):
