@@ -16,12 +16,12 @@ Akimbo-Ram economy: inverse checkerboard on 32 words written and read back at 25
 
 .control
 save clk q0 q1 q2 q3 vdd vpwb xram.vpw xram.sae
-* xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 3 with the harness's
-* gear integration takes about three fifths of its steps. Not 7: at sf_cold one 0.53 ns step
-* flipped idle cells whose bitline a read had taken to 0 V, and the error check, whose charge
+* xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 7 as for an analog
+* circuit, with the harness's gear integration, but no step over 0.25 ns. at sf_cold one 0.53 ns
+* step flipped idle cells whose bitline a read had taken to 0 V, and the error check, whose charge
 * floor lies above a storage node's charge, passed it (note on the economy read-back at sf_cold)
-set xtrtol=3
-tran 1n 2680n
+set xtrtol=7
+tran 1n 2680n 0 0.25n
 let vpw = v(xram.vpw)
 let sae = v(xram.sae)
 set wr_singlescale

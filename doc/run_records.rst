@@ -716,7 +716,8 @@ were taken. The full-rate bench and the margins bench keep their step control.
 
 At trtol 7 the economy bench at sf_cold flipped idle cells of row 2 (the two that were probed)
 in one 0.53 ns step of a read of row 1, and read back 96 bits wrong (the note on the economy read-back at sf_cold has the cause),
-so the economy bench runs at trtol 3. With ``signoff sim`` on the circuits of commit c1a5734 it
+so the economy bench ran at trtol 3, and now runs at trtol 7 with no step over 0.25 ns, which took
+439 CPU seconds at sf_cold against 492 at trtol 3 (the note has the comparison). With ``signoff sim`` on the circuits of commit c1a5734 it
 read back every bit at all five corners, with the slowest access 7.0652 ns at ss_cold, in 9.1 to
 10.9 CPU minutes a run and 48.4 in all, against 33.7 at trtol 7 (both without device bypass). At sf_cold the access was
 6.8289 ns at trtol 7, 6.6967 ns at trtol 3 and 6.5177 ns at trtol 1, so the economy bench's step

@@ -182,3 +182,44 @@ The five runs take 48.4 CPU minutes against 33.7 at trtol 7, and the run at sf_c
 against 7.1438 ns at trtol 7 in the sign-off run. The circuits did not change, so the timing
 bench (``signoff sim`` timing at sf_cold, every row met) and the full-rate bench were not run
 again for this fix.
+
+Step limit in place of trtol 3
+------------------------------
+
+After the SAE driver was doubled for the mirrored slice (note on the amplifier's symmetry) and
+device bypass was added to every whole-macro bench, a copy of ``signoff sim
+signoff/akimbo_ram.toml economy --corner sf_cold`` was run with four step controls:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Bits wrong
+     - Access (ns)
+     - CLK to SAE (ns)
+     - CPU seconds
+   * - trtol 3
+     - 0
+     - 6.4085
+     - 5.3345
+     - 492
+   * - trtol 5
+     - 0
+     - 6.5999
+     - 5.4496
+     - 404
+   * - trtol 7, steps of 0.4 ns at most
+     - 0
+     - 6.6503
+     - 5.4683
+     - 394
+   * - trtol 7, steps of 0.25 ns at most
+     - 0
+     - 6.5473
+     - 5.3832
+     - 439
+
+The bench now runs at trtol 7 with no step over 0.25 ns. That bounds every step, with a wordline
+high or not, to under half the 0.53 ns step that flipped the cells, where trtol 3 still left 3
+steps over 0.5 ns at sf_cold, and it takes a tenth less CPU time. The access that it gives is
+2% slower than at trtol 3, on the safe side of the row.
