@@ -1,0 +1,121 @@
+`timescale 1ns/1ps
+
+module akimbo_ram_model #(
+    parameter real CLK_TO_WORDLINE_FULL_NS    = 0.6,
+    parameter real WORDLINE_TO_SAE_FULL_NS    = 0.8,
+    parameter real SAE_TO_Q_FULL_NS           = 0.55,
+    parameter real CLK_TO_WORDLINE_ECONOMY_NS = 0.6,
+    parameter real WORDLINE_TO_SAE_ECONOMY_NS = 2.5,
+    parameter real SAE_TO_Q_ECONOMY_NS        = 0.55,
+    parameter real READY_DELAY_NS             = 0.3,
+    parameter real SETUP_NS                   = 0.5
+) (
+    input  logic clk,
+    input  logic cen,
+    input  logic wen,
+    input  logic a5, a4, a3, a2, a1, a0,
+    input  logic d3, d2, d1, d0,
+    output logic q3, q2, q1, q0,
+    input  logic mode,
+    input  logic sleep,
+    input  logic wake1, wake0,
+    input  logic rst_n,
+    output logic ready
+);
+
+    localparam real ACCESS_FULL_NS    = CLK_TO_WORDLINE_FULL_NS + WORDLINE_TO_SAE_FULL_NS + SAE_TO_Q_FULL_NS;
+    localparam real ACCESS_ECONOMY_NS = CLK_TO_WORDLINE_ECONOMY_NS + WORDLINE_TO_SAE_ECONOMY_NS + SAE_TO_Q_ECONOMY_NS;
+
+    logic [5:0] address;
+    logic [3:0] data;
+    logic [3:0] q;
+    logic [3:0] memory [0:63];
+
+    assign address = {a5, a4, a3, a2, a1, a0};
+    assign data    = {d3, d2, d1, d0};
+    assign {q3, q2, q1, q0} = q;
+
+    // wake sequencer and ready at the pin
+    logic clamp, fbb, sequencer_ready;
+
+    wake_seq sequencer (
+        .clk   (clk),
+        .sleep (sleep),
+        .wake  ({wake1, wake0}),
+        .rst_n (rst_n),
+        .clamp (clamp),
+        .fbb   (fbb),
+        .ready (sequencer_ready)
+    );
+
+    always @(sequencer_ready) ready <= #(READY_DELAY_NS) sequencer_ready;
+
+    // last change of each access input
+    realtime cen_changed, wen_changed, address_changed, data_changed;
+    logic [5:0] address_shadow, address_before;
+
+    initial begin
+        cen_changed     = -1.0e9;
+        wen_changed     = -1.0e9;
+        address_changed = -1.0e9;
+        data_changed    = -1.0e9;
+        address_shadow  = 'x;
+        address_before  = 'x;
+        q               = 'x;
+    end
+
+    always @(cen) cen_changed = $realtime;
+    always @(wen) wen_changed = $realtime;
+    always @(data) data_changed = $realtime;
+    // a write with a late address spoils the word addressed before the setup window too
+    always @(address) begin
+        if ($realtime - address_changed >= SETUP_NS)
+            address_before = address_shadow;
+        address_changed = $realtime;
+        address_shadow  = address;
+    end
+
+    // the output latch is not reset, so Q stays unknown until the first read after reset
+    always @(negedge rst_n) q <= 'x;
+
+    // access
+    realtime access_ns;
+    logic cen_late, wen_late, address_late, data_late;
+    logic may_read, may_write;
+
+    always @(posedge clk) begin
+        access_ns    = mode ? ACCESS_ECONOMY_NS : ACCESS_FULL_NS;
+        cen_late     = ($realtime - cen_changed) < SETUP_NS;
+        wen_late     = ($realtime - wen_changed) < SETUP_NS;
+        address_late = ($realtime - address_changed) < SETUP_NS;
+        data_late    = ($realtime - data_changed) < SETUP_NS;
+
+        if (ready === 1'b1 && (cen === 1'b0 || cen_late || cen === 1'bx)) begin
+            if (!cen_late && !wen_late && !address_late && !data_late && cen === 1'b0 && wen !== 1'bx && ^address !== 1'bx) begin
+                if (wen)
+                    q <= #(access_ns) memory[address];
+                else
+                    memory[address] <= #(access_ns) data;
+            end else begin
+                // a late input leaves the access undecided: any read gives x, any write spoils its words
+                may_read  = wen !== 1'b0 || wen_late;
+                may_write = wen !== 1'b1 || wen_late;
+                if (may_read) begin
+                    q <= 'x;
+                    q <= #(access_ns) 'x;
+                end
+                if (may_write) begin
+                    if (^address === 1'bx) begin
+                        for (int word = 0; word < 64; word++)
+                            memory[word] <= #(access_ns) 'x;
+                    end else begin
+                        memory[address] <= #(access_ns) 'x;
+                        if (address_late && ^address_before !== 1'bx)
+                            memory[address_before] <= #(access_ns) 'x;
+                    end
+                end
+            end
+        end
+    end
+
+endmodule
