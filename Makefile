@@ -91,11 +91,15 @@ build/models/%.spice: Makefile
 	@mkdir -p build/models
 	printf '.lib $(COMBINED) $(corner_process_$*)\n.include $(HD_SPICE)\n.temp $(corner_temp_$*)\n.param vdd=$(corner_vdd_$*) vdd_eco=$(corner_eco_$*)\n.option num_threads=1\n' > $@
 
-.PHONY: fullrate test pytest signoff blocks margins-corners
+.PHONY: fullrate logic test pytest signoff blocks margins-corners
 
 # main job: full-rate write and read-back at typical
 fullrate: build
 	signoff sim $(CONFIG) fullrate --corner tt
+
+# model and wake sequencer in icarus: the logic bench and the reset test
+logic:
+	$(PYTHON) tests/logic/run_logic.py
 
 test: pytest signoff
 

@@ -75,13 +75,37 @@ module akimbo_ram_model #(
         address_shadow  = address;
     end
 
-    // the output latch is not reset, so Q stays unknown until the first read after reset
-    always @(negedge rst_n) q <= 'x;
+    // an access holds from its rising edge to the falling edge, and ends at its access time
+    logic       open, open_read, open_write;
+    logic [5:0] open_address;
+    realtime    open_end;
+
+    initial begin
+        open     = 0;
+        open_end = -1.0e9;
+    end
+
+    // any read gives x and any write spoils its words, from the later of now and the access end
+    task automatic spoil(input logic read, input logic write, input logic [5:0] word,
+                         input logic [5:0] other, input realtime finish);
+        realtime wait_ns;
+        wait_ns = (finish > $realtime) ? finish - $realtime : 0.0;
+        if (read)
+            q <= #(wait_ns) 'x;
+        if (write) begin
+            if (^word === 1'bx || ^other === 1'bx) begin
+                for (int index = 0; index < 64; index++)
+                    memory[index] <= #(wait_ns) 'x;
+            end else begin
+                memory[word] <= #(wait_ns) 'x;
+                memory[other] <= #(wait_ns) 'x;
+            end
+        end
+    endtask
 
     // access
     realtime access_ns;
     logic cen_late, wen_late, address_late, data_late;
-    logic may_read, may_write;
 
     always @(posedge clk) begin
         access_ns    = mode ? ACCESS_ECONOMY_NS : ACCESS_FULL_NS;
@@ -91,31 +115,41 @@ module akimbo_ram_model #(
         data_late    = ($realtime - data_changed) < SETUP_NS;
 
         if (ready === 1'b1 && (cen === 1'b0 || cen_late || cen === 1'bx)) begin
+            open         = 1;
+            open_end     = $realtime + access_ns;
+            open_address = address;
+            open_read    = wen !== 1'b0 || wen_late;
+            open_write   = wen !== 1'b1 || wen_late;
             if (!cen_late && !wen_late && !address_late && !data_late && cen === 1'b0 && wen !== 1'bx && ^address !== 1'bx) begin
                 if (wen)
                     q <= #(access_ns) memory[address];
                 else
                     memory[address] <= #(access_ns) data;
             end else begin
-                // a late input leaves the access undecided: any read gives x, any write spoils its words
-                may_read  = wen !== 1'b0 || wen_late;
-                may_write = wen !== 1'b1 || wen_late;
-                if (may_read) begin
+                if (open_read)
                     q <= 'x;
-                    q <= #(access_ns) 'x;
-                end
-                if (may_write) begin
-                    if (^address === 1'bx) begin
-                        for (int word = 0; word < 64; word++)
-                            memory[word] <= #(access_ns) 'x;
-                    end else begin
-                        memory[address] <= #(access_ns) 'x;
-                        if (address_late && ^address_before !== 1'bx)
-                            memory[address_before] <= #(access_ns) 'x;
-                    end
-                end
+                spoil(open_read, open_write, address, address_late ? address_before : address, open_end);
             end
         end
+    end
+
+    always @(negedge clk) open = 0;
+
+    // A, D, WEN and CEN must hold until the falling edge
+    always @(cen or wen or address or data) begin
+        if (open && clk === 1'b1) begin
+            open_read  = open_read || wen !== 1'b0;
+            open_write = open_write || wen !== 1'b1;
+            spoil(open_read, open_write, open_address, address, open_end);
+        end
+    end
+
+    // the output latch is not reset, so Q stays unknown until the first read after reset, and
+    // CLAMP cuts short an access in flight
+    always @(negedge rst_n) begin
+        q <= 'x;
+        if ($realtime < open_end)
+            spoil(1, open_write, open_address, open_address, open_end);
     end
 
 endmodule

@@ -1,0 +1,60 @@
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+import pytest
+
+from tests.logic import run_logic
+
+ROOT = run_logic.ROOT
+
+
+def figures(text):
+    return {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.MULTILINE)}
+
+
+def test_clean_design_passes(tmp_path, capsys):
+    assert run_logic.main(["--out", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out) == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_planted_unknown_fbb_is_counted(tmp_path, capsys):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    patch = ROOT / "tests/cases/reset_unknown_fbb.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    assert run_logic.main(["--out", str(tmp_path / "run"), "--sequencer", str(copy / "rtl/wake_seq.sv")]) == 0
+    # the sequencer's FBB and the model's, right after reset
+    assert figures(capsys.readouterr().out)["unknown_outputs"] == 2
+
+
+def test_compile_error_fails(tmp_path):
+    broken = tmp_path / "wake_seq.sv"
+    broken.write_text((ROOT / "rtl/wake_seq.sv").read_text().replace("endmodule", ""))
+    assert run_logic.main(["--out", str(tmp_path / "run"), "--sequencer", str(broken)]) == 1
+
+
+def test_missing_source_fails(tmp_path):
+    assert run_logic.main(["--out", str(tmp_path / "run"), "--sequencer", str(tmp_path / "none.sv")]) == 1
+
+
+def test_figure_counts_fail_lines():
+    output = "PASS a\nFAIL b\nFAIL c\nPASS d\nfailures = 2\n"
+    assert run_logic.figure(output, "failures") == 2
+
+
+@pytest.mark.parametrize("output", [
+    "PASS a\nPASS b\n",
+    "PASS a\nfailures = 0\nfailures = 0\n",
+    "PASS a\nFAIL b\nfailures = 0\n",
+    "PASS a\nfailures = 1\n",
+    "failures = 0\n",
+    "PASS a\nfailures = 0\nPASS b\n",
+    "PASS a\nfailures = x\n",
+])
+def test_figure_refuses_garbled_output(output):
+    with pytest.raises(run_logic.RunError):
+        run_logic.figure(output, "failures")
