@@ -119,7 +119,7 @@ module logic_tb;
         value = q;
     endtask
 
-    // SLEEP falls 0.5 ns after a falling edge, the latest release that misses that edge
+    // SLEEP falls 0.5 ns after a falling edge, the release with the longest wait for F0
     task automatic wake_up(input logic [1:0] count, output realtime sleep_released, output realtime last_edge);
         int edges;
         realtime fall;
