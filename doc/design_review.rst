@@ -198,8 +198,12 @@ records.
      - The mismatch rows run at fs_hot and sf_cold, while the nominal sweep put the worst
        full-rate read margin at ss_cold and the worst disturb at ff_hot.
      - moderate
-     - The nominal sweep is run again after the timing repairs.
-     - nominal margins at five corners in both modes, in the run records
+     - The nominal sweep is run again after the timing repairs. Where it puts a figure's worst
+       outside fs_hot and sf_cold, a project row holds that figure over 30 seeds there: the
+       disturb at ff_hot at full rate and the write level at tt in economy.
+     - nominal margins at five corners in both modes, in the run records; rows
+       ``disturb_ff_hot``, ``flips_ff_hot``, ``errors_ff_hot``, ``write_level_tt_economy`` and
+       ``errors_tt_economy``
    * - L8
      - The amplifier's offset sigma was 24 to 31 mV, twice the plan's, hidden while SAE fires
        at more than a volt of differential.
