@@ -146,9 +146,10 @@ records.
      - serious
      - The time was found with ``rusage all`` first. The whole-macro benches run by gear at
        trtol 7, with one .ic a cell and the well junction as its capacitance; the margins
-       bench runs one main transient and a shorter offset search. The run fell from 322 to
-       205 CPU minutes, with the drawn slice and the faults in it, and is still 3% over, so
-       the budget stands in the pending list.
+       bench runs one main transient and a shorter offset search, with klu and device bypass.
+       Device bypass runs in every whole-macro bench, and the economy bench keeps trtol 7 with
+       no step over 0.25 ns. The run fell from 322 to 158 CPU minutes, with the drawn slice,
+       its faults and 60 more margins runs in it.
      - the step-control runs and the CPU time of every run of the final sign-off run, in the
        run records
    * - L2

@@ -7,19 +7,19 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 8e2caf1 with an empty HOME, which ran
+``bash .ci/run`` in a fresh clone of commit d30eede with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores.
-The run took 28.4 minutes and 205.4 CPU minutes (user and system time of the whole of
-``.ci/run``, as ``/usr/bin/time`` gave them), of which 194.7 were ngspice. The verdicts were SIGNOFF
-PASS for the slice and SIGNOFF OPEN for the macro, whose failed rows are all in the pending list.
-A run of the commit before (04fb83f, the same circuits and benches with a shorter pending list)
-gave the same figures in 28.5 minutes and 205.6 CPU minutes, and a run of commit 02f97d4
-(the same circuits and benches, with the documents and the pending list changed) gave the same
-verdicts in 27.4 minutes and 197.7 CPU minutes. The CPU time of the same run varies by about 4%,
-and two of the three runs were over 200 CPU minutes, so the budget stays in the pending list.
+The run took 20.5 minutes and 158.3 CPU minutes (user and system time of the whole of
+``.ci/run``, as ``/usr/bin/time`` gave them), of which about 144 were ngspice, and ended with
+exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, whose
+only failed rows are those of the model, the logic bench and the flow, which were not built at
+that commit and stood in the pending list. The earlier runs of this record (commits 8e2caf1,
+04fb83f and 02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu in the margins bench,
+and the offset search left out of the runs whose rows read no offset made the difference, while
+60 margins runs were added.
 
-The slice's own configuration: zero DRC errors, an LVS match of 71 devices and 26 ports, the
-layout fault caught, and its row:
+The slice's own configuration: zero DRC errors, an LVS match (netgen: 71 devices and 26 ports),
+the layout fault caught, and its row:
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +34,11 @@ layout fault caught, and its row:
      - Status
    * - SAE to Q into 20 fF, the worse of a read of 0 and a read of 1 through the drawn slice, timed by the timing block
      - at most 1.5
-     - 0.69855
+     - 0.61302
      - ns
      - ss_cold
-     - 0.3478
-     - 0.69855
+     - 0.31597
+     - 0.61302
      - met
 
 The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
@@ -67,51 +67,51 @@ caught.
      - met on the schematic
    * - Full rate: clock edge to data out at 50% into 20 fF, slowest of the 64 reads (whole circuit)
      - at most 4.5
-     - 3.0049
+     - 2.9139
      - ns
      - ss_cold
-     - 1.577
-     - 3.0049
+     - 1.5356
+     - 2.9139
      - met on the schematic
    * - Economy at 25 MHz and vdd_eco: bits read back wrong after the inverse checkerboard is written to 32 words
      - at most 0
-     - 96
-     - bits
-     - sf_cold
      - 0
-     - 96
-     - missed on the schematic
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
      - at most 12
-     - 7.1438
+     - 7.0109
      - ns
      - ss_cold
-     - 3.2274
-     - 7.1438
+     - 3.107
+     - 7.0109
      - met on the schematic
    * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
      - at least 40
-     - 1019
+     - 992.21
      - mV
      - fs_hot mode=1, 3sigma of 30 samples
-     - 1019
-     - 1421.3
+     - 992.21
+     - 1390.5
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
      - at least 80
-     - 98.905
+     - 98.963
      - %
-     - sf_cold mode=1 sample 5
-     - 98.905
-     - 99.582
+     - sf_cold mode=0 sample 11
+     - 98.963
+     - 99.584
      - met on the schematic
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
      - at most 30
-     - 13.049
+     - 13.078
      - %
      - fs_hot mode=0 sample 26
-     - 7.7327
-     - 13.049
+     - 7.7301
+     - 13.078
      - met on the schematic
    * - Half-selected cells that flip, every seed
      - at most 0
@@ -123,11 +123,11 @@ caught.
      - met on the schematic
    * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
      - at most 30
-     - 27.313
+     - 27.266
      - ns
      - ss_cold
-     - 25.958
-     - 27.313
+     - 25.906
+     - 27.266
      - met on the schematic
    * - At 100 MHz: bits of the first read after sleep that differ from the data written before sleep
      - at most 0
@@ -139,19 +139,19 @@ caught.
      - met on the schematic
    * - Current from every supply in sleep with CLK held low and inputs static, from the settled end of a transient
      - at most 2
-     - 0.5723
+     - 0.7403
      - uA
      - ff_hot
-     - 0.5723
-     - 0.5723
+     - 0.7403
+     - 0.7403
      - met on the schematic
    * - Power at 100 MHz with an alternating pattern, the well-bias source included
      - at most 0.6
-     - 0.378
+     - 0.3842
      - mW
      - tt
-     - 0.378
-     - 0.378
+     - 0.3842
+     - 0.3842
      - met on the schematic
    * - Full rate at typical: bits read back wrong after the checkerboard
      - at most 0
@@ -211,19 +211,19 @@ caught.
      - not measured
    * - Stretch: full-rate access at typical, drawn core extracted
      - at most 3
-     - 2.0031
+     - 1.9609
      - ns
      - tt
-     - 2.0031
-     - 2.0031
+     - 1.9609
+     - 1.9609
      - met on the schematic (stretch)
    * - Stretch: standby current at typical, 1.8 V and 85 C
      - at most 0.5
-     - 0.0808
+     - 0.0976
      - uA
      - tt temp=85
-     - 0.0808
-     - 0.0808
+     - 0.0976
+     - 0.0976
      - met on the schematic (stretch)
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
      - at most 0
@@ -243,19 +243,19 @@ caught.
      - met on the schematic
    * - Timing block: peak of SAE in a read that follows a write, as a share of the supply of the mode
      - at least 90
-     - 101.4
+     - 100.99
      - %
      - ff_hot mode=0 temp=85
-     - 101.4
-     - 102.83
+     - 100.99
+     - 102.19
      - met on the schematic
    * - Timing block: width of SAE in a read that follows a write, its area over the supply
      - at least 0.45
-     - 0.48492
+     - 0.5429
      - ns
      - ff_hot mode=0 temp=0
-     - 0.48492
-     - 2.7284
+     - 0.5429
+     - 2.8204
      - met on the schematic
    * - Timing block with one sense amplifier on SAE: reads with the data lines 110 mV apart that leave the output latch wrong
      - at most 0
@@ -267,11 +267,11 @@ caught.
      - met on the schematic
    * - Timing block: width of WLEN in a read, the narrower of two, its area over the supply
      - at least 0.21, at most 5
-     - 0.69262
+     - 0.68317
      - ns
      - ff_hot mode=0 temp=0
-     - 0.69262
-     - 3.7289
+     - 0.68317
+     - 3.6818
      - met on the schematic
    * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed
      - at most 0
@@ -281,16 +281,53 @@ caught.
      - 0
      - 0
      - met on the schematic
-
-The economy read-back at sf_cold and the CPU budget are not met and stand in the pending list.
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
+     - at most 30
+     - 14.145
+     - %
+     - ff_hot mode=0 offset_search=0 sample 26
+     - 11.966
+     - 14.145
+     - met on the schematic
+   * - Half-selected cells that flip, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - cells
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - errors
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed, at tt in economy
+     - at least 80
+     - 98.884
+     - %
+     - tt mode=1 offset_search=0 sample 23
+     - 98.884
+     - 99.606
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at tt in economy
+     - at most 0
+     - 0
+     - errors
+     - tt mode=1 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
 
 CPU time
 --------
 
 CPU time of each ngspice run of that sign-off run, read every 5 s from the process table (so
-within 5 s), with up to eight runs sharing the 8 cores. The total was 194.7 CPU minutes of
-ngspice, and 205.4 for the whole of ``.ci/run``, 3% over the 200 that a 2-core machine allows.
-A full-rate run is 11 to 13 CPU minutes against the plan's 10.
+within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.3 to 9.6 CPU
+minutes against the plan's 10.
 
 .. list-table::
    :header-rows: 1
@@ -298,58 +335,59 @@ A full-rate run is 11 to 13 CPU minutes against the plan's 10.
    * - Run (bench, corner)
      - CPU minutes
    * - fullrate, tt
-     - 12.6
+     - 9.55
    * - fullrate, ss_cold
-     - 12.2
+     - 9.00
    * - fullrate, ff_hot
-     - 12.7
+     - 9.57
    * - fullrate, fs_hot
-     - 11.2
+     - 8.33
    * - fullrate, sf_cold
-     - 13.2
+     - 9.60
    * - economy, tt
-     - 6.8
+     - 6.77
    * - economy, ss_cold
-     - 6.6
+     - 6.52
    * - economy, ff_hot
-     - 6.8
+     - 6.67
    * - economy, fs_hot
-     - 6.2
+     - 5.90
    * - economy, sf_cold
-     - 7.3
+     - 6.50
    * - wake, tt
-     - 2.6
+     - 1.57
    * - wake, ss_cold
-     - 2.7
+     - 1.50
    * - wake, ff_hot
-     - 2.8
+     - 1.53
    * - wake, fs_hot
-     - 2.5
+     - 1.52
    * - wake, sf_cold
-     - 2.8
+     - 1.77
    * - addressing, tt
-     - 3.8
+     - 2.75
    * - power, tt
-     - 2.4
+     - 1.57
    * - standby, ff_hot
-     - 1.2
+     - 0.60
    * - standby, tt at 85 C
-     - 1.0
-   * - margins, 120 runs
-     - 74.2 in all, 27 to 48 s a run
+     - 0.68
+   * - margins, 180 runs
+     - 49.1 in all, 16.4 s a run on average
    * - timing, 20 runs
-     - 1.2 in all (runs under 5 s are undercounted)
+     - 1.1 in all (runs under 5 s are undercounted)
    * - timing with the planted fault, 20 runs
-     - 1.2 in all (as above)
+     - 1.4 in all (as above)
    * - bitslice read, 3 corners (its own configuration)
      - 0.7
 
 Margins over mismatch
 ---------------------
 
-The four margins rows and the error count over the 120 mismatch runs of that sign-off run, by
-corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense amplifier's input
-offset from the bench's search, resolved to 5 mV.
+The read margin and the error count over the mismatch runs of the locked margin rows in that
+sign-off run, by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
+amplifier's input offset from the bench's search, resolved to 5 mV. The read margin column is the
+mean over the seeds; the row takes the mean minus 3 sigma.
 
 .. list-table::
    :header-rows: 1
@@ -358,53 +396,57 @@ offset from the bench's search, resolved to 5 mV.
      - Offset mean (mV)
      - Offset sigma (mV)
      - Offset range (mV)
+     - Read margin, mean (mV)
      - CLK to SAE, mean (ns)
      - Errors
    * - fs_hot, 0
-     - 32.9
-     - 31.6
-     - -31.6 to 107.7
-     - 1.837
+     - 16.0
+     - 33.9
+     - -51.5 to 59.3
+     - 1242
+     - 1.868
      - 0
    * - fs_hot, 1
-     - 36.7
-     - 29.5
-     - -26.4 to 107.1
-     - 3.573
+     - 21.3
+     - 33.2
+     - -48.0 to 67.1
+     - 1073
+     - 3.623
      - 0
    * - sf_cold, 0
-     - 27.7
-     - 29.4
-     - -23.2 to 96.8
-     - 1.961
+     - 9.8
+     - 33.2
+     - -56.1 to 64.3
+     - 1332
+     - 1.977
      - 0
    * - sf_cold, 1
-     - 50.5
-     - 24.2
-     - 4.1 to 103.2
-     - 5.187
+     - 31.3
+     - 29.6
+     - -29.3 to 79.7
+     - 1089
+     - 5.199
      - 0
 
-The sigma stays at 24 to 32 mV, twice the plan's, and the drawn slice adds a mean of 28 to
-50 mV, against 6 to 8 mV on the schematic. The slice's routing is not alike on the two sides
-(the amplifier's inner nodes carry 7.8 and 6.5 fF, QLAT and QLAT_B 5.3 and 7.8 fF), which is the
-likely cause. The read margin, mean minus 3 sigma, is still 1019 mV at its worst.
+The project's rows at ff_hot at full rate and at tt in economy ran 30 seeds each without the
+offset search: the disturb reached 14.14% at ff_hot (sample 26) and the write level fell to
+98.88% at tt in economy (sample 23), with no flip and no error.
 
-Against the whole macro, the margins bench's CLK to SAE in these runs lies within the spread of
-the macro's reads in economy (fs_hot 3.562 to 3.625 ns, sf_cold 5.182 to 5.562 ns, over the
-economy bench's 32 reads) and 26 and 13 ps below the macro's fastest read at full rate (fs_hot
-1.863 ns, sf_cold 1.974 ns, over the full-rate bench's 64 reads). The macro's own reads spread
-by 25 to 380 ps with the address, so the bench, which reads row 15 of one slice, is compared with
-that spread. At tt, ss_cold and ff_hot the nominal runs below give the bench's side.
+The mirrored slice brought the offset's mean to 10 to 31 mV, against 28 to 50 mV on the first
+drawn slice and 6 to 8 mV on the schematic (the note on the amplifier's symmetry). The sigma is
+30 to 34 mV, against 24 to 32 mV on the first drawn slice and 10 to 15 mV in the plan; with 30
+seeds a sigma is known to about 13%. The read margin, mean minus 3 sigma, is 992 mV at its
+worst (fs_hot, economy), far above the 40 mV row, because SAE fires at more than a volt of
+differential.
 
 Nominal margins at the five corners
 -----------------------------------
 
-``make margins-corners`` after that sign-off run (``signoff sim signoff/akimbo_ram.toml margins
---corner CORNER --samples 0 --at mode=MODE``), once for each corner and mode, with no mismatch
-sample. The last two columns compare CLK to SAE with the macro's reads in the sign-off run
-(median and range over the full-rate bench's 64 reads in mode 0 and the economy bench's 32 in
-mode 1).
+``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE`` at
+commit 0f89d85 (the circuits of the sign-off run above), once for each corner and mode, with no
+mismatch sample. The last two columns compare CLK to SAE with the macro's reads in the sign-off
+run (median and range over the full-rate bench's 64 reads in mode 0 and the economy bench's 32
+in mode 1).
 
 .. list-table::
    :header-rows: 1
@@ -418,96 +460,97 @@ mode 1).
      - CLK to SAE, bench (ns)
      - CLK to SAE, macro (ns)
    * - tt, 0
-     - 1485
-     - 99.16
-     - 10.95
+     - 1472
+     - 99.13
+     - 10.82
      - 0
-     - 30.5
-     - 1.469
-     - 1.519 (1.498 to 1.527)
+     - 15.7
+     - 1.487
+     - 1.525 (1.496 to 1.532)
    * - ss_cold, 0
-     - 1353
+     - 1343
      - 99.19
-     - 9.26
+     - 9.19
      - 0
-     - 25.4
-     - 2.143
-     - 2.202 (2.174 to 2.246)
+     - 12.4
+     - 2.167
+     - 2.211 (2.188 to 2.247)
    * - ff_hot, 0
-     - 1590
+     - 1579
      - 99.24
-     - 12.47
+     - 12.38
      - 0
-     - 32.4
-     - 1.177
-     - 1.213 (1.195 to 1.224)
+     - 17.8
+     - 1.186
+     - 1.208 (1.190 to 1.215)
    * - fs_hot, 0
-     - 1277
-     - 99.29
-     - 10.63
+     - 1278
+     - 99.28
+     - 10.56
      - 0
-     - 31.3
-     - 1.834
-     - 1.878 (1.863 to 1.903)
+     - 12.2
+     - 1.866
+     - 1.887 (1.878 to 1.927)
    * - sf_cold, 0
-     - 1373
+     - 1361
      - 99.03
-     - 10.42
+     - 10.33
      - 0
-     - 24.7
-     - 1.961
-     - 1.999 (1.974 to 2.017)
+     - 12.1
+     - 1.975
+     - 2.008 (1.974 to 2.030)
    * - tt, 1
-     - 1166
+     - 1148
      - 99.02
-     - 9.76
+     - 9.92
      - 0
-     - 32.7
-     - 3.374
-     - 3.478 (3.351 to 3.586)
+     - 20.3
+     - 3.394
+     - 3.513 (3.477 to 3.532)
    * - ss_cold, 1
-     - 1095
+     - 1102
      - 99.44
-     - 7.91
-     - 1
-     - 64.8
-     - 5.216
-     - 5.452 (5.301 to 5.617)
+     - 7.84
+     - 0
+     - 38.6
+     - 5.244
+     - 5.489 (5.396 to 5.535)
    * - ff_hot, 1
-     - 1236
-     - 99.59
-     - 11.49
+     - 1232
+     - 99.60
+     - 11.42
      - 0
-     - 29.8
-     - 2.473
-     - 2.498 (2.471 to 2.563)
+     - 16.8
+     - 2.499
+     - 2.527 (2.457 to 2.532)
    * - fs_hot, 1
-     - 1114
-     - 99.33
-     - 9.40
+     - 1096
+     - 99.35
+     - 9.32
      - 0
-     - 37.1
-     - 3.572
-     - 3.595 (3.562 to 3.625)
+     - 19.6
+     - 3.621
+     - 3.676 (3.644 to 3.679)
    * - sf_cold, 1
-     - 1099
-     - 99.40
-     - 8.15
+     - 1102
+     - 99.38
+     - 8.10
      - 0
-     - 48.4
-     - 5.190
-     - 5.319 (5.182 to 5.562)
+     - 27.1
+     - 5.193
+     - 5.348 (5.331 to 5.383)
 
-The bench's CLK to SAE is 13 to 31 ps below the macro's fastest read at full rate and lies within
-or 85 ps below the macro's range in economy, so the 30 ps match holds only against some of the
-macro's reads. The bench's SAE is a single read of row 15 with three dummy slices, and the macro's
-reads differ by up to 380 ps with the address. No further cause was found.
+At full rate the bench's CLK to SAE lies within the macro's range at sf_cold and 4 to 21 ps below
+its fastest read elsewhere, inside the 30 ps match. In economy it lies within the range at
+ff_hot, 23 ps below at fs_hot, and 83 to 152 ps below at tt, ss_cold and sf_cold. There the
+bench fires SAE earlier than the macro, on less bitline differential, so its read margin errs on
+the low side. The bench's SAE is a single read of row 15 with three dummy slices, and the macro's
+reads differ by up to 140 ps with the address. No further cause was found.
 
-The worst read margin at full rate is at fs_hot and in economy at ss_cold (1095 mV) with sf_cold
-next (1099 mV); the greatest disturb is at ff_hot at full rate (12.47%), outside the rows'
-corners, but far from the 30% limit. At ss_cold in economy one read left the output latch unset
-1 ns after SAE (the error count is 1), a corner outside the margins rows' fs_hot and sf_cold.
-It stands in the pending list.
+The worst read margin is at fs_hot in both modes (1278 and 1096 mV), inside the rows' corners.
+The greatest disturb is at ff_hot at full rate (12.38%) and the lowest write level at tt in
+economy (99.02%, against 99.03% at sf_cold at full rate), so each has a project row of 30 seeds
+there. Every corner and mode counts 0 errors.
 
 Step control and initial conditions
 -----------------------------------

@@ -21,37 +21,37 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 8e2caf1, every corner of each row, with
+Figures from the sign-off run in a fresh clone (commit d30eede, every corner of each row, with
 the bit slice's extracted layout and the other blocks' schematics; `doc/run_records.rst` holds
 every figure and its run):
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Full rate, bits wrong (64 words) | 0 | 0 | every corner |
-| Full-rate access | 4.5 ns | 3.00 ns | ss_cold |
-| Economy, bits wrong (32 words) | 0 | 96 at sf_cold, 0 elsewhere | pending |
-| Economy access | 12 ns | 7.14 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 1019 mV | fs_hot, economy |
-| Write level, every seed | 80% | 98.9% | sf_cold, economy |
-| Half-select disturb, every seed | 30% | 13.0% | fs_hot, full rate |
+| Full-rate access | 4.5 ns | 2.91 ns | ss_cold |
+| Economy, bits wrong (32 words) | 0 | 0 | every corner |
+| Economy access | 12 ns | 7.01 ns | ss_cold |
+| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 992 mV | fs_hot, economy |
+| Write level, every seed | 80% | 98.9% | tt, economy (project row) |
+| Half-select disturb, every seed | 30% | 14.1% | ff_hot, full rate (project row) |
 | Half-selected cells that flip | 0 | 0 | every seed |
 | Wake time | 30 ns | 27.3 ns | ss_cold |
 | Wake data, bits wrong | 0 | 0 | every corner |
-| Standby current | 2 uA | 0.57 uA | ff_hot |
-| Active power | 0.6 mW | 0.378 mW | tt |
+| Standby current | 2 uA | 0.74 uA | ff_hot |
+| Active power | 0.6 mW | 0.384 mW | tt |
 | Address check, bits wrong | 0 | 0 | tt |
 | Timing block rows (setup, SAE, WLEN) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
-| Bit slice: DRC, LVS, SAE to Q | 0 errors, match, 1.5 ns | 0, match, 0.70 ns | ss_cold |
+| Bit slice: DRC, LVS, SAE to Q | 0 errors, match, 1.5 ns | 0, match, 0.61 ns | ss_cold |
 
-The run took 28.4 minutes on 8 cores and 205.4 CPU minutes, 3% over the 200 CPU minutes that
-the project allows. Not built yet: the real-number model, the sequencer's own bench and flow,
-the datasheet and the two faults that wait for them (see `signoff/pending`).
+The run took 20.5 minutes on 8 cores and 158.3 CPU minutes, within the 200 CPU minutes that
+the project allows. The real-number model, the sequencer's bench and flow and the datasheet
+were not built at that commit (see `signoff/pending` for what is still open).
 
 ## Commands
 
 The main job writes the full-rate checkerboard into the macro at the typical corner, reads it
 back and prints the access time and the count of wrong bits. It runs on the drawn bit slice's
-extraction and takes about 11 CPU minutes:
+extraction and takes about 10 CPU minutes:
 
     make fullrate
 
