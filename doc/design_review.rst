@@ -219,3 +219,56 @@ records.
      - The junction is carried as its capacitance at bias, with its basis beside it.
      - ``benches/blocks/well_junction_ff_hot_tb.sp`` and ``..._ss_cold_tb.sp``: charge over the
        well's swing within 2% of the diode, leakage 22 pA at most
+
+Review of the model and the logic
+---------------------------------
+
+The real-number model and the wake sequencer were worked through the architecture's operation
+sequences in the logic bench (``tests/logic/logic_tb.sv``) and the reset test
+(``tests/logic/reset_tb.sv``), both in Icarus. The cases below failed on the first cut or are
+open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The model judged an access only at its rising edge: an address or data change 1 ns
+       after the edge still completed the read or write, and a reset 1 ns into an access
+       still completed it, where the macro's ports must hold to the falling edge and reset
+       raises CLAMP.
+     - moderate
+     - The model keeps an access open to the falling edge; a change of CEN, WEN, A or D, or a
+       reset, while it is open makes Q and the words concerned unknown (the note on the model's
+       spoiled accesses).
+     - logic bench, the hold and reset checks; row ``logic_bench``
+   * - M2
+     - An unknown SLEEP is taken as 0 by ``if (sleep)`` in the sequencer, so an undriven
+       SLEEP wakes the macro in simulation (CLAMP 0, FBB 1 and READY 1 at 36 ns in a short
+       Icarus run with SLEEP left unknown), and the reset test cannot see it.
+     - minor
+     - None in the sequencer: silicon has no unknown level, and the RTL stays as synthesised.
+       Every bench drives SLEEP from time 0. The model does not flag an unknown SLEEP, and
+       this stays open.
+     - none yet
+   * - M3
+     - Q is unknown after reset by the model's definition (the output latch is not reset), so
+       a reset test that counts Q right after reset fails on every run.
+     - minor
+     - The reset test counts CLAMP, FBB and READY of the sequencer and the model's READY after
+       reset and after the first falling edge, and the model's four Q bits after the first
+       write and read.
+     - row ``logic_reset``; a planted unknown FBB (``tests/cases/reset_unknown_fbb.patch``,
+       applied to a copy by ``tests/test_logic.py``) gives 2 unknown outputs
+   * - M4
+     - The plan's operation section has CLAMP rise and FBB fall one falling edge after READY
+       falls; the sequencer changes all three at the edge that samples SLEEP (case N1 above).
+     - minor
+     - The sequencer's behaviour is kept, because every wordline pulse ends before CLK falls,
+       and the logic bench checks the three together.
+     - logic bench, sleep entry checks
