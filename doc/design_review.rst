@@ -250,7 +250,8 @@ open.
    * - M2
      - An unknown SLEEP is taken as 0 by ``if (sleep)`` in the sequencer, so an undriven
        SLEEP wakes the macro in simulation (CLAMP 0, FBB 1 and READY 1 at 36 ns in a short
-       Icarus run with SLEEP left unknown), and the reset test cannot see it.
+       Icarus run with SLEEP left unknown, a scratch bench that is not kept), and the reset
+       test cannot see it.
      - minor
      - None in the sequencer: silicon has no unknown level, and the RTL stays as synthesised.
        Every bench drives SLEEP from time 0. The model does not flag an unknown SLEEP, and
