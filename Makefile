@@ -91,7 +91,7 @@ build/models/%.spice: Makefile
 	@mkdir -p build/models
 	printf '.lib $(COMBINED) $(corner_process_$*)\n.include $(HD_SPICE)\n.temp $(corner_temp_$*)\n.param vdd=$(corner_vdd_$*) vdd_eco=$(corner_eco_$*)\n.option num_threads=1\n' > $@
 
-.PHONY: fullrate test pytest signoff blocks margins-corners
+.PHONY: fullrate test pytest signoff blocks margins-corners flow plots
 
 # main job: full-rate write and read-back at typical
 fullrate: build
@@ -125,3 +125,13 @@ margins-corners: build
 		signoff sim $(CONFIG) margins --corner $$corner --samples 0 --at mode=$$mode \
 			--out build/signoff/margins_$${corner}_$$mode || status=1; \
 	done; done; exit $$status
+
+# the sequencer through the stock OpenROAD flow, as the flow bench runs it
+flow:
+	flow/run.sh
+
+# the datasheet's plots from a sign-off run; RUN names that run in the titles (its commit)
+VALUES ?= build/signoff/akimbo_ram/spec/values.csv
+plots:
+	@test -n "$(RUN)" || { echo "plots: name the run, as in make plots RUN='commit abc1234'" >&2; exit 1; }
+	$(PYTHON) doc/plots.py $(VALUES) --run "$(RUN)" --out doc

@@ -62,13 +62,20 @@ The tests (the measurement code's unit tests, then the whole sign-off run at eve
 `make blocks` runs the block check decks under `benches/blocks/`, outside CI. `make layout` draws
 the bit slice in Magic (part of `make build`), and `make layout-image` redraws its picture.
 
+`make flow` runs the wake sequencer through the stock OpenROAD flow on sky130hd and prints its
+routing violations and its setup and hold slack, as the flow bench does. `make plots RUN='commit
+abc1234'` draws the datasheet's plots under `doc/` from a sign-off run's `spec/values.csv`
+(`VALUES=` points at another run's file).
+
 ## Tools
 
 The project needs the `signoff` command, which judges every row of the specification from the
 benches under `benches/`. Only a run that ends in SIGNOFF PASS is signed off. Rows that are not
 met or not built yet are listed with their reasons in `signoff/pending`, and CI prints that list.
 It also needs ngspice with XSPICE and `d_cosim`, Icarus Verilog, Magic, the SKY130 PDK under
-`$PDK_ROOT`, and Python 3 with numpy, scipy and pytest (`.ci/run` installs the Python packages).
+`$PDK_ROOT`, Yosys with its built-in `read_slang`, OpenROAD and the OpenROAD flow scripts under
+`$FLOW_HOME`, and Python 3 with numpy, scipy, pytest and matplotlib (`.ci/run` installs the
+Python packages).
 
 ## Layout of the repository
 
@@ -77,9 +84,10 @@ It also needs ngspice with XSPICE and `d_cosim`, Icarus Verilog, Magic, the SKY1
 | `netlist/` | one hand-written SPICE subcircuit a block; `array.spice` and `array_slice.spice` are typed out by `array.py` |
 | `layout/` | the bit slice drawn in Magic Tcl from the kit's device generators, and the script that draws its picture |
 | `rtl/` | the wake sequencer in synthesisable SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing report |
 | `benches/` | the ngspice decks that signoff runs, their shared harness, and `patterns.py`, which writes their pin vectors |
 | `benches/blocks/` | block check decks, run by `make blocks` |
 | `measure/` | measurement code that reads the benches' waveforms |
 | `tests/` | unit tests of the measurement code; `tests/cases/` holds the generated bench inputs and `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations of the macro and of the drawn slice, the locked limits and the pending list |
-| `doc/` | the design review, run records and design notes |
+| `doc/` | the design review, run records, design notes and the datasheet's plots, drawn by `plots.py` |
