@@ -44,7 +44,7 @@ every figure and its run):
 | Bit slice: DRC, LVS, SAE to Q | 0 errors, match, 1.5 ns | 0, match, 0.70 ns | ss_cold |
 
 The run took 28.4 minutes on 8 cores and 205.4 CPU minutes, 3% over the 200 CPU minutes that
-the project allows. Not built yet: the real-number model, the sequencer's own bench and flow,
+the project allows. Not built yet: the real-number model, the sequencer's own bench,
 the datasheet and the two faults that wait for them (see `signoff/pending`).
 
 ## Commands
