@@ -34,10 +34,11 @@ Every cell NMOS sits in one p-well over deep n-well, which is tied to VDD. While
 active the well switch connects that well (VPW) to the 0.3 V pin VPWB. The forward bias lowers
 the threshold of the pass gates and pull-downs, so a cell discharges its bitline faster and a
 write flips it more easily. In sleep the switch grounds the well, which raises the thresholds
-again and cuts the array's leakage. The well and its 1330 um2 junction to the deep n-well form
-about 1.4 pF, which each quarter of the switch drives through 2 kOhm or less, so the well
-settles within the first cycle after wake. Each access pulls about 90 fC from the well through
-the bitline swings, and the benches report the dip of VPW that results (about 30 mV).
+again and cuts the array's leakage. The well and its 1330 um2 junction to the deep n-well are
+planned at about 1.4 pF, which each quarter of the switch drives through 2 kOhm or less, so the
+well settles within the first cycle after wake. Every access pulls charge from the well through
+the bitline swings, and the full-rate and economy benches print the dip of VPW below VPWB that
+results.
 
 Sense path
 ~~~~~~~~~~
@@ -197,8 +198,8 @@ Corners and mismatch
 Every row runs at five corners of the kit's models unless the table says otherwise: tt at 1.8 V
 and 27 C, ss_cold and sf_cold at 1.62 V and 0 C, fs_hot at 1.62 V and 85 C, and ff_hot at 1.98 V
 and 85 C. In this kit's models fs is slow NMOS with fast PMOS and sf the reverse. The economy
-rows run from each corner's economy supply (1.33 V at the slow corners, 1.4 V at tt, 1.47 V at
-ff_hot). The margin rows run 30 seeds of the kit's mismatch models on every device of one bit
+rows run from each corner's economy supply (1.4 V at tt, 1.47 V at ff_hot and 1.33 V at the
+other three). The margin rows run 30 seeds of the kit's mismatch models on every device of one bit
 slice with its column of cells, at fs_hot and sf_cold in both modes, and the project adds rows
 at the corners where the nominal runs put a figure's worst: the disturb at ff_hot at full rate
 and the write level at tt in economy. The timing block's rows run at both ends of the
