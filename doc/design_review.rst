@@ -273,3 +273,18 @@ open.
      - The sequencer's behaviour is kept, because every wordline pulse ends before CLK falls,
        and the logic bench checks the three together.
      - logic bench, sleep entry checks
+   * - M5
+     - At the economy supply the routed sequencer misses SLEEP's 0.5 ns window: a one-off
+       timing analysis with the kit's ss view at 1.35 V gave -0.49 ns of setup and -0.22 ns of
+       hold, and RST_N -1.36 ns of removal.
+     - moderate
+     - Open. The flow bench times the full-rate supplies, where every slack is positive after
+       the port buffers were left out and SLEEP's hold was repaired after the clock tree.
+     - row ``flow_setup`` and ``flow_hold`` at full rate; the pending list for economy
+   * - M6
+     - The plan's port table gives RST_N no timing window, but the slow view's reset flop needs
+       about 1.05 ns of removal time, so a release near a falling edge is not timed safe.
+     - minor
+     - RST_N is released no nearer than 2 ns to a falling edge, and the flow times its recovery
+       and removal against that window (the note on the sequencer's input window).
+     - rows ``flow_setup`` and ``flow_hold``
