@@ -3,7 +3,8 @@
 
 Usage: python3 doc/plots.py VALUES_CSV --run LABEL [--limits TOML] [--out DIR]
 
-LABEL names the run in every title, for example "commit d30eede".
+LABEL names the run in every title, and what it simulated, for example
+"commit d30eede, extracted slice".
 """
 import argparse
 import csv
@@ -92,10 +93,6 @@ def label(group):
     return " ".join([words[0]] + [MODES[word] for word in words[1:] if word in MODES])
 
 
-def netlists(records, rows):
-    return ", ".join(sorted({record["netlist"] for record in records if record["row"] in rows}))
-
-
 def limit(limits, row, bound):
     for spec in limits["spec"]:
         if spec["name"] == row:
@@ -127,7 +124,7 @@ def access_plot(records, limits, run, path):
     axes.set_ylim(0, 15)
     axes.set_xlabel("corner")
     axes.set_ylabel("access time (ns)")
-    axes.set_title(f"Access time ({run}, {netlists(records, ['fullrate_access', 'economy_access'])})",
+    axes.set_title(f"Access time ({run})",
                    fontsize=10)
     axes.legend(loc="upper right", ncols=2, fontsize=8)
     save(plot, path)
@@ -157,7 +154,31 @@ def margins_plot(records, limits, run, path):
     rows += seed_panel(disturb, records, limits, "halfselect_disturb", "max", "half-select disturb (% of VDD)")
     write.set_ylim(top=100)
     disturb.set_ylim(bottom=0)
-    plot.suptitle(f"Write level and disturb of every seed ({run}, {netlists(records, rows)})", fontsize=10)
+    plot.suptitle(f"Write level and disturb of every seed ({run})", fontsize=10)
+    save(plot, path)
+
+
+def seed_points(axes, groups):
+    for position, (group, values) in enumerate(groups.items()):
+        spread = [position + 0.3 * (index / max(len(values) - 1, 1) - 0.5) for index in range(len(values))]
+        axes.plot(spread, values, linestyle="none", marker=".", markersize=4, color="C0")
+    axes.set_xticks(range(len(groups)), list(groups), rotation=30, ha="right", fontsize=7)
+
+
+def read_margin_plot(records, limits, run, path):
+    plot, (margin, offset) = plt.subplots(1, 2, figsize=(6, 4), dpi=100)
+    for axes in (margin, offset):
+        axes.grid(True, color="0.85")
+    seed_points(margin, by_seed(records, "read_margin_seeds"))
+    bound = limit(limits, "read_margin", "min")
+    margin.axhline(bound, color="C3", linestyle="--", linewidth=1, label=f"row {bound:g} mV (mean - 3 sigma)")
+    margin.set_ylim(bottom=0)
+    margin.set_ylabel("read margin (mV)")
+    margin.legend(fontsize=7, loc="lower right")
+    seed_points(offset, by_seed(records, "offset_seeds"))
+    offset.axhline(0, color="0.4", linewidth=1)
+    offset.set_ylabel("amplifier offset (mV)")
+    plot.suptitle(f"Read margin and offset of every seed ({run})", fontsize=10)
     save(plot, path)
 
 
@@ -170,7 +191,7 @@ def wake_plot(records, limits, run, path):
     axes.set_ylim(bottom=0, top=bound * 1.15)
     axes.set_xlabel("corner")
     axes.set_ylabel("wake time (ns)")
-    axes.set_title(f"Wake time at full rate ({run}, {netlists(records, ['wake_time'])})", fontsize=10)
+    axes.set_title(f"Wake time at full rate ({run})", fontsize=10)
     axes.legend(loc="lower right", fontsize=8)
     save(plot, path)
 
@@ -192,6 +213,7 @@ def main(argv=None):
     access_plot(records, limits, arguments.run, out / "access_time.png")
     margins_plot(records, limits, arguments.run, out / "margins_seeds.png")
     wake_plot(records, limits, arguments.run, out / "wake_time.png")
+    read_margin_plot(records, limits, arguments.run, out / "read_margin_seeds.png")
     return 0
 
 
