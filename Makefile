@@ -91,7 +91,7 @@ build/models/%.spice: Makefile
 	@mkdir -p build/models
 	printf '.lib $(COMBINED) $(corner_process_$*)\n.include $(HD_SPICE)\n.temp $(corner_temp_$*)\n.param vdd=$(corner_vdd_$*) vdd_eco=$(corner_eco_$*)\n.option num_threads=1\n' > $@
 
-.PHONY: fullrate test pytest signoff blocks margins-corners
+.PHONY: fullrate test pytest signoff blocks margins-corners model model-vectors
 
 # main job: full-rate write and read-back at typical
 fullrate: build
@@ -125,3 +125,12 @@ margins-corners: build
 		signoff sim $(CONFIG) margins --corner $$corner --samples 0 --at mode=$$mode \
 			--out build/signoff/margins_$${corner}_$$mode || status=1; \
 	done; done; exit $$status
+
+# the model bench at one corner, outside ci: block runs, the model in icarus and two short reads of the macro
+CORNER ?= tt
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# the model bench's pin vectors, committed with their generator
+model-vectors:
+	$(PYTHON) benches/model/vectors.py

@@ -1,0 +1,26 @@
+Akimbo-Ram model reference: three reads of the whole macro at full rate after reset and wake
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../../netlist/akimbo_ram.spice
+.include ../../tests/cases/array_ic_checker.spice
+.param vsup={vdd}
+
+* pin vectors, read by the d_source in the harness
+.model pins d_source(input_file="$ROOT/tests/cases/model_full.vec")
+.include ../harness.spice
+
+* output latches start at 1111, the inverse of the first word read
+.ic v(xram.xslice0.qlat)={vsup} v(xram.xslice0.qlat_b)=0
+.ic v(xram.xslice1.qlat)={vsup} v(xram.xslice1.qlat_b)=0
+.ic v(xram.xslice2.qlat)={vsup} v(xram.xslice2.qlat_b)=0
+.ic v(xram.xslice3.qlat)={vsup} v(xram.xslice3.qlat_b)=0
+
+.control
+save clk q0 q1 q2 q3 vdd ready
+* the full-rate bench's step control, so that the access compares with that bench's
+set xtrtol=7
+tran 0.5n 60n
+set wr_singlescale
+set wr_vecnames
+wrdata read_full.txt clk q0 q1 q2 q3 vdd ready
+.endc
+.end
