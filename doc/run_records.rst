@@ -723,6 +723,121 @@ read back every bit at all five corners, with the slowest access 7.0652 ns at ss
 6.8289 ns at trtol 7, 6.6967 ns at trtol 3 and 6.5177 ns at trtol 1, so the economy bench's step
 error is larger than the 25 ps found at full rate on tt.
 
+Model bench
+-----------
+
+``signoff sim signoff/akimbo_ram.toml model --corner C`` on commit c5fc665, one run at each
+corner, with the drawn slice's extraction and the other blocks' schematics. The block runs
+(``benches/model/blocks.sp``, bit 0 with the other three slices as loads) give the model its
+delays, each the slower of a read of 1 and a read of 0, and the whole macro's three reads in each
+mode (``benches/model/read_full.sp`` and ``read_economy.sp``) give the transistors' access. The
+model's access is the sum of its three delays for the mode, measured in Icarus from the CLK edge
+to Q. Delays are in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to wordline, full, economy
+     - Wordline to SAE, full, economy
+     - SAE to Q, full, economy
+     - Full rate, model, transistors
+     - Economy, model, transistors
+     - Error (%)
+     - CPU (s)
+   * - tt
+     - 0.5076, 0.9545
+     - 0.9797, 2.4552
+     - 0.4163, 0.8397
+     - 1.904, 1.9586
+     - 4.249, 4.352
+     - 2.788
+     - 73.6
+   * - ss_cold
+     - 0.7644, 1.6093
+     - 1.4034, 3.6375
+     - 0.6325, 1.3268
+     - 2.800, 2.8647
+     - 6.574, 6.891
+     - 4.600
+     - 73.0
+   * - ff_hot
+     - 0.4488, 0.7518
+     - 0.7383, 1.7472
+     - 0.3267, 0.6173
+     - 1.514, 1.5282
+     - 3.116, 3.0725
+     - 1.415
+     - 82.7
+   * - fs_hot
+     - 0.6228, 1.0326
+     - 1.2457, 2.5987
+     - 0.5462, 0.9258
+     - 2.415, 2.4272
+     - 4.557, 4.6446
+     - 1.886
+     - 67.9
+   * - sf_cold
+     - 0.6798, 1.4271
+     - 1.2961, 3.7600
+     - 0.5253, 1.1120
+     - 2.501, 2.5349
+     - 6.299, 6.5025
+     - 3.129
+     - 100.6
+
+The CPU time is the user and system time of the whole ``signoff sim`` run as ``/usr/bin/time``
+gave it, 6.6 minutes over the five corners, with two runs at a time on the machine. At tt the
+two block runs took 6 s each, the full-rate read of the macro 28 s and the economy read 39 s.
+READY rose 0.435 to 0.519 ns after its falling CLK edge in the full-rate reads, which the model
+takes as its ready delay.
+
+The model is faster than the transistors in every case but economy at ff_hot, by up to
+0.32 ns in economy at ss_cold. That gap is the whole-macro read's step control, which is the full-rate and economy
+benches' own (trtol 7 through ``xtrtol``, and in economy no step over 0.25 ns). Runs of the same
+decks outside the bench at ss_cold with shorter steps (user time of ngspice alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Whole-macro read at ss_cold
+     - Access (ns)
+     - Against the model
+     - CPU (s)
+   * - full rate, as in the bench
+     - 2.8647
+     - 2.3% slower
+     - 25
+   * - full rate, no step over 0.02 ns
+     - 2.7967
+     - 0.1% faster
+     - 80
+   * - economy, as in the bench
+     - 6.891
+     - 4.6% slower
+     - 32
+   * - economy, no step over 0.1 ns
+     - 6.6375
+     - 1.0% slower
+     - 50
+   * - economy, no step over 0.05 ns
+     - 6.5645
+     - 0.1% faster
+     - 86
+
+The same decks with finer steps put the macro's economy delays at 1.626 to 1.635 ns from CLK
+to wordline, 3.626 to 3.633 ns from wordline to SAE and 0.869 to 1.313 ns from SAE to Q, where
+the bench's step gave 1.737 to 1.761, 3.757 to 3.772 and 0.913 to 1.390 ns. The block run's own
+step (per/200) put its delays 0.03, 0.005 and 0.03 ns above a run at per/800. The bench keeps
+the whole-macro benches' step control, because a finer step would double its CPU time, so its
+error is an upper bound and the access rows of those benches read a few percent slow at
+ss_cold.
+
+The inverted mode tap (``tests/faults/mode_tap_inverted.patch``), planted in a copy of the
+project with its build, moved the full-rate wordline-to-SAE delay at ss_cold from 1.4034 to
+1.8089 ns, and the row that bounds it at 1.5 ns missed (``signoff sim`` at ss_cold, 76 CPU
+seconds). The economy reads still worked with the full-rate tap, and the model's error was 5.0%.
+
 Crossings
 ---------
 
