@@ -245,3 +245,27 @@ def test_model_bench_fails_a_read_past_the_cycle(tmp_path):
         model.run_model(dict(DELAYS, WORDLINE_TO_SAE_FULL_NS=12.0), tmp_path)
     with pytest.raises(model.BenchError, match="exited"):
         model.run_model(DELAYS, tmp_path, sources=(tmp_path / "missing.sv",))
+
+
+def top_level_capacitors(path):
+    """Capacitors from a net to vss outside any subcircuit, in fF, keyed by net."""
+    found, depth = {}, 0
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            depth += 1
+        elif words[0].lower() == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0].lower().startswith("c") and len(words) >= 4 and words[2] == "vss":
+            found[words[1]] = float(words[3].lower().rstrip("f"))
+    return found
+
+
+def test_block_run_loads_follow_the_margins_bench():
+    # both benches simulate bit 0 with the other three slices as loads, so their wires must agree
+    blocks = top_level_capacitors("benches/model/blocks.sp")
+    margins = top_level_capacitors("benches/margins.sp")
+    assert blocks == margins
+    assert {"wlen", "pch_b", "sae", "wden", "high", "q"} <= set(blocks)

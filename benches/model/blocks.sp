@@ -18,6 +18,7 @@ Akimbo-Ram model blocks: CLK to wordline, wordline to SAE and SAE to Q in two re
 .csparam per={per}
 .csparam t0={t0}
 
+* klu and device bypass, as in the margins bench
 .options klu bypass=1
 
 * supplies, with their own for the input buffers
@@ -74,7 +75,8 @@ ccsb3 cs_b3 vss 4.92f
 
 .control
 save clk wl15 sae q vdd
-* a step limit of per/200, as in the margins bench's main run, which came within 6 ps of per/400
+* a step limit of per/200, as in the margins bench's main run; at ss_cold in economy per/800 moved
+* no delay by more than 35 ps (run records, model bench)
 let step = per/200
 let tstop = t0 + 1.95*per
 tran $&step $&tstop
