@@ -13,7 +13,6 @@ from . import nodes, readback, waveform
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "model"
-CELLS = ("bitcell", "rowdec", "coldec", "timing", "bitslice")
 MODES = ("full", "economy")
 MODE_NUMBER = {"full": 0, "economy": 1}
 
@@ -41,7 +40,19 @@ def expand_path(text, root):
     return re.sub(r"\$(\w+)", replace, text)
 
 
-def expand(deck, cells=CELLS, root=ROOT, params=None, header=None, netlist=None):
+def listed_cells(netlist):
+    """Subcircuits that the run's netlist defines, by name in lower case."""
+    try:
+        text = pathlib.Path(netlist).read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the run's netlist: {error}") from error
+    cells = set(re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE))
+    if not cells:
+        raise BenchError(f"{netlist} defines no subcircuit")
+    return {cell.lower() for cell in cells}
+
+
+def expand(deck, cells, root=ROOT, params=None, header=None, netlist=None):
     """The deck's text as a run sees it, the way signoff treats its plain decks: the run's models and
     cells come first, an .include of a listed cell's file is dropped, and every other file of the
     project is written in place, once, with the same rule for its own includes."""
@@ -210,7 +221,8 @@ def parse_model_log(text):
 
 
 def blocks(mode, directory, header, netlist):
-    text = expand(BENCH / "blocks.sp", params={"mode": MODE_NUMBER[mode]}, header=header, netlist=netlist)
+    text = expand(BENCH / "blocks.sp", listed_cells(netlist), params={"mode": MODE_NUMBER[mode]},
+                  header=header, netlist=netlist)
     waves = simulate(text, f"blocks_{mode}", directory, "blocks.txt")
     period = 10e-9 if mode == "full" else 40e-9
     return block_delays(waves, [2e-9, 2e-9 + period], [1, 0], period)
@@ -218,7 +230,7 @@ def blocks(mode, directory, header, netlist):
 
 def transistors(mode, directory, header, netlist):
     """The whole macro's slowest access of the mode, and its waveforms."""
-    text = expand(BENCH / f"read_{mode}.sp", header=header, netlist=netlist)
+    text = expand(BENCH / f"read_{mode}.sp", listed_cells(netlist), header=header, netlist=netlist)
     waves = simulate(text, f"read_{mode}", directory, f"read_{mode}.txt")
     reads = readback.load_reads(ROOT / "tests" / "cases" / f"model_{mode}.reads")
     return macro_access(waves, reads, 10e-9 if mode == "full" else 40e-9), waves

@@ -181,12 +181,14 @@ def project(tmp_path):
         "title line\n.include ../netlist/top.spice\n.include ../netlist/junction.spice\n"
         ".param mode=0\n.model pins d_source(input_file=\"$ROOT/pins.vec\")\n.end\n")
     (tmp_path / "header.spice").write_text("* models\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
+    (tmp_path / "cells.spice").write_text("* cells\n.SUBCKT Timing a b\n.ends\n")
     return tmp_path
 
 
 def test_expand_drops_listed_cells_and_writes_levels_once(project):
-    text = model.expand(project / "benches" / "deck.sp", cells=("timing",), root=project, params={"mode": 1},
+    cells = model.listed_cells(project / "cells.spice")
+    assert cells == {"timing"}
+    text = model.expand(project / "benches" / "deck.sp", cells, root=project, params={"mode": 1},
                         header=project / "header.spice", netlist=project / "cells.spice")
     lines = text.splitlines()
     assert lines[:3] == ["title line", f".include {project / 'header.spice'}", f".include {project / 'cells.spice'}"]
@@ -207,6 +209,10 @@ def test_expand_refuses_a_missing_file_or_parameter(project):
     (project / "netlist" / "junction.spice").unlink()
     with pytest.raises(model.BenchError, match="does not exist"):
         model.expand(deck, cells=("timing",), root=project)
+    with pytest.raises(model.BenchError, match="no subcircuit"):
+        model.listed_cells(project / "header.spice")
+    with pytest.raises(model.BenchError, match="cannot read"):
+        model.listed_cells(project / "missing.spice")
 
 
 def test_main_needs_the_run(tmp_path, monkeypatch):
