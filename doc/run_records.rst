@@ -727,7 +727,8 @@ Model bench
 -----------
 
 ``signoff sim signoff/akimbo_ram.toml model --corner C`` on commit c5fc665, one run at each
-corner, with the drawn slice's extraction and the other blocks' schematics. The block runs
+corner (a run at tt on commit eba1d69, with the model as the logic bench has it, gave the same
+figures), with the drawn slice's extraction and the other blocks' schematics. The block runs
 (``benches/model/blocks.sp``, bit 0 with the other three slices as loads) give the model its
 delays, each the slower of a read of 1 and a read of 0, and the whole macro's three reads in each
 mode (``benches/model/read_full.sp`` and ``read_economy.sp``) give the transistors' access. The
