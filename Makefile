@@ -91,7 +91,7 @@ build/models/%.spice: Makefile
 	@mkdir -p build/models
 	printf '.lib $(COMBINED) $(corner_process_$*)\n.include $(HD_SPICE)\n.temp $(corner_temp_$*)\n.param vdd=$(corner_vdd_$*) vdd_eco=$(corner_eco_$*)\n.option num_threads=1\n' > $@
 
-.PHONY: fullrate logic test pytest signoff blocks margins-corners flow plots
+.PHONY: fullrate logic test pytest signoff blocks margins-corners flow plots model model-vectors
 
 # main job: full-rate write and read-back at typical
 fullrate: build
@@ -139,3 +139,12 @@ VALUES ?= build/signoff/akimbo_ram/spec/values.csv
 plots:
 	@test -n "$(RUN)" || { echo "plots: name the run, as in make plots RUN='commit abc1234'" >&2; exit 1; }
 	$(PYTHON) doc/plots.py $(VALUES) --run "$(RUN)" --out doc
+
+# the model bench at one corner, outside ci: block runs, the model in icarus and two short reads of the macro
+CORNER ?= tt
+model: build
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
+
+# the model bench's pin vectors, committed with their generator
+model-vectors:
+	$(PYTHON) benches/model/vectors.py
