@@ -190,7 +190,36 @@ Timing
 Electrical characteristics
 --------------------------
 
+The table holds every row of the sign-off configuration with its limit, the worst figure and
+where it fell, and the margin to the limit. signoff words a status "on the schematic" while any
+block of the macro has no layout. In every whole-macro bench the four bit slices are the drawn
+slice's extraction and the other blocks their schematics, as the source column says.
+
 .. include:: electrical.rst
+
+.. image:: access_time.png
+   :alt: access time against corner in both modes
+
+.. image:: wake_time.png
+   :alt: wake time against corner
+
+Real-number model
+-----------------
+
+``rtl/akimbo_ram_model.sv`` has the macro's pins and gives Q its access time as three delays
+summed by mode: CLK to the selected wordline, wordline to SAE, and SAE to Q into 20 fF. READY
+comes from the wake sequencer's own RTL with the delay of its output buffer. Q is unknown until
+the first read after reset, and an access whose inputs move within the 0.5 ns setup or before
+the falling edge returns or writes unknown data. The model bench takes the three delays of each
+mode from block runs of the timing block, decoders and the drawn slice at each corner, runs the
+model in Icarus, and compares its access with three reads of the whole macro in each mode. The
+electrical table gives the worse mode's error at each corner (row model_agreement), and the run
+records give the delays.
+
+The wake sequencer is checked by the logic bench around the model in Icarus (every sequence of
+the operation section, row logic_bench) and by a reset test that counts unknown outputs (row
+logic_reset). It is placed and routed by the kit's stock OpenROAD flow on sky130hd, timed at the
+slow and fast corners with a 5% derate (rows flow_routing, flow_setup and flow_hold).
 
 Corners and mismatch
 --------------------
@@ -204,6 +233,9 @@ slice with its column of cells, at fs_hot and sf_cold in both modes, and the pro
 at the corners where the nominal runs put a figure's worst: the disturb at ff_hot at full rate
 and the write level at tt in economy. The timing block's rows run at both ends of the
 temperature range in both modes.
+
+.. image:: margins_seeds.png
+   :alt: write level and disturb of every seed
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of
