@@ -62,6 +62,11 @@ The tests (the measurement code's unit tests, then the whole sign-off run at eve
 `make blocks` runs the block check decks under `benches/blocks/`, outside CI. `make layout` draws
 the bit slice in Magic (part of `make build`), and `make layout-image` redraws its picture.
 
+`make logic` runs the logic bench and the reset test of the wake sequencer and the real-number
+model in Icarus. `make model CORNER=ss_cold` runs the model bench at one corner: block runs give
+the model its delays, and three reads of the whole macro in each mode check its access time.
+The datasheet is `doc/datasheet.rst`.
+
 `make flow` runs the wake sequencer through the stock OpenROAD flow on sky130hd and prints its
 routing violations and its setup and hold slack, as the flow bench does. `make plots RUN='commit
 abc1234'` draws the datasheet's plots under `doc/` from a sign-off run's `spec/values.csv`
@@ -83,7 +88,7 @@ Python packages).
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block; `array.spice` and `array_slice.spice` are typed out by `array.py` |
 | `layout/` | the bit slice drawn in Magic Tcl from the kit's device generators, and the script that draws its picture |
-| `rtl/` | the wake sequencer in synthesisable SystemVerilog |
+| `rtl/` | the wake sequencer in synthesisable SystemVerilog, and the macro's real-number model |
 | `flow/` | the sequencer's OpenROAD flow: its script, configuration, constraints and timing report |
 | `benches/` | the ngspice decks that signoff runs, their shared harness, and `patterns.py`, which writes their pin vectors |
 | `benches/blocks/` | block check decks, run by `make blocks` |
