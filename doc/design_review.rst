@@ -288,3 +288,23 @@ open.
      - RST_N is released no nearer than 2 ns to a falling edge, and the flow times its recovery
        and removal against that window (the note on the sequencer's input window).
      - rows ``flow_setup`` and ``flow_hold``
+   * - M7
+     - The model reads 2 to 5% faster than the whole macro's reads, which is the whole-macro
+       benches' step control (trtol 7, and in economy no step over 0.25 ns): at ss_cold with
+       steps of 0.02 ns (full rate) and 0.05 ns (economy) the macro and the model agree within
+       0.15%. The full-rate and economy benches' access figures therefore read a few percent
+       slow, on the safe side of their rows.
+     - minor
+     - The whole-macro benches keep their step control, because finer steps about double their
+       CPU time; the model bench uses the same control so that its comparison is with the
+       figures that sign-off judges.
+     - row ``model_agreement`` at every corner; the model bench's finer-step runs in the run
+       records
+   * - M8
+     - The plan's typical budget of 0.8 ns from wordline to SAE is exceeded (0.98 ns at tt in
+       the model bench's block run), so it cannot serve as a limit.
+     - minor
+     - The project's row ``model_wordline_to_sae`` holds the full-rate delay to the 1.5 ns that
+       the wake budget allows at the slowest corner (1.40 ns at ss_cold); the planted inverted
+       mode tap gives 1.81 ns there and is caught.
+     - row ``model_wordline_to_sae``; fault ``mode_tap_inverted``
