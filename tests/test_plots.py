@@ -47,15 +47,18 @@ def test_seeds_are_grouped_by_corner_and_mode_in_sample_order(tmp_path):
     assert plots.by_seed(records, "write_level_tt_economy") == {"tt economy": [98.5]}
 
 
-def test_plots_are_written_with_the_run_in_their_titles(tmp_path):
+def run_values(seed_rows):
     text = HEADER + "".join(
         f"{row},{corner},{value},ns,schematic\n"
         for row, value in (("fullrate_access", 2.5), ("economy_access", 6.0), ("wake_time", 27.0))
         for corner in ("tt", "ss_cold"))
-    text += "".join(f"{row},fs_hot mode={mode} sample {seed},{value},%,schematic\n"
-                    for row, value in (("write_level", 99.0), ("halfselect_disturb", 10.0),
-                                       ("read_margin_seeds", 1100.0), ("offset_seeds", 12.0))
-                    for mode in (0, 1) for seed in (1, 2, 3))
+    return text + "".join(f"{row},fs_hot mode={mode} sample {seed},{value},%,schematic\n"
+                          for row, value in seed_rows for mode in (0, 1) for seed in (1, 2, 3))
+
+
+def test_plots_are_written_with_the_run_in_their_titles(tmp_path):
+    text = run_values((("write_level", 99.0), ("halfselect_disturb", 10.0),
+                       ("read_margin_seeds", 1100.0), ("offset_seeds", 12.0)))
     out = tmp_path / "out"
     assert plots.main([str(write(tmp_path, text)), "--run", "commit abc1234", "--out", str(out)]) == 0
     for name in ("access_time", "margins_seeds", "wake_time", "read_margin_seeds"):
@@ -100,12 +103,6 @@ def test_seed_row_without_or_with_a_doubled_sample_fails(tmp_path, line):
 
 
 def test_run_without_the_seed_rows_fails(tmp_path):
-    text = HEADER + "".join(
-        f"{row},{corner},{value},ns,schematic\n"
-        for row, value in (("fullrate_access", 2.5), ("economy_access", 6.0), ("wake_time", 27.0))
-        for corner in ("tt", "ss_cold"))
-    text += "".join(f"{row},fs_hot mode={mode} sample {seed},{value},%,schematic\n"
-                    for row, value in (("write_level", 99.0), ("halfselect_disturb", 10.0))
-                    for mode in (0, 1) for seed in (1, 2, 3))
+    text = run_values((("write_level", 99.0), ("halfselect_disturb", 10.0)))
     with pytest.raises(plots.ValuesError, match="read_margin_seeds"):
         plots.main([str(write(tmp_path, text)), "--run", "commit abc1234", "--out", str(tmp_path / "out")])
