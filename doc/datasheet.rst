@@ -237,6 +237,14 @@ temperature range in both modes.
 .. image:: margins_seeds.png
    :alt: write level and disturb of every seed
 
+.. image:: read_margin_seeds.png
+   :alt: read margin and sense amplifier offset of every seed
+
+In the sign-off run of commit 9c57df3 the sense amplifier's offset had a mean of 10 to 31 mV and
+a sigma of 30 to 34 mV over the seeds of each corner and mode, against the plan's sigma of 10 to
+15 mV, and 7 of the 120 seeds lay beyond 60 mV. The read margin is nonetheless at least 965 mV
+in every seed, because SAE fires at more than a volt of bitline differential.
+
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of
 the drawn slice (capacitance only). The wake sequencer runs as its SystemVerilog in Icarus

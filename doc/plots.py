@@ -178,7 +178,7 @@ def read_margin_plot(records, limits, run, path):
     seed_points(offset, by_seed(records, "offset_seeds"))
     offset.axhline(0, color="0.4", linewidth=1)
     offset.set_ylabel("amplifier offset (mV)")
-    plot.suptitle(f"Read margin and offset of every seed ({run})", fontsize=10)
+    plot.suptitle(f"Read margin and offset of each seed ({run})", fontsize=9)
     save(plot, path)
 
 

@@ -7,16 +7,21 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit d30eede with an empty HOME, which ran
+``bash .ci/run`` in a fresh clone of commit 9c57df3 with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores.
-The run took 20.5 minutes and 158.3 CPU minutes (user and system time of the whole of
-``.ci/run``, as ``/usr/bin/time`` gave them), of which about 144 were ngspice, and ended with
-exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF OPEN for the macro, whose
-only failed rows are those of the model, the logic bench and the flow, which were not built at
-that commit and stood in the pending list. The earlier runs of this record (commits 8e2caf1,
-04fb83f and 02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu in the margins bench,
-and the offset search left out of the runs whose rows read no offset made the difference, while
-60 margins runs were added.
+The run took 23.2 minutes and 172.7 CPU minutes (user and system time of the whole of
+``.ci/run``, as ``/usr/bin/time`` gave them), of which about 157 were ngspice, and ended with
+exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF PASS for the macro:
+every row is met, including the model's agreement, the logic bench and reset test and the
+flow's three rows, and all three planted faults were caught. The flow ran once (about 1 CPU
+minute) and the logic bench once (about 1 CPU second).
+
+The run before it, of commit d30eede (the same circuits and benches without the model, the logic
+bench and the flow), took 20.5 minutes and 158.3 CPU minutes with SIGNOFF OPEN for the macro on
+those six rows alone, and gave the same figures on every transistor row. The earlier runs of this
+record (commits 8e2caf1, 04fb83f and 02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu
+in the margins bench, and the offset search left out of the runs whose rows read no offset made
+the difference, while 60 margins runs were added.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 71 devices and 26 ports),
 the layout fault caught, and its row:
@@ -42,9 +47,9 @@ the layout fault caught, and its row:
      - met
 
 The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
-words every status "on the schematic" because four blocks have no layout; the bit slice in these
-runs is extracted. The timing block's fault (``tests/faults/sae_write_end_tap.patch``) was
-caught.
+words the transistor rows' status "on the schematic" because four blocks have no layout; the bit
+slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench),
+``mode_tap_inverted`` (model bench) and ``wake_count_zero`` (logic bench) were caught.
 
 .. list-table::
    :header-rows: 1
@@ -163,52 +168,52 @@ caught.
      - met on the schematic
    * - Real-number model's access time against the transistors', worse of the two modes
      - at most 10
-     - 
+     - 4.6
      - %
-     - 
-     - 
-     - 
-     - not measured
+     - ss_cold
+     - 1.415
+     - 4.6
+     - met on the schematic
    * - Failed checks of the self-checking bench around the model
      - at most 0
-     - 
+     - 0
      - checks
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Outputs unknown after reset in Icarus
      - at most 0
-     - 
+     - 0
      - outputs
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Violations of the routed wake sequencer: router DRC and antenna
      - at most 0
-     - 
+     - 0
      - violations
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Worst setup slack at the slow and fast corners with a 5% derate
      - at least 0
-     - 
+     - 0.135
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.135
+     - 0.135
+     - met
    * - Worst hold slack at the slow and fast corners with a 5% derate
      - at least 0
-     - 
+     - 0.1988
      - ns
-     - 
-     - 
-     - 
-     - not measured
+     - tt
+     - 0.1988
+     - 0.1988
+     - met
    * - Stretch: full-rate access at typical, drawn core extracted
      - at most 3
      - 1.9609
@@ -225,6 +230,14 @@ caught.
      - 0.0976
      - 0.0976
      - met on the schematic (stretch)
+   * - Model bench, block run at full rate: selected wordline at half supply to SAE at half supply, the slower of a read of 1 and a read of 0
+     - at most 1.5
+     - 1.4034
+     - ns
+     - ss_cold
+     - 1.4034
+     - 1.4034
+     - met on the schematic
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
      - at most 0
      - 0
@@ -281,6 +294,22 @@ caught.
      - 0
      - 0
      - met on the schematic
+   * - Stretch: read margin of each seed against the row's 40 mV
+     - at least 40
+     - 964.67
+     - mV
+     - fs_hot mode=1 sample 26
+     - 964.67
+     - 1361.4
+     - met on the schematic (stretch)
+   * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
+     - at least -60, at most 60
+     - 79.723
+     - mV
+     - sf_cold mode=1 sample 25
+     - -56.048
+     - 79.723
+     - missed on the schematic (stretch)
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
      - at most 30
      - 14.145
@@ -326,7 +355,7 @@ CPU time
 --------
 
 CPU time of each ngspice run of that sign-off run, read every 5 s from the process table (so
-within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.3 to 9.6 CPU
+within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.6 to 10.2 CPU
 minutes against the plan's 10.
 
 .. list-table::
@@ -335,57 +364,59 @@ minutes against the plan's 10.
    * - Run (bench, corner)
      - CPU minutes
    * - fullrate, tt
-     - 9.55
+     - 9.88
    * - fullrate, ss_cold
-     - 9.00
+     - 9.22
    * - fullrate, ff_hot
-     - 9.57
+     - 10.22
    * - fullrate, fs_hot
-     - 8.33
+     - 8.55
    * - fullrate, sf_cold
-     - 9.60
+     - 9.95
    * - economy, tt
-     - 6.77
+     - 6.97
    * - economy, ss_cold
-     - 6.52
+     - 6.57
    * - economy, ff_hot
-     - 6.67
+     - 6.72
    * - economy, fs_hot
-     - 5.90
+     - 6.10
    * - economy, sf_cold
-     - 6.50
+     - 6.93
    * - wake, tt
-     - 1.57
+     - 1.65
    * - wake, ss_cold
-     - 1.50
+     - 1.60
    * - wake, ff_hot
-     - 1.53
+     - 1.73
    * - wake, fs_hot
-     - 1.52
+     - 1.55
    * - wake, sf_cold
-     - 1.77
+     - 1.93
    * - addressing, tt
-     - 2.75
+     - 3.08
    * - power, tt
-     - 1.57
+     - 1.62
    * - standby, ff_hot
-     - 0.60
+     - 0.73
    * - standby, tt at 85 C
-     - 0.68
+     - 0.63
    * - margins, 180 runs
-     - 49.1 in all, 16.4 s a run on average
+     - 51.4 in all, 17.1 s a run on average
+   * - model, 5 corners and the planted fault at ss_cold (ngspice only)
+     - 6.8 in all (the whole-macro reads 6.5)
    * - timing, 20 runs
-     - 1.1 in all (runs under 5 s are undercounted)
+     - 1.2 in all (runs under 5 s are undercounted)
    * - timing with the planted fault, 20 runs
-     - 1.4 in all (as above)
+     - 1.2 in all (as above)
    * - bitslice read, 3 corners (its own configuration)
-     - 0.7
+     - 0.8
 
 Margins over mismatch
 ---------------------
 
-The read margin and the error count over the mismatch runs of the locked margin rows in that
-sign-off run, by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
+The read margin and the error count over the mismatch runs of the locked margin rows in the
+sign-off runs of commits d30eede and 9c57df3 (the same figures in both), by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
 amplifier's input offset from the bench's search, resolved to 5 mV. The read margin column is the
 mean over the seeds; the row takes the mean minus 3 sigma.
 
