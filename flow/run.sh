@@ -32,12 +32,23 @@ figure() {
         END {exit count != 1}' "$2" || fail "no single figure $1 in $2"
 }
 
-# each corner on its own with the flow's own view of it, as sign-off times it
-for corner in slow fast; do
-    key=${corner^^}_LIB_FILES
-    liberty=$("${orfs[@]}" -s "print-$key" | awk -v key="$key:" '$1 == key && NF == 2 {print $2}')
-    [ -f "$liberty" ] || fail "no single $key in the flow's configuration"
-    FLOW_CORNER=$corner FLOW_LIBERTY=$liberty FLOW_RESULTS=$results FLOW_SDC=$root/flow/constraint.sdc \
+# one setting of the flow's configuration, which must name a file
+setting() {
+    local value
+    value=$("${orfs[@]}" -s "print-$1" | awk -v key="$1:" '$1 == key && NF == 2 {print $2}')
+    [ -f "$value" ] || fail "no single $1 in the flow's configuration"
+    echo "$value"
+}
+
+# each corner on its own with the flow's own view of it, as sign-off times it. Economy has its
+# own clock and input windows.
+for corner in slow fast economy; do
+    liberty=$(setting "${corner^^}_LIB_FILES")
+    sdc=$root/flow/constraint.sdc
+    if [ "$corner" = economy ]; then
+        sdc=$(setting ECONOMY_SDC_FILE)
+    fi
+    FLOW_CORNER=$corner FLOW_LIBERTY=$liberty FLOW_RESULTS=$results FLOW_SDC=$sdc \
         openroad -no_init -no_splash -threads 1 -exit "$root/flow/report.tcl" > "$work/sta_$corner.log" 2>&1 \
         || { tail -20 "$work/sta_$corner.log" >&2; fail "timing at $corner failed"; }
 done
@@ -61,3 +72,9 @@ for corner in slow fast; do
 done
 echo "setup_slack_ns = $worst_setup"
 echo "hold_slack_ns = $worst_hold"
+
+# economy is reported on its own, since the full-rate rows bound slow and fast only
+economy_setup=$(figure economy_setup_slack_ns "$work/sta_economy.log")
+economy_hold=$(figure economy_hold_slack_ns "$work/sta_economy.log")
+echo "economy_setup_slack_ns = $economy_setup"
+echo "economy_hold_slack_ns = $economy_hold"

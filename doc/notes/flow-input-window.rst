@@ -30,11 +30,38 @@ Fix
 The flow bench then gave a worst setup slack of 0.135 ns and a worst hold slack of 0.199 ns,
 both at the slow corner, with no routing violation.
 
-Open at the economy supply
---------------------------
+Economy supply
+--------------
 
-The flow bench times the 100 MHz clock at full-rate supplies only. A one-off analysis of the
-same routed database with the kit's ss view at -40 C and 1.35 V and a 40 ns clock, outside CI,
-found SLEEP's setup slack at -0.49 ns and its hold slack at -0.22 ns. RST_N's removal slack
-was -1.36 ns in its 2 ns window. The 0.5 ns window of SLEEP is therefore not met in economy
-by this netlist.
+In economy the macro runs at 1.33 to 1.47 V and 25 MHz. A one-off analysis of the same routed
+database with the kit's ss view at -40 C and 1.35 V and a 40 ns clock, outside CI, found that
+the full-rate windows do not hold there. SLEEP's setup slack was -0.49 ns and its hold slack
+-0.22 ns, and RST_N's removal slack was -1.36 ns in its 2 ns window.
+
+The cells are about three times slower at this supply, so the windows are widened in economy
+rather than the sequencer changed. At 25 MHz they cost the user nothing.
+
+- SLEEP may change at any time except within 2 ns of a falling edge of CLK.
+- RST_N is released no nearer than 5 ns to a falling edge, because the reset flop's removal
+  time is about 3.6 ns in the slow view.
+
+The flow bench times the routed sequencer in economy with its own constraints, a 40 ns clock
+and the same 5% derate, using the kit's ss view at -40 C and 1.28 V
+(sky130_fd_sc_hd__ss_n40C_1v28). It is the slowest view near the lowest economy supply, and the
+view at 1.35 V would be optimistic at 1.33 V. A window of 1.5 ns for SLEEP left 0.001 ns of setup
+slack with this view, so 2 ns was chosen.
+
+The flow bench (configuration akimbo_ram, bench flow, routed database with its extraction) gave
+these slacks in economy:
+
+=========================  ===================  =========
+Check                      Path                 Slack
+=========================  ===================  =========
+Setup                      SLEEP to remaining   0.501 ns
+Hold                       SLEEP to CLAMP       0.957 ns
+Recovery                   RST_N to CLAMP       6.713 ns
+Removal                    RST_N to remaining   0.210 ns
+=========================  ===================  =========
+
+The worst setup slack is 0.501 ns and the worst hold slack is 0.210 ns (the removal of RST_N).
+The full-rate figures are unchanged, at 0.135 ns of setup and 0.199 ns of hold.
