@@ -14,6 +14,7 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
 # economy (1.33 to 1.47 V, 25 MHz) is timed after the route only, with the kit's slowest ss view
 # near its lowest supply. The view at 1.35 V would be optimistic at 1.33 V.
 ECONOMY_LIB_FILES = $(HD_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v28.lib
