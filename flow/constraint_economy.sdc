@@ -4,8 +4,8 @@ current_design wake_seq
 create_clock -name clk -period 40.0 [get_ports clk]
 set period [get_property [get_clocks clk] period]
 
-# the economy supply slows the cells about threefold, so sleep settles outside 2 ns of each
-# falling edge rather than the 0.5 ns of full rate. At 1.5 ns its setup slack was 0.001 ns.
+# the cells are far slower at the economy supply, so sleep settles outside 2 ns of each falling
+# edge rather than the 0.5 ns of full rate. At 1.5 ns its setup slack was 0.001 ns.
 set sleep_window 2.0
 set_input_delay -clock clk -clock_fall -max [expr {$period - $sleep_window}] [get_ports sleep]
 set_input_delay -clock clk -clock_fall -min $sleep_window [get_ports sleep]

@@ -38,12 +38,12 @@ database with the kit's ss view at -40 C and 1.35 V and a 40 ns clock, outside C
 the full-rate windows do not hold there. SLEEP's setup slack was -0.49 ns and its hold slack
 -0.22 ns, and RST_N's removal slack was -1.36 ns in its 2 ns window.
 
-The cells are about three times slower at this supply, so the windows are widened in economy
-rather than the sequencer changed. At 25 MHz they cost the user nothing.
+The cells are far slower at this supply (the reset flop's removal time grows from about 1.05 ns
+to 3.6 ns), so the windows are widened in economy rather than the sequencer changed. At 25 MHz
+they cost the user nothing.
 
 - SLEEP may change at any time except within 2 ns of a falling edge of CLK.
-- RST_N is released no nearer than 5 ns to a falling edge, because the reset flop's removal
-  time is about 3.6 ns in the slow view.
+- RST_N is released no nearer than 5 ns to a falling edge.
 
 The flow bench times the routed sequencer in economy with its own constraints, a 40 ns clock
 and the same 5% derate, using the kit's ss view at -40 C and 1.28 V
