@@ -133,8 +133,10 @@ rises at the falling edge that completes WAKE counts. With WAKE at 2, READY rise
 after the release edge while CLK is low, and the next rising edge starts the first access. SLEEP
 released just after a falling edge is the worst case, so the wake time is at most 25 ns plus the
 access time. SLEEP raised during the count ends the wake at once. MODE and the supply change only
-while the macro is asleep, and SLEEP may change at any time except within 0.5 ns of a falling
-edge.
+while the macro is asleep. At full rate SLEEP may change at any time except within 0.5 ns of a
+falling edge of CLK, and RST_N must be released no nearer than 2 ns to one. In economy the cells
+of the sequencer are slower, so SLEEP must keep 2 ns and RST_N 5 ns from a falling edge, which
+costs nothing at a 40 ns clock period.
 
 Timing
 ------
@@ -185,6 +187,14 @@ Timing
    * - Wake, SLEEP released to the data of the first read at Q, at most
      - 30
      -
+     - ns
+   * - SLEEP stable around each falling edge of CLK, before and after
+     - 0.5
+     - 2
+     - ns
+   * - RST_N released before or after a falling edge of CLK, at least
+     - 2
+     - 5
      - ns
 
 Electrical characteristics

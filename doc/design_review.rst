@@ -278,9 +278,11 @@ open.
        timing analysis with the kit's ss view at 1.35 V gave -0.49 ns of setup and -0.22 ns of
        hold, and RST_N -1.36 ns of removal.
      - moderate
-     - Open. The flow bench times the full-rate supplies, where every slack is positive after
-       the port buffers were left out and SLEEP's hold was repaired after the clock tree.
-     - row ``flow_setup`` and ``flow_hold`` at full rate; the pending list for economy
+     - In economy, at 25 MHz, SLEEP may change except within 2 ns of a falling edge and RST_N
+       is released no nearer than 5 ns to one. The flow bench times the routed sequencer with
+       the kit's ss view at 1.28 V and -40 C and a 40 ns clock against those windows (the note
+       on the sequencer's input window).
+     - rows ``flow_economy_setup`` and ``flow_economy_hold``
    * - M6
      - The plan's port table gives RST_N no timing window, but the slow view's reset flop needs
        about 1.05 ns of removal time, so a release near a falling edge is not timed safe.
