@@ -278,4 +278,12 @@ slice alone, SAE to Q into 20 fF.
 Not met or not built
 --------------------
 
+The pending list of the sign-off configuration:
+
 .. include:: open_items.rst
+
+Of the stretch rows, which are printed and gate nothing, the project's offset_seeds row is missed:
+7 of the 120 seeds put the amplifier's offset beyond 60 mV, four times the plan's sigma (the
+electrical table). The margins bench fires SAE 83 to 152 ps earlier than the whole macro in
+economy at tt, ss_cold and sf_cold (the run records), so its read margins there err on the low
+side. The routed sequencer has no LVS, because the stock flow's ``make lvs`` fails as installed.
