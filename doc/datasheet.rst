@@ -250,7 +250,7 @@ temperature range in both modes.
 .. image:: read_margin_seeds.png
    :alt: read margin and sense amplifier offset of every seed
 
-In the sign-off run of commit 9c57df3 the sense amplifier's offset had a mean of 10 to 31 mV and
+In the sign-off run of commit 2a2b093 the sense amplifier's offset had a mean of 10 to 31 mV and
 a sigma of 30 to 34 mV over the seeds of each corner and mode, against the plan's sigma of 10 to
 15 mV, and 7 of the 120 seeds lay beyond 60 mV. The read margin is nonetheless at least 965 mV
 in every seed, because SAE fires at more than a volt of bitline differential.

@@ -7,21 +7,22 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 9c57df3 with an empty HOME, which ran
+``bash .ci/run`` in a fresh clone of commit 2a2b093 with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores.
-The run took 23.2 minutes and 172.7 CPU minutes (user and system time of the whole of
-``.ci/run``, as ``/usr/bin/time`` gave them), of which about 157 were ngspice, and ended with
+The run took 22.9 minutes and 170.9 CPU minutes (user and system time of the whole of
+``.ci/run``, as ``/usr/bin/time`` gave them), of which about 155 were ngspice, and ended with
 exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF PASS for the macro:
-every row is met, including the model's agreement, the logic bench and reset test and the
-flow's three rows, and all three planted faults were caught. The flow ran once (about 1 CPU
-minute) and the logic bench once (about 1 CPU second).
+all 34 rows are met, including the model's agreement, the logic bench and reset test and the
+flow's rows at full rate and in economy, and all three planted faults were caught. The flow ran
+once (about 1 CPU minute) and the logic bench once (about 1 CPU second).
 
-The run before it, of commit d30eede (the same circuits and benches without the model, the logic
-bench and the flow), took 20.5 minutes and 158.3 CPU minutes with SIGNOFF OPEN for the macro on
-those six rows alone, and gave the same figures on every transistor row. The earlier runs of this
-record (commits 8e2caf1, 04fb83f and 02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu
-in the margins bench, and the offset search left out of the runs whose rows read no offset made
-the difference, while 60 margins runs were added.
+The runs before it gave the same figures on every row that they had: commit 9c57df3 (without
+the flow's economy rows) in 23.2 minutes and 172.7 CPU minutes, also SIGNOFF PASS, and commit
+d30eede (without the model, the logic bench and the flow) in 20.5 minutes and 158.3 CPU minutes,
+SIGNOFF OPEN on those rows alone. The earlier runs of this record (commits 8e2caf1, 04fb83f and
+02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu in the margins bench, and the offset
+search left out of the runs whose rows read no offset made the difference, while 60 margins runs
+were added.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 71 devices and 26 ports),
 the layout fault caught, and its row:
@@ -230,6 +231,22 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - 0.0976
      - 0.0976
      - met on the schematic (stretch)
+   * - Worst setup and recovery slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.5009
+     - ns
+     - tt
+     - 0.5009
+     - 0.5009
+     - met
+   * - Worst hold and removal slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.2101
+     - ns
+     - tt
+     - 0.2101
+     - 0.2101
+     - met
    * - Model bench, block run at full rate: selected wordline at half supply to SAE at half supply, the slower of a read of 1 and a read of 0
      - at most 1.5
      - 1.4034
@@ -355,7 +372,7 @@ CPU time
 --------
 
 CPU time of each ngspice run of that sign-off run, read every 5 s from the process table (so
-within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.6 to 10.2 CPU
+within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.3 to 10.1 CPU
 minutes against the plan's 10.
 
 .. list-table::
@@ -364,51 +381,51 @@ minutes against the plan's 10.
    * - Run (bench, corner)
      - CPU minutes
    * - fullrate, tt
-     - 9.88
+     - 9.55
    * - fullrate, ss_cold
-     - 9.22
+     - 9.38
    * - fullrate, ff_hot
-     - 10.22
+     - 9.83
    * - fullrate, fs_hot
-     - 8.55
+     - 8.30
    * - fullrate, sf_cold
-     - 9.95
+     - 10.12
    * - economy, tt
-     - 6.97
+     - 6.80
    * - economy, ss_cold
-     - 6.57
+     - 6.68
    * - economy, ff_hot
-     - 6.72
+     - 6.70
    * - economy, fs_hot
-     - 6.10
+     - 6.28
    * - economy, sf_cold
-     - 6.93
+     - 6.77
    * - wake, tt
-     - 1.65
+     - 1.78
    * - wake, ss_cold
-     - 1.60
+     - 1.67
    * - wake, ff_hot
-     - 1.73
+     - 1.82
    * - wake, fs_hot
      - 1.55
    * - wake, sf_cold
-     - 1.93
+     - 1.92
    * - addressing, tt
-     - 3.08
+     - 2.47
    * - power, tt
-     - 1.62
+     - 1.60
    * - standby, ff_hot
-     - 0.73
+     - 0.80
    * - standby, tt at 85 C
-     - 0.63
+     - 0.62
    * - margins, 180 runs
-     - 51.4 in all, 17.1 s a run on average
+     - 50.7 in all, 16.9 s a run on average
    * - model, 5 corners and the planted fault at ss_cold (ngspice only)
-     - 6.8 in all (the whole-macro reads 6.5)
+     - 6.5 in all
    * - timing, 20 runs
-     - 1.2 in all (runs under 5 s are undercounted)
+     - 1.0 in all (runs under 5 s are undercounted)
    * - timing with the planted fault, 20 runs
-     - 1.2 in all (as above)
+     - 1.1 in all (as above)
    * - bitslice read, 3 corners (its own configuration)
      - 0.8
 
@@ -416,7 +433,7 @@ Margins over mismatch
 ---------------------
 
 The read margin and the error count over the mismatch runs of the locked margin rows in the
-sign-off runs of commits d30eede and 9c57df3 (the same figures in both), by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
+sign-off runs of commits d30eede, 9c57df3 and 2a2b093 (the same figures in each), by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
 amplifier's input offset from the bench's search, resolved to 5 mV. The read margin column is the
 mean over the seeds; the row takes the mean minus 3 sigma.
 

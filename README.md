@@ -21,7 +21,7 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 9c57df3, SIGNOFF PASS for the macro and
+Figures from the sign-off run in a fresh clone (commit 2a2b093, SIGNOFF PASS for the macro and
 for the drawn slice, every corner of each row, with the bit slice's extracted layout and the
 other blocks' schematics; `doc/run_records.rst` holds every figure and its run, and
 `doc/datasheet.rst` is the datasheet):
@@ -43,11 +43,12 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Model against the transistors' access | 10% | 4.6% | ss_cold |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Sequencer's flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.135 ns, 0.199 ns | slow corner |
+| Sequencer in economy: setup and hold slack (project rows) | 0 ns, 0 ns | 0.501 ns, 0.210 ns | ss, 1.28 V |
 | Address check, bits wrong | 0 | 0 | tt |
 | Timing block rows (setup, SAE, WLEN) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
 | Bit slice: DRC, LVS, SAE to Q | 0 errors, match, 1.5 ns | 0, match, 0.61 ns | ss_cold |
 
-The run took 23.2 minutes on 8 cores and 172.7 CPU minutes, within the 200 CPU minutes that
+The run took 22.9 minutes on 8 cores and 170.9 CPU minutes, within the 200 CPU minutes that
 the project allows. What is still open is listed in `signoff/pending`.
 
 ## Commands
