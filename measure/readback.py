@@ -82,6 +82,30 @@ def sense_delay(waves, reads, period):
     return max(delays)
 
 
+def sense_differential(waves, reads, period):
+    """Data-line differential at SAE's rise, at half supply, in the reading direction.
+
+    Returns one list a read of the four bits' differentials in volts. A 1 is read with DLB
+    falling, so its differential is DL - DLB, and a 0 the reverse. The bench must have written
+    dl0, dlb0 to dl3, dlb3.
+    """
+    time = waves["time"]
+    sae = waveform.signal(waves, "sae")
+    half = float(np.median(waveform.signal(waves, "vdd"))) / 2
+    lines = [(waveform.signal(waves, f"dl{bit}"), waveform.signal(waves, f"dlb{bit}")) for bit in range(BITS)]
+    table = []
+    for edge, expected, _ in reads:
+        fired = waveform.crossings(time, sae, half, edge, edge + period / 2, direction=+1)
+        if fired.size != 1:
+            raise waveform.WaveformError(f"no single SAE pulse after the CLK edge at {edge * 1e9:.3f} ns")
+        row = []
+        for bit, (dl, dlb) in enumerate(lines):
+            difference = waveform.value_at(time, dl, fired[0]) - waveform.value_at(time, dlb, fired[0])
+            row.append(difference if expected[bit] else -difference)
+        table.append(row)
+    return table
+
+
 def well_dip(waves, start):
     """Largest drop of the well below the bias pin VPWB from start on, in volts."""
     time = waves["time"]
@@ -98,6 +122,8 @@ def main(argv=None):
     parser.add_argument("--reads", required=True)
     parser.add_argument("--waves", default=None, help="default: $SIGNOFF_DIR/readback.txt")
     parser.add_argument("--period-ns", type=float, required=True)
+    parser.add_argument("--differential", action="store_true",
+                        help="also print each read's data-line differential at SAE and the least of them")
     args = parser.parse_args(argv)
     path = args.waves or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "readback.txt")
     try:
@@ -106,12 +132,18 @@ def main(argv=None):
         errors, access, _ = score(waves, reads, args.period_ns * 1e-9)
         dip = well_dip(waves, reads[0][0])
         sense = sense_delay(waves, reads, args.period_ns * 1e-9)
+        table = sense_differential(waves, reads, args.period_ns * 1e-9) if args.differential else None
     except waveform.WaveformError as error:
         print(f"readback: {error}", file=sys.stderr)
         return 2
     print(f"errors = {errors}")
     print(f"vpw_dip_mv = {dip * 1e3:.2f}")
     print(f"clk_to_sae_ns = {sense * 1e9:.4f}")
+    if table is not None:
+        for (edge, _, _), row in zip(reads, table):
+            bits = " ".join(f"{value * 1e3:7.1f}" for value in row)
+            print(f"read at {edge * 1e9:9.3f} ns, differential at SAE of bits 0 to 3 (mV): {bits}")
+        print(f"sae_diff_mv = {min(min(row) for row in table) * 1e3:.1f}")
     if not any(toggles for _, _, toggles in reads):
         return 0
     if access is None:

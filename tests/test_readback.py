@@ -121,3 +121,63 @@ def test_reads_that_never_invert_q_give_errors_alone(tmp_path, capsys):
     assert readback.main(["--reads", str(reads), "--waves", str(path), "--period-ns", "10"]) == 0
     printed = capsys.readouterr().out
     assert "errors = 0" in printed and "access_ns" not in printed
+
+
+def differential_bench(tmp_path, drops):
+    """Two reads, 0000 at 20 ns and 1111 at 30 ns, SAE rising at 21 and 31 ns. drops[k][b] is how far
+    the falling data line of bit b has fallen by read k's SAE, falling linearly over 1 ns before it."""
+    waves, reads = bench(tmp_path, [[1e-9] * 4, [1e-9] * 4], [0b0000, 0b1111])
+    time = waves["time"]
+    sae = np.zeros_like(time)
+    for start in (21e-9, 31e-9):
+        sae = np.maximum(sae, synthetic.ramp(time, start - synthetic.EDGE / 2, 0.0, synthetic.VDD)
+                         - synthetic.ramp(time, start + 1e-9, 0.0, synthetic.VDD))
+    waves["sae"] = sae
+    for bit in range(4):
+        dl = np.full_like(time, synthetic.VDD)
+        dlb = np.full_like(time, synthetic.VDD)
+        for index, start in enumerate((20e-9, 30e-9)):
+            falling = dlb if index else dl
+            fall = synthetic.ramp(time, start, 0.0, drops[index][bit], edge=1e-9)
+            window = (time >= start) & (time < start + 2e-9)
+            falling[window] -= fall[window]
+        waves[f"dl{bit}"] = dl
+        waves[f"dlb{bit}"] = dlb
+    return waves, reads
+
+
+def test_differential_at_sae_in_the_reading_direction(tmp_path):
+    waves, reads = differential_bench(tmp_path, [[0.20, 0.25, 0.30, 0.35], [0.40, 0.15, 0.45, 0.50]])
+    table = readback.sense_differential(waves, reads, PERIOD)
+    assert table[0] == pytest.approx([0.20, 0.25, 0.30, 0.35], abs=2e-3)
+    assert table[1] == pytest.approx([0.40, 0.15, 0.45, 0.50], abs=2e-3)
+
+
+def test_differential_against_the_stored_value_is_negative(tmp_path):
+    waves, reads = differential_bench(tmp_path, [[0.2] * 4, [0.3] * 4])
+    reads = [(edge, [1 - bit for bit in expected], toggles) for edge, expected, toggles in reads]
+    table = readback.sense_differential(waves, reads, PERIOD)
+    assert table[0] == pytest.approx([-0.2] * 4, abs=2e-3)
+    assert table[1] == pytest.approx([-0.3] * 4, abs=2e-3)
+
+
+def test_least_differential_is_printed_in_either_order(tmp_path, capsys):
+    printed = []
+    for drops in ([[0.3] * 4, [0.12, 0.3, 0.3, 0.3]], [[0.12, 0.3, 0.3, 0.3], [0.3] * 4]):
+        waves, _ = differential_bench(tmp_path, drops)
+        path = tmp_path / "waves.txt"
+        synthetic.write(path, waves)
+        reads = tmp_path / "reads"
+        reads.write_text("20.000 0000 1\n30.000 1111 1\n")
+        assert readback.main(["--reads", str(reads), "--waves", str(path), "--period-ns", "10", "--differential"]) == 0
+        out = capsys.readouterr().out
+        printed.append(float(out.split("sae_diff_mv = ")[1].split()[0]))
+        assert out.count("differential at SAE") == 2
+    assert printed[0] == pytest.approx(120, abs=2) and printed[1] == pytest.approx(120, abs=2)
+
+
+def test_differential_needs_the_data_lines(tmp_path):
+    waves, reads = differential_bench(tmp_path, [[0.2] * 4, [0.2] * 4])
+    del waves["dlb2"]
+    with pytest.raises(waveform.WaveformError):
+        readback.sense_differential(waves, reads, PERIOD)
