@@ -91,7 +91,7 @@ build/models/%.spice: Makefile
 	@mkdir -p build/models
 	printf '.lib $(COMBINED) $(corner_process_$*)\n.include $(HD_SPICE)\n.temp $(corner_temp_$*)\n.param vdd=$(corner_vdd_$*) vdd_eco=$(corner_eco_$*)\n.option num_threads=1\n' > $@
 
-.PHONY: fullrate logic test pytest signoff blocks margins-corners flow plots model model-vectors
+.PHONY: fullrate logic test pytest signoff blocks margins-corners flow plots model model-vectors model-params
 
 # main job: full-rate write and read-back at typical
 fullrate: build
@@ -148,3 +148,8 @@ model: build
 # the model bench's pin vectors, committed with their generator
 model-vectors:
 	$(PYTHON) benches/model/vectors.py
+
+# the model's parameter set at each corner, committed with its generator: the model bench at the
+# five corners, two at a time, then rtl/akimbo_ram_corners.sv from their figures
+model-params: build
+	$(PYTHON) rtl/model_corners.py --runs build/model_corners --jobs 2

@@ -182,22 +182,29 @@ def error_pct(model, transistors):
     return abs(model - transistors) / transistors * 100
 
 
-SOURCES = (BENCH / "model_tb.sv", ROOT / "rtl" / "akimbo_ram_model.sv", ROOT / "rtl" / "wake_seq.sv")
+SOURCES = (BENCH / "model_tb.sv", ROOT / "rtl" / "akimbo_ram_corners.sv", ROOT / "rtl" / "akimbo_ram_model.sv",
+           ROOT / "rtl" / "wake_seq.sv")
 
 
-def run_model(parameters, directory, sources=SOURCES):
-    """Compiles the model with its bench in Icarus and returns the access time of each mode in ns."""
+def run_model(parameters, directory, sources=SOURCES, corner=None):
+    """Compiles the model with its bench in Icarus and returns the access time of each mode in ns.
+    With a corner, the model runs with its own parameter set for that corner instead."""
     directory = pathlib.Path(directory)
-    overrides = [f"-Pmodel_bench.{name}={value:.6f}" for name, value in parameters.items()]
-    compiled = directory / "model.vvp"
+    if corner is None:
+        name = "model"
+        overrides = [f"-Pmodel_bench.{name}={value:.6f}" for name, value in parameters.items()]
+    else:
+        name = "model_shipped"
+        overrides = ["-DSHIPPED", f'-Pmodel_bench.CORNER="{corner}"']
+    compiled = directory / f"{name}.vvp"
     steps = (["iverilog", "-g2012", "-s", "model_bench", *overrides, "-o", str(compiled), *map(str, sources)],
              ["vvp", "-n", str(compiled)])
-    with open(directory / "model.log", "w") as log:
+    with open(directory / f"{name}.log", "w") as log:
         for step in steps:
             status = subprocess.run(step, cwd=directory, stdout=log, stderr=subprocess.STDOUT).returncode
             if status != 0:
-                raise BenchError(f"{step[0]} exited with {status} (model.log)")
-    return parse_model_log((directory / "model.log").read_text(errors="replace"))
+                raise BenchError(f"{step[0]} exited with {status} ({name}.log)")
+    return parse_model_log((directory / f"{name}.log").read_text(errors="replace"))
 
 
 MODEL_FIGURE = re.compile(r"^(access_full_ns|access_economy_ns|failures)\s*=\s*(\S+)\s*$", re.MULTILINE)
@@ -241,9 +248,10 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     args = parser.parse_args(argv)
-    if not (args.dir and args.header and args.netlist):
-        print("model: the run's folder, header and netlist must be given", file=sys.stderr)
+    if not (args.dir and args.header and args.netlist and args.corner):
+        print("model: the run's folder, header, netlist and corner must be given", file=sys.stderr)
         return 2
     directory = pathlib.Path(args.dir)
     (directory / ".spiceinit").write_text(SPICEINIT)
@@ -260,6 +268,7 @@ def main(argv=None):
             if mode == "full":
                 parameters["READY_DELAY_NS"] = ready_delay(waves) * 1e9
         model = run_model(parameters, directory)
+        shipped = run_model({}, directory, corner=args.corner)
     except (BenchError, waveform.WaveformError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -270,6 +279,12 @@ def main(argv=None):
         print(f"transistor_{mode}_ns = {reference[mode]:.4f}")
     worst = max(error_pct(model[mode], reference[mode]) for mode in MODES)
     print(f"access_error_pct = {worst:.3f}")
+
+    # the model as shipped: its committed parameter set for this corner
+    for mode in MODES:
+        print(f"shipped_{mode}_ns = {shipped[mode]:.4f}")
+    worst = max(error_pct(shipped[mode], reference[mode]) for mode in MODES)
+    print(f"shipped_error_pct = {worst:.3f}")
     return 0
 
 

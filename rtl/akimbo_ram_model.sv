@@ -1,13 +1,16 @@
 `timescale 1ns/1ps
 
 module akimbo_ram_model #(
-    parameter real CLK_TO_WORDLINE_FULL_NS    = 0.6,
-    parameter real WORDLINE_TO_SAE_FULL_NS    = 0.8,
-    parameter real SAE_TO_Q_FULL_NS           = 0.55,
-    parameter real CLK_TO_WORDLINE_ECONOMY_NS = 0.6,
-    parameter real WORDLINE_TO_SAE_ECONOMY_NS = 2.5,
-    parameter real SAE_TO_Q_ECONOMY_NS        = 0.55,
-    parameter real READY_DELAY_NS             = 0.3,
+    // the corner is a packed string, because Icarus cannot evaluate a string parameter in a
+    // constant function; the default is the slowest corner
+    parameter logic [63:0] CORNER             = "ss_cold",
+    parameter real CLK_TO_WORDLINE_FULL_NS    = akimbo_ram_corners::clk_to_wordline_full_ns(CORNER),
+    parameter real WORDLINE_TO_SAE_FULL_NS    = akimbo_ram_corners::wordline_to_sae_full_ns(CORNER),
+    parameter real SAE_TO_Q_FULL_NS           = akimbo_ram_corners::sae_to_q_full_ns(CORNER),
+    parameter real CLK_TO_WORDLINE_ECONOMY_NS = akimbo_ram_corners::clk_to_wordline_economy_ns(CORNER),
+    parameter real WORDLINE_TO_SAE_ECONOMY_NS = akimbo_ram_corners::wordline_to_sae_economy_ns(CORNER),
+    parameter real SAE_TO_Q_ECONOMY_NS        = akimbo_ram_corners::sae_to_q_economy_ns(CORNER),
+    parameter real READY_DELAY_NS             = akimbo_ram_corners::ready_delay_ns(CORNER),
     parameter real SETUP_NS                   = 0.5
 ) (
     input  logic clk,
@@ -26,17 +29,27 @@ module akimbo_ram_model #(
     localparam real ACCESS_FULL_NS    = CLK_TO_WORDLINE_FULL_NS + WORDLINE_TO_SAE_FULL_NS + SAE_TO_Q_FULL_NS;
     localparam real ACCESS_ECONOMY_NS = CLK_TO_WORDLINE_ECONOMY_NS + WORDLINE_TO_SAE_ECONOMY_NS + SAE_TO_Q_ECONOMY_NS;
 
+    // a corner without a parameter set gives zero delays
+    initial begin
+        if (!(CLK_TO_WORDLINE_FULL_NS > 0 && WORDLINE_TO_SAE_FULL_NS > 0 && SAE_TO_Q_FULL_NS > 0 &&
+              CLK_TO_WORDLINE_ECONOMY_NS > 0 && WORDLINE_TO_SAE_ECONOMY_NS > 0 && SAE_TO_Q_ECONOMY_NS > 0 &&
+              READY_DELAY_NS > 0))
+            $fatal(1, "akimbo_ram_model: no parameter set for corner %0s", CORNER);
+    end
+
     logic [5:0] address;
     logic [3:0] data;
     logic [3:0] q;
     logic [3:0] memory [0:63];
+    logic       sleep_unknown;
 
     assign address = {a5, a4, a3, a2, a1, a0};
     assign data    = {d3, d2, d1, d0};
-    assign {q3, q2, q1, q0} = q;
+    assign sleep_unknown = $isunknown(sleep);
+    assign {q3, q2, q1, q0} = sleep_unknown ? 4'bx : q;
 
     // wake sequencer and ready at the pin
-    logic clamp, fbb, sequencer_ready;
+    logic clamp, fbb, sequencer_ready, ready_delayed;
 
     wake_seq sequencer (
         .clk   (clk),
@@ -48,7 +61,13 @@ module akimbo_ram_model #(
         .ready (sequencer_ready)
     );
 
-    always @(sequencer_ready) ready <= #(READY_DELAY_NS) sequencer_ready;
+    always @(sequencer_ready) ready_delayed <= #(READY_DELAY_NS) sequencer_ready;
+
+    // while SLEEP is unknown the macro may be asleep or awake, so READY and Q are unknown, and Q
+    // stays unknown until the next read
+    assign ready = sleep_unknown ? 1'bx : ready_delayed;
+
+    always @(posedge sleep_unknown) q <= 'x;
 
     // last change of each access input
     realtime cen_changed, wen_changed, address_changed, data_changed;
@@ -130,6 +149,8 @@ module akimbo_ram_model #(
                     q <= 'x;
                 spoil(open_read, open_write, address, address_late ? address_before : address, open_end);
             end
+        end else if (ready === 1'bx && cen !== 1'b1) begin
+            spoil(wen !== 1'b0, wen !== 1'b1, address, address, $realtime + access_ns);
         end
     end
 

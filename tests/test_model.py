@@ -216,11 +216,12 @@ def test_expand_refuses_a_missing_file_or_parameter(project):
 
 
 def test_main_needs_the_run(tmp_path, monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 2
-    assert model.main(["--dir", str(tmp_path), "--header", str(tmp_path / "h.spice"),
-                       "--netlist", str(tmp_path / "n.spice")]) == 1
+    run = ["--dir", str(tmp_path), "--header", str(tmp_path / "h.spice"), "--netlist", str(tmp_path / "n.spice")]
+    assert model.main(run) == 2
+    assert model.main(run + ["--corner", "tt"]) == 1
 
 
 def test_model_vectors_match_their_generator(tmp_path):

@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 
 module model_bench #(
+    parameter logic [63:0] CORNER             = "ss_cold",
     parameter real CLK_TO_WORDLINE_FULL_NS    = 0.6,
     parameter real WORDLINE_TO_SAE_FULL_NS    = 0.8,
     parameter real SAE_TO_Q_FULL_NS           = 0.55,
@@ -18,6 +19,12 @@ module model_bench #(
     logic [3:0] q;
     logic ready;
 
+    // SHIPPED runs the model with its own parameter set for CORNER, not the bench's delays
+`ifdef SHIPPED
+    akimbo_ram_model #(
+        .CORNER                     (CORNER)
+    ) macro (
+`else
     akimbo_ram_model #(
         .CLK_TO_WORDLINE_FULL_NS    (CLK_TO_WORDLINE_FULL_NS),
         .WORDLINE_TO_SAE_FULL_NS    (WORDLINE_TO_SAE_FULL_NS),
@@ -28,6 +35,7 @@ module model_bench #(
         .READY_DELAY_NS             (READY_DELAY_NS),
         .SETUP_NS                   (SETUP_NS)
     ) macro (
+`endif
         .clk(clk), .cen(cen), .wen(wen),
         .a5(address[5]), .a4(address[4]), .a3(address[3]), .a2(address[2]), .a1(address[1]), .a0(address[0]),
         .d3(data[3]), .d2(data[2]), .d1(data[1]), .d0(data[0]),

@@ -55,6 +55,7 @@ def run(command, what):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", default="rtl/akimbo_ram_corners.sv")
     parser.add_argument("--model", default="rtl/akimbo_ram_model.sv")
     parser.add_argument("--sequencer", default="rtl/wake_seq.sv")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic"))
@@ -70,7 +71,7 @@ def main(argv=None):
         for bench, (source, name) in RUNS.items():
             image = out / f"{bench}.vvp"
             image.unlink(missing_ok=True)
-            run([IVERILOG, "-g2012", "-Wall", "-o", str(image), source, args.model, args.sequencer],
+            run([IVERILOG, "-g2012", "-Wall", "-o", str(image), source, args.corners, args.model, args.sequencer],
                 f"iverilog {bench}")
             result = run([VVP, "-n", str(image)], f"vvp {bench}")
             if result.stderr.strip():
