@@ -21,14 +21,32 @@ def test_clean_design_passes(tmp_path, capsys):
     assert figures(capsys.readouterr().out) == {"failures": 0, "unknown_outputs": 0}
 
 
-def test_planted_unknown_fbb_is_counted(tmp_path, capsys):
+@pytest.mark.parametrize("patch, unknown_outputs", [
+    # FBB of the sequencer, of the model and of the model with SLEEP undriven, right after reset
+    ("reset_unknown_fbb.patch", 3),
+    # CLAMP with SLEEP undriven after the first falling edge and after the first read
+    ("reset_sleep_as_zero.patch", 2),
+    # READY with SLEEP undriven right after reset and after the first falling edge
+    ("reset_ready_known.patch", 2),
+])
+def test_planted_reset_fault_is_counted(tmp_path, capsys, patch, unknown_outputs):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    patch = ROOT / "tests/cases/reset_unknown_fbb.patch"
-    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
-    assert run_logic.main(["--out", str(tmp_path / "run"), "--sequencer", str(copy / "rtl/wake_seq.sv")]) == 0
-    # the sequencer's FBB and the model's, right after reset
-    assert figures(capsys.readouterr().out)["unknown_outputs"] == 2
+    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests/cases" / patch)], cwd=copy, check=True)
+    assert run_logic.main(["--out", str(tmp_path / "run"), "--model", str(copy / "rtl/akimbo_ram_model.sv"),
+                           "--sequencer", str(copy / "rtl/wake_seq.sv")]) == 0
+    assert figures(capsys.readouterr().out)["unknown_outputs"] == unknown_outputs
+
+
+def test_q_known_right_after_reset_is_counted(tmp_path, capsys):
+    # a model that clears its output latch at reset gives four known Q bits where unknown is
+    # designed, right after reset and after the first falling edge
+    model = (ROOT / "rtl/akimbo_ram_model.sv").read_text()
+    cleared = model.replace("    always @(negedge rst_n) begin\n        q <= 'x;", "    always @(negedge rst_n) begin\n        q <= '0;")
+    assert cleared != model
+    (tmp_path / "model.sv").write_text(cleared)
+    assert run_logic.main(["--out", str(tmp_path / "run"), "--model", str(tmp_path / "model.sv")]) == 0
+    assert figures(capsys.readouterr().out)["unknown_outputs"] == 8
 
 
 def test_compile_error_fails(tmp_path):
