@@ -23,8 +23,11 @@ for file in "$results/6_final.odb" "$results/6_final.spef"; do
     [ -s "$file" ] || fail "missing $file"
 done
 
-# the detailed router leaves its report empty when it ends clean
-[ -f "$reports/5_route_drc.rpt" ] || fail "missing $reports/5_route_drc.rpt"
+# the detailed router leaves its report empty when it ends clean, so a clean end is read from its
+# log and metrics, and the report must agree with them
+for file in "$logs/5_2_route.log" "$logs/5_2_route.json" "$reports/5_route_drc.rpt"; do
+    [ -f "$file" ] || fail "missing $file"
+done
 
 # one figure from a log: exactly one line 'name = number'
 figure() {
@@ -53,8 +56,9 @@ for corner in slow fast economy; do
         || { tail -20 "$work/sta_$corner.log" >&2; fail "timing at $corner failed"; }
 done
 
-# router drc from the detailed router's last report, antennas on the final database
-drc=$(grep -c '^ *violation type' "$reports/5_route_drc.rpt" || true)
+# router drc from the detailed router's last iteration, antennas on the final database
+drc=$(python3 "$root/flow/route_drc.py" "$logs/5_2_route.log" "$logs/5_2_route.json" "$reports/5_route_drc.rpt") \
+    || fail "no router DRC count"
 antenna=$(figure antenna_nets "$work/sta_slow.log")
 echo "router_drc = $drc"
 echo "antenna_nets = $antenna"
