@@ -3,7 +3,9 @@ Akimbo-Ram bit slice: a read of 0 through column 0 and a read of 1 through colum
 .include ../netlist/timing.spice
 .include ../netlist/bitslice.spice
 
-.param vsup={vdd}
+* mode 1 is economy, at vdd_eco and 25 MHz
+.param mode=0
+.param vsup={vdd + mode*(vdd_eco - vdd)}
 .param icell=15u
 .param edge=100p
 
@@ -15,7 +17,7 @@ vdrv vdrv 0 {vsup}
 
 * the timing block shapes pch_b, sae and the wordline pulse; the column opens and the data
 * change on the falling edges
-.param per=10n
+.param per={10n + mode*30n}
 .param t0=2n
 vclk clk_src 0 pulse(0 {vsup} {t0-edge/2} {edge} {edge} {per/2-edge} {per})
 vcs0 cs0_src 0 pwl(0 {vsup} {t0+per/2} {vsup} {t0+per/2+edge} 0)
@@ -24,6 +26,7 @@ vcsb0 csb0_src 0 pwl(0 0 {t0+per/2} 0 {t0+per/2+edge} {vsup})
 vcsb3 csb3_src 0 pwl(0 {vsup} {t0+per/2} {vsup} {t0+per/2+edge} 0)
 vhigh high_src 0 {vsup}
 vlow low_src 0 0
+vmode mode_src 0 {mode*vsup}
 
 xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 xbcs0 cs0_src 0 0 vdrv vdrv cs0 sky130_fd_sc_hd__buf_2
@@ -31,11 +34,12 @@ xbcs3 cs3_src 0 0 vdrv vdrv cs3 sky130_fd_sc_hd__buf_2
 xbcsb0 csb0_src 0 0 vdrv vdrv cs_b0 sky130_fd_sc_hd__buf_2
 xbcsb3 csb3_src 0 0 vdrv vdrv cs_b3 sky130_fd_sc_hd__buf_2
 
-* idle columns closed, reads only, d low, well bias on
+* idle columns closed, reads only, d low, well bias on, the mode tap from its own buffer
 xbhigh high_src 0 0 vdrv vdrv high sky130_fd_sc_hd__buf_2
 xblow low_src 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2
+xbmode mode_src 0 0 vdrv vdrv mode sky130_fd_sc_hd__buf_2
 
-xtiming clk low high low high low wlen pch_b sae wden vdd vss timing
+xtiming clk low high mode high low wlen pch_b sae wden vdd vss timing
 * four slices on the control lines as in the macro; the bench measures the first
 xslice bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 cs0 low low cs3 cs_b0 high high cs_b3
 + pch_b sae wden low q high vpwb vpw vdd vss bitslice
