@@ -253,19 +253,17 @@ open.
        Icarus run with SLEEP left unknown, a scratch bench that is not kept), and the reset
        test cannot see it.
      - minor
-     - None in the sequencer: silicon has no unknown level, and the RTL stays as synthesised.
-       Every bench drives SLEEP from time 0. The model does not flag an unknown SLEEP, and
-       this stays open.
-     - none yet
+     - Every bench drives SLEEP from time 0. The sequencer and the model now make their
+       outputs unknown while SLEEP is unknown (case T7 below).
+     - row ``logic_reset`` (case T7)
    * - M3
      - Q is unknown after reset by the model's definition (the output latch is not reset), so
        a reset test that counts Q right after reset fails on every run.
      - minor
-     - The reset test counts CLAMP, FBB and READY of the sequencer and the model's READY after
-       reset and after the first falling edge, and the model's four Q bits after the first
-       write and read.
+     - The reset test holds Q to x right after reset and after the first falling edge, and to
+       the value read after the first write and read (case T9 below).
      - row ``logic_reset``; a planted unknown FBB (``tests/cases/reset_unknown_fbb.patch``,
-       applied to a copy by ``tests/test_logic.py``) gives 2 unknown outputs
+       applied to a copy by ``tests/test_logic.py``) gives 3 unknown outputs
    * - M4
      - The plan's operation section has CLAMP rise and FBB fall one falling edge after READY
        falls; the sequencer changes all three at the edge that samples SLEEP (case N1 above).
@@ -310,3 +308,64 @@ open.
        the wake budget allows at the slowest corner (1.40 ns at ss_cold); the planted inverted
        mode tap gives 1.81 ns there and is caught.
      - row ``model_wordline_to_sae``; fault ``mode_tap_inverted``
+
+Review of the second landing
+----------------------------
+
+The landing with the drawn slice, the model bench and the flow was reviewed in the same way.
+The cases below concern the model, the logic, the slice's own row and the flow script. Their
+runs are in the run records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T7
+     - An unknown SLEEP is taken as 0 by ``if (sleep)``: with SLEEP never driven the sequencer
+       wakes (CLAMP 0, FBB 1, READY 1), and the reset test, which drives SLEEP from time zero,
+       cannot see it (case M2).
+     - serious
+     - The sequencer's next state is written with conditional operators, which propagate an
+       unknown select in simulation and synthesise as before. The model makes READY and Q
+       unknown while SLEEP is unknown, Q until the next read, and an access that an unknown
+       READY may admit spoils Q and the word (the note on the unknown SLEEP).
+     - row ``logic_reset``: a second model with SLEEP on an undriven wire, whose CLAMP and FBB
+       must be x from the first falling edge and whose READY and Q must be x throughout; the
+       planted ``tests/cases/reset_sleep_as_zero.patch`` and ``reset_ready_known.patch`` give
+       2 each (``tests/test_logic.py``)
+   * - T8
+     - The model shipped with the plan's budgets as its defaults. Run as shipped, it reads
+       16.1% (tt) to 47.0% (ss_cold) off the transistors, while ``model_agreement`` judges
+       only the delays that the bench passes in.
+     - moderate
+     - The model's parameter set for each of the five corners is generated from the model
+       bench by ``make model-params`` into ``rtl/akimbo_ram_corners.sv`` and committed with
+       its generator. The model's CORNER parameter picks a set and defaults to ss_cold. The
+       set is generated again whenever the timing block, decoders or slice change.
+     - row ``model_shipped_agreement``: the committed set of the corner against the
+       transistors, at most 10%, at every corner; ``tests/test_model_corners.py``
+   * - T9
+     - The row ``logic_reset`` counts outputs unknown after reset, but the reset test counted
+       Q only after the first read.
+     - moderate
+     - Q has no reset and is unknown by design until the first read, so the reset test checks
+       every output against its designed value right after reset, after the first falling edge
+       and after the first read. Q must be x at the first two, and any other value is counted.
+     - row ``logic_reset``; a model that clears Q at reset gives 8
+       (``tests/test_logic.py``)
+   * - T12
+     - The slice's own row runs at full rate only, though the drawn slice failed in economy
+       before. The flow counted router violations with grep, so a changed or missing report
+       section read as 0.
+     - minor
+     - The slice's bench takes the mode (supply vdd_eco, 25 MHz and the timing block's tap),
+       and its row runs in both modes. The flow takes the router's count from the detailed
+       router's log and metrics, which must agree with each other and with the report, and
+       fails when any of the three is missing or unread.
+     - row ``sae_to_q`` of the slice at ``mode = [0, 1]``; ``tests/test_flow.py`` and the flow
+       bench

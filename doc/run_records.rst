@@ -1008,3 +1008,78 @@ timing block and the sense amplifier have changed since.
      - release edge to READY 10.59 ns with WAKE at 2, READY, FBB and CLAMP within 58 ps of
        each other at sleep entry, 0 errors over 37 checks
 
+
+Model parameter sets
+--------------------
+
+``make model-params`` on the files of commit e0f2889 (before it was committed, with the plan's
+budgets in place of every corner's set) ran the model bench at the five corners, two at a time,
+under ``build/model_corners``. Its first run stopped after the runs because it read signoff's
+summary instead of the bench's output (the note on the parameter generator), and the committed
+``rtl/akimbo_ram_corners.sv`` was then written from the same runs by
+``rtl/model_corners.py --gather``. The model with the bench's measured delays read within 4.6%
+of the transistors, as before, while the model with the plan's budgets read 16.1 to 47.0% off.
+The last column runs the model in Icarus with its committed set for the corner against the same
+runs' transistor figures (``measure.model.run_model`` with the corner, outside the bench). It
+equals the measured delays' error, as it must with unchanged circuits. A model bench run of
+its own with the committed set has not been made yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistors, full, economy (ns)
+     - Measured delays, error (%)
+     - Plan's budgets, error (%)
+     - Committed set, error (%)
+   * - tt
+     - 1.9586, 4.3520
+     - 2.788
+     - 16.131
+     - 2.788
+   * - ss_cold
+     - 2.8647, 6.8910
+     - 4.600
+     - 47.032
+     - 4.600
+   * - ff_hot
+     - 1.5282, 3.0725
+     - 1.415
+     - 27.597
+     - 1.416
+   * - fs_hot
+     - 2.4272, 4.6446
+     - 1.886
+     - 21.414
+     - 1.886
+   * - sf_cold
+     - 2.5349, 6.5025
+     - 3.129
+     - 43.868
+     - 3.130
+
+Bit slice in both modes
+-----------------------
+
+``signoff sim signoff/bitslice.toml read --corner ss_cold --at mode=M`` on the files of commit
+c3d1500 with the slice's deck taking the mode. SAE to Q was 0.613 ns at full rate (differential
+at SAE 435 mV) and 1.263 ns in economy (1168 mV), against the row's 1.5 ns, with no read error
+in either mode.
+
+Sequencer with an unknown SLEEP
+-------------------------------
+
+``flow/run.sh`` (the flow bench's command) on commit c3d1500: 0 router DRC violations, read from
+the detailed router's log and metrics with an empty report, 0 antenna nets, setup and hold slack
+0.1350 and 0.1988 ns at the slow and fast corners, and 0.5009 and 0.2101 ns in economy. These
+equal the sign-off run of 2a2b093, as they should for logic that Yosys proves equivalent. A
+first version of the sequencer that set CLAMP and FBB from SLEEP alone, run on the files of
+commit e0f2889 before they were committed, routed clean with 0.0201 ns of setup slack (0.0972 ns
+in economy), which is why the committed version keeps the if chain's choices. The router's count
+was also read from a copy of the log with its count line reworded, and from a report with an
+entry under another name, and both failed.
+
+``python3 tests/logic/run_logic.py`` on commit ad2ad32: 0 failures in the logic bench and 0
+unknown outputs in the reset test. The planted faults of ``tests/test_logic.py`` gave 3 (unknown
+FBB at reset), 2 (an unknown SLEEP taken as 0 for CLAMP), 2 (READY known while SLEEP is unknown)
+and 8 (Q cleared at reset), and the fault ``wake_count_zero`` gave 16 failures in the logic bench.

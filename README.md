@@ -69,7 +69,10 @@ the bit slice in Magic (part of `make build`), and `make layout-image` redraws i
 `make logic` runs the logic bench and the reset test of the wake sequencer and the real-number
 model in Icarus. `make model CORNER=ss_cold` runs the model bench at one corner: block runs give
 the model its delays, and three reads of the whole macro in each mode check its access time.
-The datasheet is `doc/datasheet.rst`.
+`make model-params` runs the model bench at the five corners, two at a time, and writes the
+model's parameter sets to `rtl/akimbo_ram_corners.sv`, which is committed. Run it again after
+any change to the timing block, the decoders or the bit slice, since the row
+model_shipped_agreement judges the committed sets. The datasheet is `doc/datasheet.rst`.
 
 `make flow` runs the wake sequencer through the stock OpenROAD flow on sky130hd and prints its
 routing violations and its setup and hold slack, as the flow bench does. `make plots RUN='commit
