@@ -1021,8 +1021,10 @@ summary instead of the bench's output (the note on the parameter generator), and
 of the transistors, as before, while the model with the plan's budgets read 16.1 to 47.0% off.
 The last column runs the model in Icarus with its committed set for the corner against the same
 runs' transistor figures (``measure.model.run_model`` with the corner, outside the bench). It
-equals the measured delays' error, as it must with unchanged circuits. A model bench run of
-its own with the committed set has not been made yet.
+equals the measured delays' error, as it must with unchanged circuits. A model bench run with
+the committed set, ``signoff sim signoff/akimbo_ram.toml model --corner ss_cold`` on commit
+037dccd, gave 4.6% for model_agreement and for model_shipped_agreement (2.8000 and 6.5740 ns
+against 2.8647 and 6.8910 ns). The other four corners have not been run with the row yet.
 
 .. list-table::
    :header-rows: 1
