@@ -144,6 +144,7 @@ def main(argv=None):
             bits = " ".join(f"{value * 1e3:7.1f}" for value in row)
             print(f"read at {edge * 1e9:9.3f} ns, differential at SAE of bits 0 to 3 (mV): {bits}")
         print(f"sae_diff_mv = {min(min(row) for row in table) * 1e3:.1f}")
+        print(f"sae_diff_max_mv = {max(max(row) for row in table) * 1e3:.1f}")
     if not any(toggles for _, _, toggles in reads):
         return 0
     if access is None:

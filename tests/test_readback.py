@@ -171,9 +171,12 @@ def test_least_differential_is_printed_in_either_order(tmp_path, capsys):
         reads.write_text("20.000 0000 1\n30.000 1111 1\n")
         assert readback.main(["--reads", str(reads), "--waves", str(path), "--period-ns", "10", "--differential"]) == 0
         out = capsys.readouterr().out
-        printed.append(float(out.split("sae_diff_mv = ")[1].split()[0]))
+        printed.append((float(out.split("sae_diff_mv = ")[1].split()[0]),
+                        float(out.split("sae_diff_max_mv = ")[1].split()[0])))
         assert out.count("differential at SAE") == 2
-    assert printed[0] == pytest.approx(120, abs=2) and printed[1] == pytest.approx(120, abs=2)
+    for least, most in printed:
+        assert least == pytest.approx(120, abs=2)
+        assert most == pytest.approx(300, abs=2)
 
 
 def test_differential_needs_the_data_lines(tmp_path):
