@@ -99,7 +99,7 @@ xrd6p   rd6     rd5     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29
 
 * read tap select, rd4 at full rate and rd6 in economy. A read ends its wordline and fires SAE
 * here, with the data lines 180 to 400 mV apart, instead of at the write tap. At ss_cold in
-* economy the full-rate tap would leave about 110 mV.
+* economy the full-rate tap would leave about 120 mV.
 xrxn1   rtap_b  rd4     rx_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn2   rx_n1   mode_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn3   rtap_b  rd6     rx_n2   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -1,0 +1,75 @@
+Read tap that follows the cell over the skewed corners
+=====================================================
+
+A read now ends its wordline and fires SAE from a read tap, so that SAE decides a bounded
+differential instead of the full bitline swing. The data-line differential at SAE is the cell
+current times the time from the wordline's rise to SAE, over the bitline and data-line
+capacitance. The cell current is an nfet current, while an inverter chain's delay depends on
+both device types, so a tap of like inverters gives a differential that follows the nfet's
+strength against the pfet's. The first taps tried missed the plan's 150 to 500 mV window.
+
+All figures below are nominal margins runs (``signoff sim signoff/akimbo_ram.toml margins
+--samples 0 --at offset_search=0``, extracted slice, schematic cell), one per corner and mode,
+on the working tree of commit 34077be with the timing block changed as the row says. The
+figure is the lesser of the read of 0 and the read of 1, in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Read tap
+     - ss_cold full, economy
+     - fs_hot full, economy
+     - sf_cold full, economy
+     - ff_hot full, economy
+   * - stage 2 of the write chain in both modes (like inverters, l = 0.5)
+     - 255, 339
+     - 304, 302
+     - 449, 970
+     - 298, 382
+   * - separate chain, falling edges through long-l nfets, rising edges fast
+     - 18, 50
+     - 66, 143
+     - 23, 55
+     - 38, 119
+   * - a like pair (pfet l = 0.3) before the nfet-delayed pairs
+     - 169, 177
+     - 244, 269
+     - 199, 322
+     - 247, 294
+   * - the same with the rising edges of the nfet-delayed pairs hvt
+     - 235, 336
+     - 287, 318
+     - 302, 836
+     - 281, 432
+   * - the same with those rising edges standard vt at l = 0.35
+     - 298, 521
+     - 391, 493
+     - 549, 1010
+     - 490, 768
+   * - a like pair, then nfet-delayed pairs with standard-vt rising edges at w = 1, l = 0.15 (built)
+     - 183, 181
+     - 247, 266
+     - 209, 330
+     - 250, 299
+
+Cause
+-----
+
+A chain of like inverters spends half its delay in pfet rising edges. At sf_cold in economy
+(1.33 V, 0 C, slow pfets) those edges are slow while the cell's nfets are fast, so the
+differential there was 3.2 times that at fs_hot. A chain whose delay lies only in nfet falling
+edges overcorrects, because the wordline's own rise goes through pfets: at sf_cold the
+wordline rises late and SAE comes early. hvt or long-l pfets on the rising edges, chosen to
+cut their leakage in sleep, bring the sf_cold economy case back, since their threshold is high
+at 1.33 V and 0 C.
+
+Fix
+---
+
+The read tap has its own chain from the gated clock: one pair of like inverters (nfet l = 0.7,
+pfet l = 0.3), then pairs whose falling edges go through long-l nfets and whose rising edges
+are standard-vt pfets at w = 1, l = 0.15. Full rate takes the second pair and economy the
+third. The two rising-edge pfets that are off in sleep are standard vt, and their leakage, about
+9 nA each at ff_hot by width, is counted in the standby row. Over the four corners and two modes
+the differential lies between 181 and 391 mV, and with the full-rate tap in economy it would be
+119 mV at ss_cold (the same bench with the mode selects inverted, on the built chain).
