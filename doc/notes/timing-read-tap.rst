@@ -73,3 +73,23 @@ third. The two rising-edge pfets that are off in sleep are standard vt, and thei
 9 nA each at ff_hot by width, is counted in the standby row. Over the four corners and two modes
 the differential lies between 181 and 391 mV, and with the full-rate tap in economy it would be
 119 mV at ss_cold (the same bench with the mode selects inverted, on the built chain).
+
+SAE at the wordline's fall
+--------------------------
+
+SAE rises two gates after the read tap and the wordline falls at the cell five gates after it
+(the read end, WLEN's gate and driver, the decoder's NAND3 and its driver), so the selected
+bitline goes on falling for about 0.2 ns after SAE. At tt the falling data line reached 0.62 V
+in a read whose differential at SAE was 220 mV (nominal margins run with the waveforms written
+out, commit 7292fb0). Firing SAE from WLEN's gate instead, once WLEN had fallen, put SAE within
+a gate of the wordline's fall but raised the differential at SAE to 690 to 940 mV at ff_hot
+and sf_cold. Bringing it back under 500 mV at ff_hot would need a read pulse of about 0.15 ns
+there, below the 0.21 ns that the timing bench's WLEN row holds at every corner, so SAE stays
+two gates after the read tap.
+
+The bitlines' swing is not what sets the power either. The power bench at tt (``signoff sim
+signoff/akimbo_ram.toml power --corner tt``) gave 0.3842 mW on commit 34077be, where every read
+took its bitlines to ground, 0.3918 mW with the read tap, and 0.3971 mW with SAE at the
+wordline's fall. A read cycle took 4.6 pJ from VDD and a write 3.2 pJ on 34077be, against
+4.6 pJ and 3.4 pJ with the read tap, the 0.15 pJ more in a write being the read delay's own
+switching.
