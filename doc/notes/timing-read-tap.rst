@@ -91,5 +91,5 @@ The bitlines' swing is not what sets the power either. The power bench at tt (``
 signoff/akimbo_ram.toml power --corner tt``) gave 0.3842 mW on commit 34077be, where every read
 took its bitlines to ground, 0.3918 mW with the read tap, and 0.3971 mW with SAE at the
 wordline's fall. A read cycle took 4.6 pJ from VDD and a write 3.2 pJ on 34077be, against
-4.6 pJ and 3.4 pJ with the read tap, the 0.15 pJ more in a write being the read delay's own
-switching.
+4.6 pJ and 3.4 pJ with the read tap. The 0.15 pJ more in a write was not traced further; the
+read delay switches in every access.
