@@ -19,6 +19,7 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .csparam per={per}
 .csparam t0={t0}
 .csparam edge={edge}
+.csparam mode={mode}
 
 * the offset search can be left out where a row needs only the write and the disturb
 .param offset_search=1
@@ -85,14 +86,36 @@ ccsb1 cs_b1 vss 4.92f
 ccsb2 cs_b2 vss 4.92f
 ccsb3 cs_b3 vss 4.92f
 
-* the offset search holds both data lines near the supply through 500 ohm and lowers one of them.
-* the cell swings its data line to ground before sae, so a current on dl alone would meet the
-* amplifier's flip only with both inputs near ground, where it cannot decide. the resistors are
-* open in the main run.
+* in economy, a time point every 0.1 ns from 0.5 ns before the clk edge of each read (cycles 0, 2
+* and 4) to 6.5 ns after it. the main run's step limit of per/200 alone put sae up to 44 ps late
+* and the differential at sae 35 mv low, against per/1600 (run records, step control)
+vsteps steps 0 pwl(
++ 0.0n 0m 0.1n 1m 0.2n 0m 0.3n 1m 0.4n 0m 0.5n 1m 0.6n 0m 0.7n 1m
++ 0.8n 0m 0.9n 1m 1.0n 0m 1.1n 1m 1.2n 0m 1.3n 1m 1.4n 0m 1.5n 1m
++ 1.6n 0m 1.7n 1m 1.8n 0m 1.9n 1m 2.0n 0m 2.1n 1m 2.2n 0m 2.3n 1m
++ 2.4n 0m 2.5n 1m 2.6n 0m 2.7n 1m 2.8n 0m 2.9n 1m 3.0n 0m 3.1n 1m
++ 3.2n 0m 3.3n 1m 3.4n 0m 3.5n 1m 3.6n 0m 3.7n 1m 3.8n 0m 3.9n 1m
++ 4.0n 0m 4.1n 1m 4.2n 0m 4.3n 1m 4.4n 0m 4.5n 1m 4.6n 0m 4.7n 1m
++ 4.8n 0m 4.9n 1m 5.0n 0m 5.1n 1m 5.2n 0m 5.3n 1m 5.4n 0m 5.5n 1m
++ 5.6n 0m 5.7n 1m 5.8n 0m 5.9n 1m 6.0n 0m 6.1n 1m 6.2n 0m 6.3n 1m
++ 6.4n 0m 6.5n 1m 6.6n 0m 6.7n 1m 6.8n 0m 6.9n 1m 7.0n 0m
++ {2*per} 0) r=0 td={t0-0.5n}
+rsteps steps 0 1meg
+
+* offset search: each data line is fed from its own level through 500 ohm, one at the supply
+* and the other below it. the hold's conductance falls to zero in 50 ps, ending where sae starts
+* to rise, so that the lines float into the decision as in a read and take the amplifier's
+* kickback. the selected wordline is held near ground through 100 ohm meanwhile, because the
+* cell would otherwise pull its line by about 1.5 mv/ps once released and the firing would
+* measure the cell with the amplifier. vhold is 0 in the main run, which leaves every node to the
+* circuit.
 vhdl hold_dl 0 {vsup}
 vhdlb hold_dlb 0 {vsup}
-rhdl hold_dl xslice.dl 1e12
-rhdlb hold_dlb xslice.dlb 1e12
+vhold hold 0 0
+vrelease release 0 0
+bhdl hold_dl xslice.dl i=v(hold)*(v(hold_dl)-v(xslice.dl))/500*min(1,max(0,(v(release)*1e-9-time)/50e-12))
+bhdlb hold_dlb xslice.dlb i=v(hold)*(v(hold_dlb)-v(xslice.dlb))/500*min(1,max(0,(v(release)*1e-9-time)/50e-12))
+bwl wl15 vss i=v(hold)*v(wl15)/100
 
 * the target is row 15, column 3 (bl3 and blb3), holding 1, with its neighbours in columns 0 to 2
 * holding 0, 1 and 0. the schematic lumps each bitline and wordline, so no cell of the slice is
@@ -107,6 +130,7 @@ save clk sae wl15 xslice.dl xslice.dlb xslice.qlat
 + xarray.xr15c0.q xarray.xr15c0.qb xarray.xr15c1.q xarray.xr15c1.qb
 + xarray.xr15c2.q xarray.xr15c2.qb xarray.xr15c3.q xarray.xr15c3.qb
 let half = vsup/2
+let tenth = vsup/10
 let start0 = t0 - edge
 let start1 = start0 + per
 let start2 = start0 + 2*per
@@ -116,14 +140,19 @@ let start5 = start0 + 5*per
 let fall4 = t0 + 4.5*per
 
 * main run, the hold open. a step limit of per/100 put sae about 120 ps late in economy and the
-* read margin 3% low against per/400, where per/200 came within 6 ps and 5 mv.
+* read margin 3% low against per/400. at full rate per/200 (50 ps) comes within 10 ps of the macro
+* without the forced time points, which would add a fifth to the run.
 let step = per/200
+if mode < 0.5
+  alter @vsteps[pwl] = [ 0 0 1 0 ]
+end
 tran $&step $&fall4
 set mainplot = $curplot
 let diff = v(xslice.dl) - v(xslice.dlb)
 
 * reads of 1, 0 and 1; the latch 1 ns after sae must hold the stored value
 meas tran tsae0 when v(sae)=$&half rise=1 from=$&start0 to=$&start1
+meas tran tlift0 when v(sae)=$&tenth rise=1 from=$&start0 to=$&start1
 meas tran tclk1 when v(clk)=$&half rise=1 from=$&start2 to=$&start3
 meas tran twl1 when v(wl15)=$&half rise=1 from=$&start2 to=$&start3
 meas tran tsae1 when v(sae)=$&half rise=1 from=$&start2 to=$&start3
@@ -162,12 +191,14 @@ meas tran end2 find v(xarray.xr15c2.q) at=$&fall4
 * offset search on the read of 1 in cycle 0, bisected over the lowering of dl (of dlb where
 * negative) from -0.12 to 0.2 v, to within 5 mv. each firing is a transient of its own that ends
 * 1.2 ns after the main run's sae; a 50 ps step keeps the amplifier's regeneration resolved
-* against the stiff hold.
+* against the stiff hold before its release. the forced time points would double the firings' cost.
 if offset_search > 0
   let tstop = tsae0 + 1.2e-9
   set tstop = "$&tstop"
-  alter rhdl = 500
-  alter rhdlb = 500
+  let release = 1e9*tlift0
+  alter vrelease dc = $&release
+  alter vhold dc = 1
+  alter @vsteps[pwl] = [ 0 0 1 0 ]
   set low = -0.12
   set high = 0.2
   set dlow = 10
@@ -212,7 +243,8 @@ let lost_writes = (kept0 gt half) + (keptb0 lt half) + (kept1 lt half) + (keptb1
 let errors = wrong_reads + lost_writes
 let wl_to_sae_ns = 1e9*(tsae1 - twl1 + tsae2 - twl2 + abs(tsae1 - twl1 - tsae2 + twl2))/2
 let clk_to_sae_ns = 1e9*(tsae1 - tclk1 + tsae2 - tclk2 + abs(tsae1 - tclk1 - tsae2 + tclk2))/2
-print write_level_pct disturb_pct flips errors wl_to_sae_ns clk_to_sae_ns
+let sae_diff_mv = 1e3*(dread1 - dread0 - abs(dread1 + dread0))/2
+print write_level_pct disturb_pct flips errors sae_diff_mv wl_to_sae_ns clk_to_sae_ns
 if offset_search > 0
   let margin0 = offset - dread0
   let margin1 = dread1 - offset

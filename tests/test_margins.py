@@ -11,11 +11,13 @@ CLEAN = """Circuit: * run at fs, 1.62 v, 85 c
 Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
 disturb_pct = 1.0818483333e+01
 errors = 0.0000000000e+00
+sae_diff_mv = 1.1468000000e+03
 read_margin_mv = 1.3808546870e+03
 """
 
 NO_SEARCH = """disturb_pct = 1.0818483333e+01
 errors = 0.0000000000e+00
+sae_diff_mv = 1.1468000000e+03
 offset search left out
 """
 
@@ -23,6 +25,7 @@ MISSING = """Warning : IC on non-existent node - xslice.qlat, ignored
 Warning : Nodeset on non-existent node - xslice.dl, ignored
    Please check line .nodeset v(xslice.dl)=1
 disturb_pct = 1.0818483333e+01
+sae_diff_mv = 1.1468000000e+03
 read_margin_mv = 1.3808546870e+03
 """
 
@@ -47,6 +50,17 @@ def test_unfinished_or_empty_log_fails():
         margins.check(CLEAN.replace("read_margin_mv", "read_margin"))
     with pytest.raises(margins.LogError):
         margins.check(CLEAN.replace("disturb_pct", "disturb"))
+
+
+def test_differential_at_sae_must_be_a_number():
+    with pytest.raises(margins.LogError, match="sae_diff_mv"):
+        margins.check(CLEAN.replace("sae_diff_mv = 1.1468000000e+03\n", ""))
+    with pytest.raises(margins.LogError, match="sae_diff_mv"):
+        margins.check(CLEAN.replace("1.1468000000e+03", "nan(ind)x"))
+    with pytest.raises(margins.LogError, match="sae_diff_mv"):
+        margins.check(CLEAN.replace("1.1468000000e+03", "nan"))
+    with pytest.raises(margins.LogError, match="sae_diff_mv"):
+        margins.check(NO_SEARCH.replace("sae_diff_mv", "sae_diff"))
 
 
 def test_search_left_out_needs_its_line():
