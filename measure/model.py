@@ -113,10 +113,9 @@ def check_log(text, name):
         raise BenchError(f"{name}: names {', '.join(missing)}, which the circuit does not have")
 
 
-def simulate(text, name, directory, output):
-    """Runs a deck in the run's folder and returns the waveforms that it wrote to output."""
+def run_deck(text, name, directory):
+    """Runs a deck in the run's folder and returns its log."""
     directory = pathlib.Path(directory)
-    (directory / output).unlink(missing_ok=True)
     (directory / f"{name}.sp").write_text(text)
     with open(directory / f"{name}.log", "w") as log:
         status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=directory, stdout=log,
@@ -125,6 +124,14 @@ def simulate(text, name, directory, output):
     if status != 0:
         raise BenchError(f"{name}: ngspice exited with {status}")
     check_log(text, name)
+    return text
+
+
+def simulate(text, name, directory, output):
+    """Runs a deck in the run's folder and returns the waveforms that it wrote to output."""
+    directory = pathlib.Path(directory)
+    (directory / output).unlink(missing_ok=True)
+    run_deck(text, name, directory)
     return waveform.load(directory / output)
 
 
@@ -150,6 +157,80 @@ def block_delays(waves, edges, expected, period):
         delays = np.array([opened[0] - start[0], fired[0] - opened[0], moved[0] - fired[0]])
         worst = np.maximum(worst, delays)
     return tuple(float(delay) for delay in worst)
+
+
+def read_rows(path):
+    """Row of each expected read, the fourth field of a line of a .reads file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise waveform.WaveformError(f"cannot read {path}: {error}") from error
+    rows = []
+    for number, line in enumerate(lines, 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            row = int(fields[3])
+            if not 0 <= row < 16:
+                raise ValueError(line)
+        except (IndexError, ValueError) as error:
+            raise waveform.WaveformError(f"{path}:{number}: no row in {line!r}") from error
+        rows.append(row)
+    if not rows:
+        raise waveform.WaveformError(f"{path} lists no reads")
+    return rows
+
+
+def sae_delays(waves, edges, rows, period):
+    """Slowest CLK to SAE and slowest selected wordline to SAE over the macro's reads, in seconds,
+    all at half supply. edges are the reads' nominal rising CLK edges and rows their rows."""
+    time = waves["time"]
+    clk, sae = waveform.signal(waves, "clk"), waveform.signal(waves, "xram.sae")
+    half = float(np.median(waveform.signal(waves, "vdd"))) / 2
+    worst = np.zeros(2)
+    for edge, row in zip(edges, rows, strict=True):
+        start = waveform.crossings(time, clk, half, edge - period / 4, edge + period / 4, direction=+1)
+        if start.size != 1:
+            raise waveform.WaveformError(f"no single rising CLK edge near {edge * 1e9:.3f} ns")
+        stop = edge + period * 0.9
+        wordline = waveform.signal(waves, f"xram.wl{row}")
+        opened = waveform.crossings(time, wordline, half, start[0], stop, direction=+1)
+        fired = waveform.crossings(time, sae, half, start[0], stop, direction=+1)
+        if opened.size != 1 or fired.size != 1 or fired[0] < opened[0]:
+            raise waveform.WaveformError(f"no single pulse of wordline {row} followed by SAE after {edge * 1e9:.3f} ns")
+        worst = np.maximum(worst, [fired[0] - start[0], fired[0] - opened[0]])
+    return tuple(float(delay) for delay in worst)
+
+
+MARGINS_FIGURE = re.compile(r"^(wl_to_sae_ns|clk_to_sae_ns)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def parse_margins_log(text):
+    """CLK to SAE and wordline to SAE of the margins bench's log, in seconds."""
+    figures = {}
+    for name, value in MARGINS_FIGURE.findall(text):
+        if name in figures:
+            raise BenchError(f"the margins bench printed {name} twice")
+        try:
+            figures[name] = float(value) * 1e-9
+        except ValueError:
+            raise BenchError(f"the margins bench printed {name} = {value}") from None
+    for name in ("clk_to_sae_ns", "wl_to_sae_ns"):
+        if name not in figures or not figures[name] > 0 or not np.isfinite(figures[name]):
+            raise BenchError(f"the margins bench printed no usable {name}")
+    return figures["clk_to_sae_ns"], figures["wl_to_sae_ns"]
+
+
+def sae_match(bench, macro):
+    """Largest difference, bench minus macro, over the modes and in either direction, in the
+    input's unit. Each argument maps a mode to a delay."""
+    if set(bench) != set(macro) or not bench:
+        raise ValueError(f"modes differ: {sorted(bench)} against {sorted(macro)}")
+    differences = [bench[mode] - macro[mode] for mode in bench]
+    if not all(np.isfinite(differences)):
+        raise ValueError(f"delays must be finite: {bench} against {macro}")
+    return max(abs(difference) for difference in differences)
 
 
 def macro_access(waves, reads, period):
@@ -229,11 +310,22 @@ def blocks(mode, directory, header, netlist):
 
 
 def transistors(mode, directory, header, netlist):
-    """The whole macro's slowest access of the mode, and its waveforms."""
+    """The whole macro's slowest access of the mode, its slowest CLK to SAE and wordline to SAE,
+    and its waveforms."""
     text = expand(BENCH / f"read_{mode}.sp", listed_cells(netlist), header=header, netlist=netlist)
     waves = simulate(text, f"read_{mode}", directory, f"read_{mode}.txt")
-    reads = readback.load_reads(ROOT / "tests" / "cases" / f"model_{mode}.reads")
-    return macro_access(waves, reads, 10e-9 if mode == "full" else 40e-9), waves
+    cases = ROOT / "tests" / "cases" / f"model_{mode}.reads"
+    reads = readback.load_reads(cases)
+    period = 10e-9 if mode == "full" else 40e-9
+    sense = sae_delays(waves, [read[0] for read in reads], read_rows(cases), period)
+    return macro_access(waves, reads, period), sense, waves
+
+
+def margins(mode, directory, header, netlist):
+    """CLK to SAE and wordline to SAE of the margins bench, nominal and without its offset search."""
+    text = expand(ROOT / "benches" / "margins.sp", listed_cells(netlist),
+                  params={"mode": MODE_NUMBER[mode], "offset_search": 0}, header=header, netlist=netlist)
+    return parse_margins_log(run_deck(text, f"margins_{mode}", directory))
 
 
 def main(argv=None):
@@ -253,14 +345,17 @@ def main(argv=None):
             delays = blocks(mode, directory, args.header, args.netlist)
             for name, delay in zip(("CLK_TO_WORDLINE", "WORDLINE_TO_SAE", "SAE_TO_Q"), delays):
                 parameters[f"{name}_{mode.upper()}_NS"] = delay * 1e9
-        reference = {}
+        reference, macro, bench = {}, {}, {}
         for mode in MODES:
-            access, waves = transistors(mode, directory, args.header, args.netlist)
+            access, macro[mode], waves = transistors(mode, directory, args.header, args.netlist)
             reference[mode] = access * 1e9
             if mode == "full":
                 parameters["READY_DELAY_NS"] = ready_delay(waves) * 1e9
+            bench[mode] = margins(mode, directory, args.header, args.netlist)
         model = run_model(parameters, directory)
-    except (BenchError, waveform.WaveformError, OSError) as error:
+        clk_match = sae_match({mode: bench[mode][0] for mode in MODES}, {mode: macro[mode][0] for mode in MODES})
+        wordline_match = sae_match({mode: bench[mode][1] for mode in MODES}, {mode: macro[mode][1] for mode in MODES})
+    except (BenchError, waveform.WaveformError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in parameters.items():
@@ -270,6 +365,12 @@ def main(argv=None):
         print(f"transistor_{mode}_ns = {reference[mode]:.4f}")
     worst = max(error_pct(model[mode], reference[mode]) for mode in MODES)
     print(f"access_error_pct = {worst:.3f}")
+    for mode in MODES:
+        for index, name in enumerate(("clk", "wordline")):
+            print(f"sae_{name}_margins_{mode}_ns = {bench[mode][index] * 1e9:.4f}")
+            print(f"sae_{name}_macro_{mode}_ns = {macro[mode][index] * 1e9:.4f}")
+    print(f"sae_clk_match_ps = {clk_match * 1e12:.1f}")
+    print(f"sae_match_ps = {wordline_match * 1e12:.1f}")
     return 0
 
 

@@ -226,7 +226,8 @@ def test_main_needs_the_run(tmp_path, monkeypatch):
 def test_model_vectors_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "vectors.py"), "--out", str(tmp_path)], check=True)
     written = sorted(path.name for path in tmp_path.iterdir())
-    assert written == ["model_economy.reads", "model_economy.vec", "model_full.reads", "model_full.vec"]
+    assert written == ["model_economy.reads", "model_economy.vec", "model_economy_steps.spice",
+                       "model_full.reads", "model_full.vec", "model_full_steps.spice"]
     for name in written:
         assert (tmp_path / name).read_text() == (ROOT / "tests" / "cases" / name).read_text(), name
 
@@ -275,3 +276,125 @@ def test_block_run_loads_follow_the_margins_bench():
     margins = top_level_capacitors("benches/margins.sp")
     assert blocks == margins
     assert {"wlen", "pch_b", "sae", "wden", "high", "q"} <= set(blocks)
+
+
+def sense_waves(reads, rows, period=40e-9, first=80e-9):
+    """Reads at first + k * period; each entry gives CLK to wordline and wordline to SAE in seconds."""
+    time = np.arange(0, first + len(reads) * period, 5e-12)
+    clk, sae = [], []
+    wordlines = {0: [], 1: []}
+    for index, ((to_wordline, to_sae), row) in enumerate(zip(reads, rows)):
+        edge = first + index * period
+        clk += [(edge, 1), (edge + period / 2, 0)]
+        wordlines[row] += [(edge + to_wordline, 1), (edge + to_wordline + to_sae + 0.1e-9, 0)]
+        sae += [(edge + to_wordline + to_sae, 1), (edge + to_wordline + to_sae + 0.6e-9, 0)]
+    waves = {"time": time, "clk": pulses(time, clk), "xram.sae": pulses(time, sae), "vdd": np.full(time.size, SUPPLY)}
+    waves.update({f"xram.wl{row}": pulses(time, edges) for row, edges in wordlines.items()})
+    return waves
+
+
+SENSE_EDGES = [80e-9, 120e-9, 160e-9]
+
+
+def test_sae_delays_known_answer():
+    waves = sense_waves([(1.0e-9, 2.4e-9)] * 3, [0, 0, 1])
+    clk_to_sae, wordline_to_sae = model.sae_delays(waves, SENSE_EDGES, [0, 0, 1], 40e-9)
+    assert clk_to_sae == pytest.approx(3.4e-9, abs=2e-12)
+    assert wordline_to_sae == pytest.approx(2.4e-9, abs=2e-12)
+
+
+def test_sae_delays_take_each_worst_in_either_order():
+    reads = [(1.1e-9, 2.3e-9), (0.9e-9, 2.45e-9), (1.0e-9, 2.4e-9)]
+    for order in (reads, list(reversed(reads))):
+        waves = sense_waves(order, [0, 0, 1])
+        clk_to_sae, wordline_to_sae = model.sae_delays(waves, SENSE_EDGES, [0, 0, 1], 40e-9)
+        assert clk_to_sae == pytest.approx(3.4e-9, abs=2e-12)
+        assert wordline_to_sae == pytest.approx(2.45e-9, abs=2e-12)
+
+
+def test_sae_delays_follow_the_row_of_each_read():
+    waves = sense_waves([(1.0e-9, 2.4e-9)] * 3, [0, 0, 1])
+    with pytest.raises(waveform.WaveformError, match="wordline 1"):
+        model.sae_delays(waves, SENSE_EDGES, [0, 1, 1], 40e-9)
+    with pytest.raises(waveform.WaveformError, match="no vector"):
+        model.sae_delays(waves, SENSE_EDGES, [0, 0, 2], 40e-9)
+    with pytest.raises(ValueError):
+        model.sae_delays(waves, SENSE_EDGES, [0, 0], 40e-9)
+
+
+def test_sae_delays_refuse_a_missing_sense_enable():
+    waves = sense_waves([(1.0e-9, 2.4e-9)] * 3, [0, 0, 1])
+    quiet = dict(waves, **{"xram.sae": np.zeros(waves["time"].size)})
+    with pytest.raises(waveform.WaveformError, match="SAE"):
+        model.sae_delays(quiet, SENSE_EDGES, [0, 0, 1], 40e-9)
+    with pytest.raises(waveform.WaveformError, match="no vector"):
+        model.sae_delays({key: value for key, value in waves.items() if key != "xram.sae"}, SENSE_EDGES, [0, 0, 1], 40e-9)
+
+
+def test_read_rows_known_answer_and_garbled(tmp_path):
+    path = tmp_path / "case.reads"
+    path.write_text("# edge_ns expected toggles row column\n80.000 0000 1 0 0\n120.000 1111 1 0 1\n160.000 0000 1 1 1\n")
+    assert model.read_rows(path) == [0, 0, 1]
+    path.write_text("80.000 0000 1\n")
+    with pytest.raises(waveform.WaveformError, match="no row"):
+        model.read_rows(path)
+    path.write_text("80.000 0000 1 sixteen 0\n")
+    with pytest.raises(waveform.WaveformError, match="no row"):
+        model.read_rows(path)
+    path.write_text("80.000 0000 1 16 0\n")
+    with pytest.raises(waveform.WaveformError, match="no row"):
+        model.read_rows(path)
+    path.write_text("# nothing\n")
+    with pytest.raises(waveform.WaveformError, match="no reads"):
+        model.read_rows(path)
+    with pytest.raises(waveform.WaveformError, match="cannot read"):
+        model.read_rows(tmp_path / "missing.reads")
+
+
+def test_model_reads_name_their_rows():
+    for mode in model.MODES:
+        rows = model.read_rows(ROOT / "tests" / "cases" / f"model_{mode}.reads")
+        deck = (ROOT / "benches" / "model" / f"read_{mode}.sp").read_text()
+        for row in rows:
+            assert f"xram.wl{row}" in deck.split("wrdata")[1], (mode, row)
+
+
+MARGINS_LOG = """write_level_pct = 9.9024000000e+01
+errors = 0.0000000000e+00
+sae_diff_mv = 1.1468000000e+03
+wl_to_sae_ns = 2.4386000000e+00
+clk_to_sae_ns = 3.3940000000e+00
+offset search left out
+"""
+
+
+def test_margins_log_known_answer():
+    clk_to_sae, wordline_to_sae = model.parse_margins_log(MARGINS_LOG)
+    assert clk_to_sae == pytest.approx(3.394e-9)
+    assert wordline_to_sae == pytest.approx(2.4386e-9)
+
+
+def test_margins_log_missing_or_garbled_fails():
+    with pytest.raises(model.BenchError, match="wl_to_sae_ns"):
+        model.parse_margins_log(MARGINS_LOG.replace("wl_to_sae_ns", "wl_sae_ns"))
+    with pytest.raises(model.BenchError, match="clk_to_sae_ns"):
+        model.parse_margins_log(MARGINS_LOG.replace("3.3940000000e+00", "3.39.4"))
+    with pytest.raises(model.BenchError, match="clk_to_sae_ns"):
+        model.parse_margins_log(MARGINS_LOG.replace("3.3940000000e+00", "nan"))
+    with pytest.raises(model.BenchError, match="twice"):
+        model.parse_margins_log(MARGINS_LOG + "wl_to_sae_ns = 2.4\n")
+    with pytest.raises(model.BenchError):
+        model.parse_margins_log("")
+
+
+def test_sae_match_is_the_largest_difference_either_way():
+    assert model.sae_match({"full": 0.98, "economy": 2.44}, {"full": 1.00, "economy": 2.43}) == pytest.approx(0.02)
+    assert model.sae_match({"full": 1.00, "economy": 2.43}, {"full": 0.98, "economy": 2.44}) == pytest.approx(0.02)
+    assert model.sae_match({"full": 1.0, "economy": 2.3}, {"full": 1.0, "economy": 2.4}) == pytest.approx(0.1)
+    assert model.sae_match({"full": 1.0, "economy": 2.5}, {"full": 1.0, "economy": 2.4}) == pytest.approx(0.1)
+    with pytest.raises(ValueError):
+        model.sae_match({"full": 1.0}, {"full": 1.0, "economy": 2.4})
+    with pytest.raises(ValueError):
+        model.sae_match({"full": float("nan")}, {"full": 1.0})
+    with pytest.raises(ValueError):
+        model.sae_match({}, {})

@@ -8,6 +8,11 @@ Akimbo-Ram model reference: three reads of the whole macro in economy after rese
 .model pins d_source(input_file="$ROOT/tests/cases/model_economy.vec")
 .include ../harness.spice
 
+* a time point every 0.1 ns from 0.5 ns before each read's clk edge to 7 ns after it. the economy
+* bench's own steps of up to 0.25 ns put sae 100 to 250 ps late against steps of 0.02 ns, which
+* these points bring within 10 ps (run records, step control)
+.include ../../tests/cases/model_economy_steps.spice
+
 * output latches start at 1111, the inverse of the first word read
 .ic v(xram.xslice0.qlat)={vsup} v(xram.xslice0.qlat_b)=0
 .ic v(xram.xslice1.qlat)={vsup} v(xram.xslice1.qlat_b)=0
@@ -15,12 +20,12 @@ Akimbo-Ram model reference: three reads of the whole macro in economy after rese
 .ic v(xram.xslice3.qlat)={vsup} v(xram.xslice3.qlat_b)=0
 
 .control
-save clk q0 q1 q2 q3 vdd
-* the economy bench's step control, so that the access compares with that bench's
+save clk q0 q1 q2 q3 vdd xram.sae xram.wl0 xram.wl1
+* the economy bench's step control outside the reads
 set xtrtol=7
 tran 1n 200n 0 0.25n
 set wr_singlescale
 set wr_vecnames
-wrdata read_economy.txt clk q0 q1 q2 q3 vdd
+wrdata read_economy.txt clk q0 q1 q2 q3 vdd xram.sae xram.wl0 xram.wl1
 .endc
 .end

@@ -47,6 +47,28 @@ def economy():
 
 WRITERS = {"model_full": full, "model_economy": economy}
 
+# forced time points from 0.5 ns before each read's CLK edge until its Q has settled
+WINDOWS_NS = {"model_full": (0.5, 3.0), "model_economy": (0.5, 7.0)}
+SPACING_NS = 0.1
+
+
+def time_points(name, stimulus):
+    """A PWL source with a corner every SPACING_NS inside each read's window. Each corner is a
+    breakpoint of ngspice, so no step inside the window exceeds the spacing."""
+    before, after = WINDOWS_NS[name]
+    corners = []
+    level = 0
+    for edge, *_ in stimulus.reads:
+        count = int(round((before + after) / SPACING_NS))
+        for index in range(count + 1):
+            corners.append(f"{edge - before + index * SPACING_NS:.3f}n {level}m")
+            level = 1 - level
+    lines = [f"* time points of the {name} read, written by benches/model/vectors.py, do not edit",
+             "vsteps steps 0 pwl("]
+    lines += [f"+ {' '.join(corners[start:start + 8])}" for start in range(0, len(corners), 8)]
+    lines += ["+ )", "rsteps steps 0 1meg", ""]
+    return "\n".join(lines)
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
@@ -62,6 +84,7 @@ def main(argv=None):
         (out / f"{name}.reads").write_text(
             f"# expected reads of the {name} read, written by benches/model/vectors.py, do not edit\n"
             + stimulus.expected_reads())
+        (out / f"{name}_steps.spice").write_text(time_points(name, stimulus))
 
 
 if __name__ == "__main__":
