@@ -284,6 +284,7 @@ The pending list of the sign-off configuration:
 
 Of the stretch rows, which are printed and gate nothing, the project's offset_seeds row is missed:
 7 of the 120 seeds put the amplifier's offset beyond 60 mV, four times the plan's sigma (the
-electrical table). The margins bench fires SAE 83 to 152 ps earlier than the whole macro in
-economy at tt, ss_cold and sf_cold (the run records), so its read margins there err on the low
-side. The routed sequencer has no LVS, because the stock flow's ``make lvs`` fails as installed.
+electrical table). The margins bench fires SAE within 13 ps of the whole macro's reads, from the
+wordline, at tt, ss_cold and ff_hot in both modes once both take fine steps around the reads
+(the project's row sae_match). The full-rate and economy benches keep their coarser steps, which
+place SAE up to 0.29 ns late from CLK in economy, so their access times err on the slow side. The routed sequencer has no LVS, because the stock flow's ``make lvs`` fails as installed.

@@ -193,8 +193,8 @@ records.
      - moderate
      - The top level keeps only the 20 um from the timing block to the first slice; the slice
        lost its data-line estimates when it was drawn.
-     - wordline-to-SAE and CLK-to-SAE of the margins bench against the whole macro, in the
-       run records
+     - wordline-to-SAE and CLK-to-SAE of the margins bench against the whole macro, the
+       project's row sae_match of the model bench at tt, ss_cold and ff_hot in both modes
    * - L7
      - The mismatch rows run at fs_hot and sf_cold, while the nominal sweep put the worst
        full-rate read margin at ss_cold and the worst disturb at ff_hot.

@@ -593,7 +593,9 @@ its fastest read elsewhere, inside the 30 ps match. In economy it lies within th
 ff_hot, 23 ps below at fs_hot, and 83 to 152 ps below at tt, ss_cold and sf_cold. There the
 bench fires SAE earlier than the macro, on less bitline differential, so its read margin errs on
 the low side. The bench's SAE is a single read of row 15 with three dummy slices, and the macro's
-reads differ by up to 140 ps with the address. No further cause was found.
+reads differ by up to 140 ps with the address. The cause was found later in the step control of
+both benches, and the model bench now holds the two within 30 ps (the note on the margins bench
+against the whole macro).
 
 The worst read margin is at fs_hot in both modes (1278 and 1096 mV), inside the rows' corners.
 The greatest disturb is at ff_hot at full rate (12.38%) and the lowest write level at tt in

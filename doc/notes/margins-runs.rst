@@ -24,15 +24,20 @@ of 1. It prints the figures below, one set a run.
      - Reads whose output latch 1 ns after SAE differs from the stored value (three reads,
        each inverting the latch) and writes whose cell holds the wrong value 1 ns after the
        wordline's fall (two writes, both storage nodes checked)
+   * - ``sae_diff_mv``
+     - Data-line differential at SAE's 50% crossing in the reading direction, the smaller of
+       the reads of 0 and 1 that follow writes
    * - ``offset_mv``
      - Data-line differential at SAE at which the amplifier flips, the middle of the last
-       5 mV bracket of the bisection
+       5 mV bracket of the bisection. Each firing holds one line at the supply and the other
+       below it through 500 ohm, releases both just before SAE rises and holds the selected
+       wordline low, so the lines float into the decision and no cell current moves them
    * - ``wl_to_sae_ns``, ``clk_to_sae_ns``
      - Wordline or CLK rise to SAE rise, the slower of the two reads that follow writes
 
-A run fails when an initial condition names a node that does not exist (``measure.margins``
-reads the log), when a firing of the search has no SAE, or when the search finds no flip in its
-bracket.
+A run fails when an initial condition names a node that does not exist or the log holds no
+finite ``sae_diff_mv`` (``measure.margins`` reads the log), when a firing of the search has no
+SAE, or when the search finds no flip in its bracket.
 
 Mismatch runs
 -------------
