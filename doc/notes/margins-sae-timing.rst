@@ -70,9 +70,10 @@ and system time of ngspice on a machine shared with other runs, so within about 
      - 1.700 to 1.704, 2.441 to 2.446
 
 With the macro's own steps the margins bench fired 24 to 134 ps early from the wordline and 29 to
-289 ps early from CLK, the most at ss_cold in economy. With fine steps in both the two agree
-within 12 ps everywhere but ff_hot in economy, where the margins bench's 200 ps limit put its SAE
-44 ps late. The margins bench's own step, in economy at tt (offset search off):
+289 ps early from CLK, the most at ss_cold in economy. Against the macro's fine steps the same
+margins runs came within 15 ps from the wordline everywhere but ff_hot in economy, where the
+bench's 200 ps limit put its SAE 44 ps late, and within 31 ps from CLK there too. The margins
+bench's own step, in economy at tt (offset search off):
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +135,7 @@ Row figures
 -----------
 
 ``signoff sim signoff/akimbo_ram.toml model --corner CORNER``, schematic cells with the drawn
-slice's extraction, the commit that brought the row. Delays in ns, margins bench against the
+slice's extraction, commit 89517d7. Delays in ns, margins bench against the
 slowest read of the macro.
 
 .. list-table::
@@ -165,11 +166,14 @@ slowest read of the macro.
      - 15.2
      - 163
 
-The remaining CLK-to-SAE difference at ss_cold in economy lies before the wordline, which the
-two benches reach alike from there on: the macro's reads take CEN and the address 0.5 ns before
-the edge, as the ports allow, while the margins bench holds CEN low and the row address static,
-and the clock gate's latch is slowest to settle at ss_cold in economy. It moves the wordline and
-SAE together and leaves the differential at SAE as it is.
+The remaining CLK-to-SAE difference at ss_cold in economy lies before the wordline. The macro's
+reads take CEN 0.5 ns before the edge, as the ports allow, while the margins bench holds CEN low,
+and the clock gate's latch is slowest to settle at ss_cold in economy. A copy of the model
+bench's margins deck at ss_cold in economy whose CEN rose at each falling edge and fell 0.5 ns
+before the next rising edge, through the kit's buffer, gave 5.280 ns from CLK to SAE against
+5.207 ns with CEN held low, and 3.632 ns from the wordline to SAE in both. The setup moves the
+wordline and SAE together and leaves the differential at SAE as it is, so the row is held on
+wordline to SAE.
 
 The model bench took 131 to 163 CPU seconds a corner against 74 to 101 before (user and system
 time of ``signoff sim`` on the shared machine): the finer reads add about 25 s and the two
