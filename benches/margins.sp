@@ -88,7 +88,8 @@ ccsb3 cs_b3 vss 4.92f
 
 * in economy, a time point every 0.1 ns from 0.5 ns before the clk edge of each read (cycles 0, 2
 * and 4) to 6.5 ns after it. the main run's step limit of per/200 alone put sae up to 44 ps late
-* and the differential at sae 35 mv low, against per/1600 (run records, step control)
+* and the differential at sae 35 mv low, against per/1600 (note on the margins bench against
+* the whole macro)
 vsteps steps 0 pwl(
 + 0.0n 0m 0.1n 1m 0.2n 0m 0.3n 1m 0.4n 0m 0.5n 1m 0.6n 0m 0.7n 1m
 + 0.8n 0m 0.9n 1m 1.0n 0m 1.1n 1m 1.2n 0m 1.3n 1m 1.4n 0m 1.5n 1m

@@ -9,8 +9,8 @@ Akimbo-Ram model reference: three reads of the whole macro in economy after rese
 .include ../harness.spice
 
 * a time point every 0.1 ns from 0.5 ns before each read's clk edge to 7 ns after it. the economy
-* bench's own steps of up to 0.25 ns put sae 100 to 250 ps late against steps of 0.02 ns, which
-* these points bring within 10 ps (run records, step control)
+* bench's own steps of up to 0.25 ns put sae 60 to 280 ps late from clk against steps of 0.02 or
+* 0.05 ns, which these points match within 20 ps (note on the margins bench against the whole macro)
 .include ../../tests/cases/model_economy_steps.spice
 
 * output latches start at 1111, the inverse of the first word read

@@ -9,7 +9,8 @@ Akimbo-Ram model reference: three reads of the whole macro at full rate after re
 .include ../harness.spice
 
 * a time point every 0.1 ns from 0.5 ns before each read's clk edge to 3 ns after it, because the
-* full-rate bench's steps of up to 0.5 ns put sae up to 50 ps late (run records, step control)
+* full-rate bench's steps of up to 0.5 ns put sae up to 60 ps late from clk (note on the margins
+* bench against the whole macro)
 .include ../../tests/cases/model_full_steps.spice
 
 * output latches start at 1111, the inverse of the first word read
