@@ -247,3 +247,117 @@ its margin to the 30% limit is wide, and the mismatch runs added up to 2.5 point
 fs_hot. The gaps between corners are small against every limit, so no corner is added to the
 rows. The bench at ff_hot in economy, which had found no SAE in a read that follows a write,
 read and wrote correctly here.
+
+Nominal runs with the differential at SAE
+-----------------------------------------
+
+``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE``,
+schematic cells with the drawn slice's extraction, commit 751759e (time points around the
+economy reads, the offset search with released lines). Every run gave every figure and no
+flip.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Differential at SAE (mV)
+     - Offset (mV)
+     - Read margin (mV)
+     - Wordline to SAE (ns)
+     - CLK to SAE (ns)
+     - Write level (%)
+     - Disturb (%)
+     - Errors
+   * - tt, full rate
+     - 1456.0
+     - 7.28
+     - 1463.3
+     - 0.980
+     - 1.487
+     - 99.13
+     - 10.82
+     - 0
+   * - tt, economy
+     - 1183.8
+     - 7.25
+     - 1191.0
+     - 2.429
+     - 3.366
+     - 99.03
+     - 9.87
+     - 0
+   * - ss_cold, full rate
+     - 1330.7
+     - 2.32
+     - 1333.1
+     - 1.403
+     - 2.167
+     - 99.19
+     - 9.19
+     - 0
+   * - ss_cold, economy
+     - 1129.2
+     - 27.10
+     - 1119.2
+     - 3.633
+     - 5.207
+     - 99.44
+     - 7.73
+     - 0
+   * - ff_hot, full rate
+     - 1561.5
+     - 2.45
+     - 1564.0
+     - 0.738
+     - 1.186
+     - 99.24
+     - 12.38
+     - 0
+   * - ff_hot, economy
+     - 1236.8
+     - 7.28
+     - 1244.1
+     - 1.691
+     - 2.431
+     - 99.60
+     - 11.33
+     - 0
+   * - fs_hot, full rate
+     - 1265.9
+     - 2.24
+     - 1268.1
+     - 1.244
+     - 1.866
+     - 99.28
+     - 10.56
+     - 0
+   * - fs_hot, economy
+     - 1117.4
+     - 7.24
+     - 1124.6
+     - 2.524
+     - 3.518
+     - 99.35
+     - 9.22
+     - 0
+   * - sf_cold, full rate
+     - 1348.5
+     - 7.33
+     - 1355.8
+     - 1.296
+     - 1.975
+     - 99.03
+     - 10.32
+     - 0
+   * - sf_cold, economy
+     - 1119.8
+     - 7.32
+     - 1127.1
+     - 3.740
+     - 5.130
+     - 99.37
+     - 8.84
+     - 0
+
+SAE still fires at more than a volt of differential in every case, so these runs check the bench
+rather than the small-swing read.
