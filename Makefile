@@ -145,6 +145,6 @@ CORNER ?= tt
 model: build
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/signoff/model_$(CORNER)
 
-# the model bench's pin vectors, committed with their generator
+# the model bench's pin vectors and time points, committed with their generator
 model-vectors:
 	$(PYTHON) benches/model/vectors.py

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Writes the pin vectors and expected reads of the model bench's whole-macro reads into tests/cases/.
+"""Writes the pin vectors, expected reads and forced time points of the model bench's whole-macro reads
+into tests/cases/.
 
 Each mode wakes from reset and reads three words of the checker background that the array's .ic
 lines hold, so that every read inverts all four bits of Q."""
