@@ -25,10 +25,11 @@ The margins bench's step limit of per/200 is 50 ps at full rate but 200 ps in ec
 
 Whole-macro reads of the model bench (``benches/model/read_full.sp`` and ``read_economy.sp``)
 were rerun by hand from ``signoff sim`` folders with signoff's start-up file, each with one
-change of step control; the margins bench ran the same way from its ``signoff sim`` decks with
+change of step control. The margins bench ran the same way from its ``signoff sim`` decks with
 the offset search off. Circuits of commit 34077be, schematic cells with the drawn slice's
-extraction, nominal. Delays in ns, the range over the macro's three reads. CPU seconds are user
-and system time of ngspice on a machine shared with other runs, so within about 20%.
+extraction, nominal. Delays are in ns, the macro's as the range over its three reads. CPU
+seconds are user and system time of ngspice on a machine shared with other runs, so within
+about 20%.
 
 .. list-table::
    :header-rows: 1
@@ -127,7 +128,8 @@ steps through the timing block's edges stay near 25 ps.
 The whole-macro benches (full rate and economy) keep their step control, so their SAE comes late
 by the amounts above, up to 0.29 ns from CLK at ss_cold in economy. Their access rows read slow
 by as much, which errs on the safe side, but a differential at SAE printed by those benches would
-read high by up to about 50 mV at the worst corner. Time points every 0.1 ns around each read nearly
+read high, because their wordline-to-SAE delay is up to 0.14 ns long (about 70 mV at the worst
+corner once the read is small-swing). Time points every 0.1 ns around each read nearly
 doubled the accepted time points of the model bench's reads at tt (939 against 1690 in economy,
 378 against 769 at full rate), which the whole-macro benches' CPU budget has not got.
 
