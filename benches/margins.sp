@@ -245,7 +245,8 @@ let errors = wrong_reads + lost_writes
 let wl_to_sae_ns = 1e9*(tsae1 - twl1 + tsae2 - twl2 + abs(tsae1 - twl1 - tsae2 + twl2))/2
 let clk_to_sae_ns = 1e9*(tsae1 - tclk1 + tsae2 - tclk2 + abs(tsae1 - tclk1 - tsae2 + tclk2))/2
 let sae_diff_mv = 1e3*(dread1 - dread0 - abs(dread1 + dread0))/2
-print write_level_pct disturb_pct flips errors sae_diff_mv wl_to_sae_ns clk_to_sae_ns
+let sae_diff_max_mv = 1e3*(dread1 - dread0 + abs(dread1 + dread0))/2
+print write_level_pct disturb_pct flips errors sae_diff_mv sae_diff_max_mv wl_to_sae_ns clk_to_sae_ns
 if offset_search > 0
   let margin0 = offset - dread0
   let margin1 = dread1 - offset
