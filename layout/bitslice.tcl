@@ -11,16 +11,17 @@ set write_data_w 2
 set data_inverter_pw 0.84
 set data_inverter_nw 0.42
 set tail_w 3  ;# a half width too, split for the mirror
-set input_w 2  ;# the matched pairs are split in two, so these are half widths
+set input_w 4  ;# the matched pairs are split in two, so these are half widths
 set input_l 0.3
-set latch_nw 1
-set latch_pw 0.42
+set latch_nw 2
+set latch_pw 0.5
+set latch_l 0.3
 set amp_precharge_w 0.84
 set inner_precharge_w 0.42
 set tail_precharge_w 0.42
-set output_latch_w 1
+set output_latch_w 2
 set output_keeper_w 0.42
-set output_set_pw 3  ;# the pull-ups that the amplifier drives, to set the latch through the drawn wiring
+set output_set_pw 4
 set q_pw 1  ;# the q driver is split too, to keep its rows as short as the latch's
 set q_nw 0.75
 set well_inverter_w 0.42
@@ -145,30 +146,30 @@ lappend rows [list input n [list \
 
 # latch nmos pair, a b a b with dummies like the input pair
 lappend rows [list latch_n n [list \
-    [list xsa_dummy_ln0 $nfet $latch_nw 0.15 vss vss vss] \
-    [list xsa_xndl_a $nfet $latch_nw 0.15 xsa_out_dl xsa_out_dlb xsa_drain_dl] \
-    [list xsa_xndlb_a $nfet $latch_nw 0.15 xsa_out_dlb xsa_out_dl xsa_drain_dlb] \
-    [list xsa_xndl_b $nfet $latch_nw 0.15 xsa_drain_dl xsa_out_dlb xsa_out_dl] \
-    [list xsa_xndlb_b $nfet $latch_nw 0.15 xsa_drain_dlb xsa_out_dl xsa_out_dlb] \
-    [list xsa_dummy_ln1 $nfet $latch_nw 0.15 vss vss vss] \
+    [list xsa_dummy_ln0 $nfet $latch_nw $latch_l vss vss vss] \
+    [list xsa_xndl_a $nfet $latch_nw $latch_l xsa_out_dl xsa_out_dlb xsa_drain_dl] \
+    [list xsa_xndlb_a $nfet $latch_nw $latch_l xsa_out_dlb xsa_out_dl xsa_drain_dlb] \
+    [list xsa_xndl_b $nfet $latch_nw $latch_l xsa_drain_dl xsa_out_dlb xsa_out_dl] \
+    [list xsa_xndlb_b $nfet $latch_nw $latch_l xsa_drain_dlb xsa_out_dl xsa_out_dlb] \
+    [list xsa_dummy_ln1 $nfet $latch_nw $latch_l vss vss vss] \
     tap]]
 
 # latch pmos pair, a b a b between the amplifier's output precharge
 lappend rows [list latch_p p [list \
     [list xsa_xprdl $pfet $amp_precharge_w 0.15 xsa_out_dl sae vdd] \
-    [list xsa_xpdl_a $pfet $latch_pw 0.15 xsa_out_dl xsa_out_dlb vdd] \
-    [list xsa_xpdlb_a $pfet $latch_pw 0.15 xsa_out_dlb xsa_out_dl vdd] \
-    [list xsa_xpdl_b $pfet $latch_pw 0.15 vdd xsa_out_dlb xsa_out_dl] \
-    [list xsa_xpdlb_b $pfet $latch_pw 0.15 vdd xsa_out_dl xsa_out_dlb] \
+    [list xsa_xpdl_a $pfet $latch_pw $latch_l xsa_out_dl xsa_out_dlb vdd] \
+    [list xsa_xpdlb_a $pfet $latch_pw $latch_l xsa_out_dlb xsa_out_dl vdd] \
+    [list xsa_xpdl_b $pfet $latch_pw $latch_l vdd xsa_out_dlb xsa_out_dl] \
+    [list xsa_xpdlb_b $pfet $latch_pw $latch_l vdd xsa_out_dl xsa_out_dlb] \
     [list xsa_xprdlb $pfet $amp_precharge_w 0.15 vdd sae xsa_out_dlb]]]
 
 # output latch, the q driver on the side of qlat_b, which drives it
 lappend rows [list output_p p [list \
     tap \
-    [list xsa_xsetp1 $pfet $output_set_pw 0.15 qlat xsa_out_dl vdd] \
+    [list xsa_xsetp1 $hvt $output_set_pw 0.15 qlat xsa_out_dl vdd] \
     [list xsa_xsetp2 $hvt $output_keeper_w 0.15 qlat qlat_b vdd] \
     [list xsa_xrstp2 $hvt $output_keeper_w 0.15 vdd qlat qlat_b] \
-    [list xsa_xrstp1 $pfet $output_set_pw 0.15 vdd xsa_out_dlb qlat_b] \
+    [list xsa_xrstp1 $hvt $output_set_pw 0.15 vdd xsa_out_dlb qlat_b] \
     [list xsa_xqp_a $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_b $hvt $q_pw 0.15 q qlat_b vdd] \
     [list xsa_xqp_c $hvt $q_pw 0.15 q qlat_b vdd]]]
