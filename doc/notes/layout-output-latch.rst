@@ -40,3 +40,12 @@ threshold at w = 2 um. The nominal margins runs in economy then read 1.31 and 0.
 and 1.33 and 0.09 V at sf_cold 1 ns after SAE, with 0 errors. The standard-threshold pull-ups
 raised the standby current at ff_hot from 0.19 to 0.57 uA (``signoff sim`` standby at ff_hot),
 within the 2 uA row.
+
+Standby, later fix: the standard-threshold set pull-ups drew about 137 nA an amplifier at
+ff_hot, because one of the two always stands off the full supply. They are hvt again, at
+w = 4 um, and the NAND's NMOS went from w = 1 to 2 um to pull the second side down sooner. With
+the amplifier sized for offset (the note on the offset budget), one amplifier draws 0.32 nA at
+ff_hot and 1.98 V from a transient with the latch set, against 136.7 nA before (amplifier speed
+bench, ``benches/blocks/senseamp_speed_tb.sp``, the average of the block's supply 50 to 60 ns
+into the run). On the drawn slice, SAE to Q is 0.42 ns at tt, 0.64 ns at ss_cold and 0.36 ns at
+ff_hot (``signoff run signoff/bitslice.toml``, commit 3d821e2 with the layout script's new sizes).
