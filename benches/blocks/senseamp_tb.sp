@@ -2,10 +2,10 @@ senseamp block check: reads of 1, 0, 1, 1 and idle leakage
 .include ../../build/models/tt.spice
 .include ../../netlist/senseamp.spice
 
-.param dv=0.1
+.param dv=0.15
 .param cdl=28f
-* the line with the amplifier gates and precharge drains is about 31 fF
-.param icell='dv*31f/0.5n'
+* the line with the amplifier gates and precharge drains is about 36 fF
+.param icell='dv*36f/0.5n'
 
 * supplies, the block on its own
 vbench vdd 0 {vdd}
