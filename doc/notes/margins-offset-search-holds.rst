@@ -19,3 +19,7 @@ The floating search is ``benches/blocks/senseamp_offset_tb.sp`` for one amplifie
 a copy of it drove the bitlines of column 0 through the mux of the extracted slice (``signoff
 sim`` with a copy of the models configuration that keeps the slice's layout key, once with
 ``--schematic``). That deck is not committed.
+
+The same floating search over 30 seeds on the extracted slice (commit e0b9a1d) gave a mean of
+1.8 mV and a sigma of 8.4 mV at fs_hot at full rate, and 4.9 and 6.0 mV at sf_cold in economy.
+It was not run at fs_hot in economy or at sf_cold at full rate.
