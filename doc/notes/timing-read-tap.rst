@@ -93,3 +93,13 @@ took its bitlines to ground, 0.3918 mW with the read tap, and 0.3971 mW with SAE
 wordline's fall. A read cycle took 4.6 pJ from VDD and a write 3.2 pJ on 34077be, against
 4.6 pJ and 3.4 pJ with the read tap. The 0.15 pJ more in a write was not traced further; the
 read delay switches in every access.
+
+Economy extension after the amplifier's resize
+----------------------------------------------
+
+The amplifier's input pair went from 4 to 8 um to bring its offset sigma under 12 mV, which
+adds gate capacitance to the data lines. With the economy pair's nfet at l = 0.4 the nominal
+margins run at ss_cold in economy then gave 143 mV at SAE, under the 150 mV row. At l = 0.55,
+0.65 and 0.75 it gave 154, 161 and 169 mV, while sf_cold in economy rose from 207 to 278, 315
+and 348 mV, because the slower fall of that stage reaches the next stage's pfet, which is slow
+there. l = 0.65 is built, which keeps the read margin at sf_cold in economy under 300 mV.
