@@ -21,7 +21,7 @@ set inner_precharge_w 0.42
 set tail_precharge_w 0.42
 set output_latch_w 2
 set output_keeper_w 0.42
-set output_set_pw 4
+set output_set_pw 6
 set q_pw 1  ;# the q driver is split too, to keep its rows as short as the latch's
 set q_nw 0.75
 set well_inverter_w 0.42

@@ -19,11 +19,11 @@ xpidlb drain_dlb sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xptail tail      sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a floating tail creeps up through the pair for hundreds of ns and its current hides the leakage
 
 * nand output latch, set by out_dl low
-xsetp1 qlat   out_dl vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ hvt because one of the pair always stands off the full supply in standby
+xsetp1 qlat   out_dl vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ hvt because one of the pair always stands off the full supply in standby; w = 4 left the latch unset 1 ns after sae at ss_cold in economy
 xsetp2 qlat   qlat_b vdd  vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a weak keeper, so that the second side of the latch follows the first
 xsetn1 qlat   qlat_b set  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsetn2 set    out_dl vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ idle-high input at the bottom keeps set grounded
-xrstp1 qlat_b out_dlb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrstp1 qlat_b out_dlb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xrstp2 qlat_b qlat    vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstn1 qlat_b qlat    reset vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrstn2 reset  out_dlb vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -91,11 +91,11 @@ xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.24
 xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd3p   rd3     rd2     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard vt and off in sleep: about 9 nA at ff_hot, scaled by width from 3.7 nA for 0.42/0.15
+xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep; l = 0.18 to cut its leakage put 536 mV at sf_cold in economy
 xrd5n   rd5     rd4     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the economy extension; 0.4 left 143 mV at ss_cold once the input pair doubled
 xrd5p   rd5     rd4     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd6n   rd6     rd5     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd6p   rd6     rd5     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ standard vt and off in sleep: about 9 nA at ff_hot, scaled by width from 3.7 nA for 0.42/0.15
+xrd6p   rd6     rd5     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep; l = 0.18 to cut its leakage put 536 mV at sf_cold in economy
 
 * read tap select, rd4 at full rate and rd6 in economy. A read ends its wordline and fires SAE
 * here, with the data lines 180 to 400 mV apart, instead of at the write tap. At ss_cold in

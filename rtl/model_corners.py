@@ -21,6 +21,7 @@ QUANTITIES = (
     "sae_to_q_economy_ns",
     "ready_delay_ns",
 )
+SHIPPED_ROW = "model_shipped_agreement"
 # the model's corner parameter is a packed string of 64 bits
 LONGEST_NAME = 8
 
@@ -84,9 +85,19 @@ def run_corner(corner, runs):
     with open(log, "w") as stream:
         status = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(runs / corner)],
                                 cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
-    if status != 0:
+    if not run_usable(status, log.read_text()):
         raise CornerError(f"the model bench at {corner} exited with {status} ({log})")
     return bench_output(runs, corner)
+
+
+def run_usable(status, summary):
+    """A run that misses the shipped model's row is what this script exists to repair, so that row
+    alone may be missed; any other missed row, or a failure without rows, makes the run unusable."""
+    if status == 0:
+        return True
+    rows = [line for line in summary.splitlines() if line.startswith("row ")]
+    others = [line for line in rows if ", met " not in line and not line.startswith(f"row {SHIPPED_ROW},")]
+    return bool(rows) and not others
 
 
 def revision():

@@ -99,3 +99,22 @@ def test_gather_fails_on_a_missing_run(tmp_path):
     output.write_text(OUTPUT)
     assert model_corners.main(["--gather", "--runs", str(tmp_path), "--out", str(out)]) == 0
     assert "from the model bench at commit 0000000" in out.read_text()
+
+
+SUMMARY = """model tt: access_error_pct=3.8, shipped_error_pct=84.3
+row model_agreement, met on the schematic: 3.806 % (at most 10) at tt
+row model_shipped_agreement, missed on the schematic: 84.317 % (at most 10) at tt
+row sae_match, met on the schematic: 13.8 ps (at most 30) at tt
+"""
+
+
+def test_a_run_that_misses_only_the_shipped_row_is_used():
+    assert model_corners.run_usable(0, "")
+    assert model_corners.run_usable(1, SUMMARY)
+
+
+def test_a_run_that_misses_another_row_or_crashed_is_refused():
+    other = SUMMARY.replace("row sae_match, met", "row sae_match, missed")
+    assert not model_corners.run_usable(1, other)
+    assert not model_corners.run_usable(1, "model tt: the command exited with 1\n")
+    assert not model_corners.run_usable(2, "")
