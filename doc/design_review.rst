@@ -305,9 +305,10 @@ open.
        the model bench's block run), so it cannot serve as a limit.
      - minor
      - The project's row ``model_wordline_to_sae`` holds the full-rate delay to the 1.5 ns that
-       the wake budget allows at the slowest corner (1.40 ns at ss_cold); the planted inverted
-       mode tap gives 1.81 ns there and is caught.
-     - row ``model_wordline_to_sae``; fault ``mode_tap_inverted``
+       the wake budget allows at the slowest corner. With the read tap the delay is about
+       0.3 ns, so the planted inverted mode tap is now aimed at the economy read tap's row
+       (case T10).
+     - row ``model_wordline_to_sae``
 
 Review of the second landing
 ----------------------------
@@ -325,6 +326,37 @@ runs are in the run records.
      - Severity
      - Fix
      - Test or run
+   * - T1
+     - SAE fired at the end of a wordline pulse of about 1 ns while the data-line differential
+       passed 100 mV 55 ps after the wordline at tt, so SAE decided about 1.8 V, the read-margin
+       row could not bind and every read swung 16 bitlines to ground.
+     - serious
+     - A read tap ends a read's wordline and fires SAE two gates later, from a delay of its own
+       whose first pair is of like inverters and whose later pairs have their delay in long-l
+       nfets, so that it follows the cell's nfet current over the skewed corners (the note on
+       the read tap). Writes keep the later write tap, and the mode select lengthens both.
+     - rows ``sae_differential`` (at least 150 mV) and ``sae_swing`` (at most 500 mV), nominal
+       margins runs at every corner in both modes; ``read_margin`` at fs_hot and sf_cold;
+       every read's differential printed by fullrate and economy
+   * - T2
+     - The offset sigma of 30 to 34 mV came from the latch devices at l = 0.15, not from the
+       input pair that its comment credited, and the offset search held both inputs at the
+       supply, a state in which the amplifier never decides a read.
+     - serious
+     - Input pair at 8/0.3 um, latch nfets at 4/0.3, latch pfets at 1/0.3, sized from measured
+       gains to the input (the note on the amplifier's offset budget: the kit's nfet mismatch
+       also varies voff, so the latch nfets and not the pfets dominate). The search holds one
+       line at the supply and the other below it and lets both float into the decision.
+     - offset mean and sigma per corner and mode over the 30 seeds in the run records; stretch
+       row ``offset_seeds``; ``benches/blocks/senseamp_offset_tb.sp``
+   * - T3
+     - Standby rose from 0.197 to 0.74 uA at ff_hot when the output latch's set pull-ups went
+       to standard vt at w = 3, one of the pair standing off the full supply in every amplifier.
+     - serious
+     - The set pull-ups are hvt at w = 6, wide enough that the latch is set 1 ns after SAE at
+       ss_cold in economy.
+     - row ``standby_current`` at ff_hot; ``benches/blocks/senseamp_speed_tb.sp`` (0.32 nA an
+       amplifier at ff_hot); the slice's ``sae_to_q`` in both modes
    * - T7
      - An unknown SLEEP is taken as 0 by ``if (sleep)``: with SLEEP never driven the sequencer
        wakes (CLAMP 0, FBB 1, READY 1), and the reset test, which drives SLEEP from time zero,
@@ -358,6 +390,23 @@ runs are in the run records.
        and after the first read. Q must be x at the first two, and any other value is counted.
      - row ``logic_reset``; a model that clears Q at reset gives 8
        (``tests/test_logic.py``)
+   * - T10
+     - The inverted mode tap was caught only by a budget row 7% above its clean value, and the
+       faulted macro met every row that a user sees.
+     - moderate
+     - The economy read tap exists to give vdd_eco its differential at SAE at the slowest
+       corner; with the full-rate tap in economy the nominal margins run at ss_cold gives about
+       120 mV. The fault is remade on both tap selects and aimed at that row.
+     - row ``economy_read_tap``; fault ``mode_tap_inverted``
+   * - T11
+     - The margins bench fired SAE 83 to 152 ps before the macro in economy, which at small swing
+       is 20 to 40 mV of margin.
+     - moderate
+     - The cause was step control in both benches, not loads (the note on the margins bench
+       against the whole macro). Time points every 0.1 ns around each read in the margins
+       bench's economy runs and in the model bench's reads of the macro.
+     - row ``sae_match``: wordline to SAE of the margins bench against the macro within 30 ps
+       at tt, ss_cold and ff_hot in both modes
    * - T12
      - The slice's own row runs at full rate only, though the drawn slice failed in economy
        before. The flow counted router violations with grep, so a changed or missing report
@@ -368,4 +417,60 @@ runs are in the run records.
        router's log and metrics, which must agree with each other and with the report, and
        fails when any of the three is missing or unread.
      - row ``sae_to_q`` of the slice at ``mode = [0, 1]``; ``tests/test_flow.py`` and the flow
-       bench
+       bench; the reasons of ``timing_sae_width`` and ``timing_sense`` from the amplifier's
+       speed bench and the read tap
+
+Review of the small-swing read
+------------------------------
+
+The plan for the small-swing read was reviewed against the specification and the netlists
+before it was built. T4 to T6 and U4 concern the drawn column and are listed as open in the
+pending list until the column is redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The offset budget took the pfet constant of the l = 0.5 bin where the latch uses
+       l = 0.15, and left out the amplifier's mean offset and the cell's own seeds.
+     - serious
+     - The amplifier is sized from measured gains per pair (T2). The read margin row takes the
+       differential less the offset of each seed, so the cell's seeds and the mean enter it.
+     - offset mean and sigma per corner and mode, in the run records; row ``read_margin``
+   * - U2
+     - Longer latch devices and hvt set pull-ups double the time from SAE to the output latch
+       at 1.33 V, and the margins bench checks the latch 1 ns after SAE.
+     - serious
+     - Speed, offset and standby were sized together. The resolve times are taken again at
+       every corner and mode (the note on the amplifier's offset budget), and the set pull-ups
+       went to w = 6 when w = 4 left the latch unset 1 ns after SAE at ss_cold in economy.
+     - rows ``timing_sense`` and ``timing_sae_width`` with reasons from the speed bench;
+       ``margins_errors``; the slice's ``sae_to_q`` in both modes
+   * - U3
+     - The margins bench fired SAE 83 to 152 ps early in economy, about 50 mV a 100 ps at the
+       worst corner.
+     - serious
+     - As T11.
+     - row ``sae_match``
+   * - U5
+     - The CPU time was not budgeted for a finer margins step, the array's checks or an
+       extracted array.
+     - moderate
+     - The time was measured before cutting: forced time points only around the reads, the
+       offset search without them. Every run's CPU time of the sign-off run is recorded.
+     - CPU time of every run of the final sign-off run, in the run records
+   * - U6
+     - SAE fired 101 ps before WL15 fell at tt and the bitlines gained about 350 mV after it;
+       the two circuit faults patched timing lines that the read tap rewrites.
+     - minor
+     - SAE rises two gates after the read tap and the wordline falls three gates after SAE.
+       Firing SAE at the wordline's fall was tried and dropped (the note on the read tap). The
+       faults are remade on the new netlist.
+     - faults ``sae_read_end`` (row ``timing_sae_width``) and ``mode_tap_inverted`` (row
+       ``economy_read_tap``)
