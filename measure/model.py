@@ -16,6 +16,9 @@ BENCH = ROOT / "benches" / "model"
 MODES = ("full", "economy")
 MODE_NUMBER = {"full": 0, "economy": 1}
 
+# the corners of the SAE match row; elsewhere the margins deck is left out to save its run time
+MATCH_CORNERS = ("tt", "ss_cold", "ff_hot")
+
 # signoff's own start-up lines for ngspice
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
@@ -359,11 +362,13 @@ def main(argv=None):
             reference[mode] = access * 1e9
             if mode == "full":
                 parameters["READY_DELAY_NS"] = ready_delay(waves) * 1e9
-            bench[mode] = margins(mode, directory, args.header, args.netlist)
+            if args.corner in MATCH_CORNERS:
+                bench[mode] = margins(mode, directory, args.header, args.netlist)
         model = run_model(parameters, directory)
         shipped = run_model({}, directory, corner=args.corner)
-        clk_match = sae_match({mode: bench[mode][0] for mode in MODES}, {mode: macro[mode][0] for mode in MODES})
-        wordline_match = sae_match({mode: bench[mode][1] for mode in MODES}, {mode: macro[mode][1] for mode in MODES})
+        if bench:
+            clk_match = sae_match({mode: bench[mode][0] for mode in MODES}, {mode: macro[mode][0] for mode in MODES})
+            wordline_match = sae_match({mode: bench[mode][1] for mode in MODES}, {mode: macro[mode][1] for mode in MODES})
     except (BenchError, waveform.WaveformError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -381,6 +386,9 @@ def main(argv=None):
     worst = max(error_pct(shipped[mode], reference[mode]) for mode in MODES)
     print(f"shipped_error_pct = {worst:.3f}")
 
+    if not bench:
+        print(f"margins deck left out at {args.corner}, where the SAE match row does not run")
+        return 0
     for mode in MODES:
         for index, name in enumerate(("clk", "wordline")):
             print(f"sae_{name}_margins_{mode}_ns = {bench[mode][index] * 1e9:.4f}")
