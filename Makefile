@@ -129,7 +129,7 @@ blocks: build
 # nominal margins at all five corners, outside ci; the rows themselves run at fs_hot and sf_cold over mismatch
 margins-corners: build
 	@status=0; for mode in 0 1; do for corner in $(CORNERS); do \
-		signoff sim $(CONFIG) margins --corner $$corner --samples 0 --at mode=$$mode \
+		signoff sim $(CONFIG) margins --corner $$corner --samples 0 --at mode=$$mode --at offset_search=1 \
 			--out build/signoff/margins_$${corner}_$$mode || status=1; \
 	done; done; exit $$status
 
