@@ -107,9 +107,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn slice's own configuration first, then the macro's; both run even if the first fails.
-# four runs at a time: eight margins runs side by side took 21.4 CPU seconds each against 16.9
-# with four, so the sign-off's CPU time grows by a quarter on all eight cores (run records)
-JOBS ?= 4
+# three runs at a time: eight margins runs side by side took 21.4 CPU seconds each against 16.9
+# with four, so the sign-off's CPU time grows with the runs that share the machine (run records)
+JOBS ?= 3
 signoff: build
 	@status=0; signoff run signoff/bitslice.toml -j $(JOBS) || status=1; signoff run $(CONFIG) -j $(JOBS) || status=1; exit $$status
 

@@ -65,8 +65,10 @@ vdlb dlb 0 pwl(0 {vsup} {rising(2)} {vsup} {rising(2)+edge} {vsup-dv} {falling(2
 .ic v(qlat)=0 v(qlat_b)={vsup}
 
 * a 20 ps step keeps SAE's width within 1% of a 5 ps run at reltol 1e-4 (0.486 against
-* 0.482 ns at ff_hot, full rate, 0 C), where 50 ps gave 0.501 ns
-.tran 20p {rising(7)}
+* 0.482 ns at ff_hot, full rate, 0 C), where 50 ps gave 0.501 ns. economy's four times longer
+* cycles take 60 ps, which halved its run time and moved WLEN's width by at most 2.8% and SAE's
+* by 0.6% at ff_hot and ss_cold against 20 ps (run records, step control)
+.tran {20p + mode*40p} {rising(7)}
 .save v(clk) v(wlen) v(pch_b) v(sae) v(wden) v(q) v(xdut.latch)
 
 * clock-gate latch at each rising edge, as a share of the supply toward the value that the

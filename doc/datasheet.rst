@@ -43,12 +43,15 @@ results.
 Sense path
 ~~~~~~~~~~
 
-A read lets the selected cell discharge one bitline for the wordline pulse, and the sense
-amplifier resolves the differential on the data lines when SAE rises at the end of the pulse.
-The amplifier is a gate-input latch, so its inputs neither load nor disturb the bitlines. It has
-no trim, so its offset enters every read margin untrimmed. Its output sets an SR latch, which
-drives Q and holds it until the next read completes. The MODE tap of the timing block lengthens
-the wordline pulse and delays SAE in economy, where the cells are weaker.
+A read lets the selected cell discharge one bitline for a short wordline pulse. A read tap of
+the timing block ends the pulse and fires SAE two gates later, while the data lines are 150 to
+500 mV apart, so the bitlines swing little and the amplifier's offset enters the read margin. The
+read tap has a delay of its own, whose later stages put their delay in long nfets, so that the
+pulse follows the cell's nfet current over the skewed corners. The amplifier is a gate-input
+latch, so its inputs neither load nor disturb the bitlines while they develop. It has no trim,
+so its offset enters every read margin untrimmed. Its output sets an SR latch, which drives Q and
+holds it until the next read completes. The MODE select of the timing block lengthens the read
+and the write pulses in economy, where the cells are weaker.
 
 Pins
 ----
@@ -109,12 +112,12 @@ Read and write
 ~~~~~~~~~~~~~~
 
 A read starts at the rising edge of CLK. PCH_B rises to end precharge, the selected wordline
-rises, and the selected cell discharges one bitline of its column. SAE fires at the end of the
-wordline pulse, the amplifier resolves the data lines, and the output latch drives Q. The
-wordline then falls and precharge resumes, all before CLK falls. A write uses the same pulse
-with the write driver enabled, which pulls one data line low through the selected column. The
-cells of the selected row in the other three columns of each bit are half-selected, with their
-bitlines floating near VDD.
+rises, and the selected cell discharges one bitline of its column. At the read tap the wordline
+falls and SAE fires, the amplifier resolves the data lines, and the output latch drives Q.
+Precharge resumes at the end of the access, before CLK falls. A write takes a longer pulse, from
+the write tap, with the write driver enabled, which pulls one data line low through the selected
+column. The cells of the selected row in the other three columns of each bit are half-selected,
+with their bitlines floating near VDD.
 
 A, D, WEN and CEN must be stable from 0.5 ns before the rising edge of CLK until its falling
 edge. An access requested while READY is low, or with CEN high, is ignored, and the cells and Q
