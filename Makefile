@@ -107,8 +107,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn slice's own configuration first, then the macro's; both run even if the first fails.
-# three runs at a time: eight margins runs side by side took 21.4 CPU seconds each against 16.9
-# with four, so the sign-off's CPU time grows with the runs that share the machine (run records)
+# three runs at a time, so that the runs share the machine less: eight margins runs side by side
+# took 21.4 CPU seconds each and four 16.9 s, though one alone later took 20.6 s (run records)
 JOBS ?= 3
 signoff: build
 	@status=0; signoff run signoff/bitslice.toml -j $(JOBS) || status=1; signoff run $(CONFIG) -j $(JOBS) || status=1; exit $$status

@@ -190,8 +190,9 @@ meas tran end1 find v(xarray.xr15c1.q) at=$&fall4
 meas tran end2 find v(xarray.xr15c2.q) at=$&fall4
 
 * offset search on the read of 1 in cycle 0, bisected over the lowering of dl (of dlb where
-* negative) from -0.04 to 0.06 v, to within 6.25 mv, four firings; the seeds' offsets lie between
-* -18 and 37 mv (run records). each firing is a transient of its own that ends
+* negative) from -0.06 to 0.1 v, to within 5 mv, five firings. the amplifier's kickback takes the
+* lines' differential at sae below the lowering, and one seed at sf_cold in economy needed more
+* than 0.06 v (run records). each firing is a transient of its own that ends
 * 1.2 ns after the main run's sae; a 50 ps step keeps the amplifier's regeneration resolved
 * against the stiff hold before its release. the forced time points would double the firings' cost.
 if offset_search > 0
@@ -201,11 +202,11 @@ if offset_search > 0
   alter vrelease dc = $&release
   alter vhold dc = 1
   alter @vsteps[pwl] = [ 0 0 1 0 ]
-  set low = -0.04
-  set high = 0.06
+  set low = -0.06
+  set high = 0.1
   set dlow = 10
   set dhigh = 10
-  repeat 4
+  repeat 5
     setplot const
     let lower = ($low + $high)/2
     let vdl = vsup - (abs(lower) + lower)/2
