@@ -86,8 +86,8 @@ cwlen wlen vss 20f  $ about 1 fF for each of the row decoder's 16 nand gates, an
 .ic v(xslice.qlat)={vsup} v(xslice.qlat_b)=0 v(xslice1.qlat)={vsup} v(xslice1.qlat_b)=0
 .ic v(xslice2.qlat)={vsup} v(xslice2.qlat_b)=0 v(xslice3.qlat)={vsup} v(xslice3.qlat_b)=0
 
-* no step over 20 ps in economy, whose 40 ns cycles took three times the run time at 5 ps for
-* 0.5 ps of SAE to Q (run records, step control)
+* no step over 20 ps in economy, whose 40 ns cycles took two and a half times the run time at
+* 5 ps for at most 0.8 ps of SAE to Q and 0.6 mV at SAE (run records, step control)
 .tran 5p {t0+2*per} 0 {5p + mode*15p}
 .save v(xslice.dl) v(xslice.dlb) v(xslice.qlat) v(xslice.qlat_b) v(sae) v(q) v(vpw) v(pch_b) v(wlen)
 

@@ -66,8 +66,9 @@ vdlb dlb 0 pwl(0 {vsup} {rising(2)} {vsup} {rising(2)+edge} {vsup-dv} {falling(2
 
 * a 20 ps step keeps SAE's width within 1% of a 5 ps run at reltol 1e-4 (0.486 against
 * 0.482 ns at ff_hot, full rate, 0 C), where 50 ps gave 0.501 ns. economy's four times longer
-* cycles take 60 ps, which halved its run time and moved WLEN's width by at most 2.8% and SAE's
-* by 0.6% at ff_hot and ss_cold against 20 ps (run records, step control)
+* cycles take 60 ps, which halved its run time and moved WLEN's width by at most 4.0%, SAE's by
+* 0.6% and resolve_ns by 6.4% at ff_hot and ss_cold at 0 and 85 C against 20 ps (run records,
+* step control)
 .tran {20p + mode*40p} {rising(7)}
 .save v(clk) v(wlen) v(pch_b) v(sae) v(wden) v(q) v(xdut.latch)
 

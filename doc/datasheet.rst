@@ -263,10 +263,18 @@ temperature range in both modes.
 .. image:: read_margin_seeds.png
    :alt: read margin and sense amplifier offset of every seed
 
-In the sign-off run of commit 2a2b093 the sense amplifier's offset had a mean of 10 to 31 mV and
-a sigma of 30 to 34 mV over the seeds of each corner and mode, against the plan's sigma of 10 to
-15 mV, and 7 of the 120 seeds lay beyond 60 mV. The read margin is nonetheless at least 965 mV
-in every seed, because SAE fires at more than a volt of bitline differential.
+In the sign-off run of commit d04814f the sense amplifier's offset had a sigma of 6.3 to 9.1 mV over
+the 30 seeds of each margin corner and mode, within the 12 mV that it is sized for, and a mean of
+-0.4 and 5.4 mV at full rate and 15.9 and 21.6 mV in economy (fs_hot and sf_cold), where the drawn slice's wiring adds a
+systematic part. The read margin, mean minus three sigma, is 61.7 mV at its worst (sf_cold in economy). The
+spread of the read margin over the seeds (83.6 mV sigma there) is mostly that of the
+differential at SAE itself, through the mismatch of the devices that set it (the cell and the
+timing block, which were not run apart), not that of the offset. At sf_cold in economy the differential at SAE
+ranges from 165 to 508 mV over the seeds, and SAE from 0.50 to 0.64 ns after the wordline. The
+nominal runs put the least differential at SAE, and so the least nominal read margin, at
+ss_cold, outside the margin rows' corners; 30 seeds there (``signoff sim`` on the same circuits, outside the sign-off run) gave
+126.4 mV at full rate and 83.5 mV in economy, above the 61.7 mV of sf_cold, but the row that
+would hold it in the sign-off run is open (the open items below).
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of
@@ -295,9 +303,8 @@ The pending list of the sign-off configuration:
 
 .. include:: open_items.rst
 
-Of the stretch rows, which are printed and gate nothing, the project's offset_seeds row is missed:
-7 of the 120 seeds put the amplifier's offset beyond 60 mV, four times the plan's sigma (the
-electrical table). The margins bench fires SAE within 13 ps of the whole macro's reads, from the
-wordline, at tt, ss_cold and ff_hot in both modes once both take fine steps around the reads
-(the project's row sae_match). The full-rate and economy benches keep their coarser steps, which
-place SAE up to 0.29 ns late from CLK in economy, so their access times err on the slow side. The routed sequencer has no LVS, because the stock flow's ``make lvs`` fails as installed.
+Every stretch row is met. The margins bench fires SAE within 16.7 ps of the whole macro's reads,
+from the wordline, at tt, ss_cold and ff_hot in both modes once both take fine steps around the
+reads (the project's row sae_match). The full-rate and economy benches keep their coarser steps,
+which place SAE late, so their access times err on the slow side and the differentials at SAE
+that they print err high. The routed sequencer has no LVS, because the stock flow's ``make lvs`` fails as installed.

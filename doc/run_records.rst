@@ -7,25 +7,23 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 2a2b093 with an empty HOME, which ran
-``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores.
-The run took 22.9 minutes and 170.9 CPU minutes (user and system time of the whole of
-``.ci/run``, as ``/usr/bin/time`` gave them), of which about 155 were ngspice, and ended with
-exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF PASS for the macro:
-all 34 rows are met, including the model's agreement, the logic bench and reset test and the
-flow's rows at full rate and in economy, and all three planted faults were caught. The flow ran
-once (about 1 CPU minute) and the logic bench once (about 1 CPU second).
+``bash .ci/run`` in a fresh clone of commit d04814f with an empty HOME, which ran
+``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores,
+three runs at a time. The run took 69.1 minutes and 202.0 CPU minutes (user and system time of
+the whole of ``.ci/run``, as ``/usr/bin/time`` gave them: 11987 s and 133 s), and ended with exit
+status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF PASS for the macro: all 39
+rows are met, including the model's agreement as measured and as shipped, the logic bench and
+reset test and the flow's rows at full rate and in economy, and all three planted faults were
+caught. The run is over the 200 CPU minutes that the project allows, which the pending list
+holds (``cpu_budget``). The circuits and benches of the commits after it differ from it only in
+comments.
 
-The runs before it gave the same figures on every row that they had: commit 9c57df3 (without
-the flow's economy rows) in 23.2 minutes and 172.7 CPU minutes, also SIGNOFF PASS, and commit
-d30eede (without the model, the logic bench and the flow) in 20.5 minutes and 158.3 CPU minutes,
-SIGNOFF OPEN on those rows alone. The earlier runs of this record (commits 8e2caf1, 04fb83f and
-02f97d4) took 197.7 to 205.6 CPU minutes; device bypass, klu in the margins bench, and the offset
-search left out of the runs whose rows read no offset made the difference, while 60 margins runs
-were added.
+The run before it, of commit e4db058 (the same circuits, four runs at a time, the slice's and
+the timing bench's economy runs at their shorter steps, the offset search over -80 to 80 mV),
+also ended SIGNOFF PASS for both, in 55.4 minutes and 207.7 CPU minutes.
 
-The slice's own configuration: zero DRC errors, an LVS match (netgen: 71 devices and 26 ports),
-the layout fault caught, and its row:
+The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets
+at the top), the layout fault caught, and its row in both modes:
 
 .. list-table::
    :header-rows: 1
@@ -38,19 +36,20 @@ the layout fault caught, and its row:
      - Least
      - Greatest
      - Status
-   * - SAE to Q into 20 fF, the worse of a read of 0 and a read of 1 through the drawn slice, timed by the timing block
+   * - SAE to Q into 20 fF, the worse of a read of 0 and a read of 1 through the drawn slice, timed by the timing block, at full rate and in economy
      - at most 1.5
-     - 0.61302
+     - 1.3501
      - ns
-     - ss_cold
-     - 0.31597
-     - 0.61302
+     - ss_cold mode=1
+     - 0.41922
+     - 1.3501
      - met
 
 The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
 words the transistor rows' status "on the schematic" because four blocks have no layout; the bit
-slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench),
-``mode_tap_inverted`` (model bench) and ``wake_count_zero`` (logic bench) were caught.
+slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
+``timing_sae_width``), ``mode_tap_inverted`` (margins bench, row ``economy_read_tap``) and
+``wake_count_zero`` (logic bench) were caught.
 
 .. list-table::
    :header-rows: 1
@@ -73,11 +72,11 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Full rate: clock edge to data out at 50% into 20 fF, slowest of the 64 reads (whole circuit)
      - at most 4.5
-     - 2.9139
+     - 1.8287
      - ns
      - ss_cold
-     - 1.5356
-     - 2.9139
+     - 0.9748
+     - 1.8287
      - met on the schematic
    * - Economy at 25 MHz and vdd_eco: bits read back wrong after the inverse checkerboard is written to 32 words
      - at most 0
@@ -89,35 +88,35 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
      - at most 12
-     - 7.0109
+     - 4.0014
      - ns
      - ss_cold
-     - 3.107
-     - 7.0109
+     - 1.8116
+     - 4.0014
      - met on the schematic
    * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
      - at least 40
-     - 992.21
+     - 61.677
      - mV
-     - fs_hot mode=1, 3sigma of 30 samples
-     - 992.21
-     - 1390.5
+     - sf_cold mode=1, 3sigma of 30 samples
+     - 61.677
+     - 563.52
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
      - at least 80
-     - 98.963
+     - 98.912
      - %
-     - sf_cold mode=0 sample 11
-     - 98.963
-     - 99.584
+     - sf_cold mode=1 sample 13
+     - 98.912
+     - 99.648
      - met on the schematic
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
      - at most 30
-     - 13.078
+     - 13.291
      - %
-     - fs_hot mode=0 sample 26
-     - 7.7301
-     - 13.078
+     - fs_hot mode=0 sample 12
+     - 8.0951
+     - 13.291
      - met on the schematic
    * - Half-selected cells that flip, every seed
      - at most 0
@@ -129,11 +128,11 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
      - at most 30
-     - 27.266
+     - 26.174
      - ns
      - ss_cold
-     - 25.906
-     - 27.266
+     - 25.367
+     - 26.174
      - met on the schematic
    * - At 100 MHz: bits of the first read after sleep that differ from the data written before sleep
      - at most 0
@@ -145,19 +144,19 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Current from every supply in sleep with CLK held low and inputs static, from the settled end of a transient
      - at most 2
-     - 0.7403
+     - 0.2698
      - uA
      - ff_hot
-     - 0.7403
-     - 0.7403
+     - 0.2698
+     - 0.2698
      - met on the schematic
    * - Power at 100 MHz with an alternating pattern, the well-bias source included
      - at most 0.6
-     - 0.3842
+     - 0.4208
      - mW
      - tt
-     - 0.3842
-     - 0.3842
+     - 0.4208
+     - 0.4208
      - met on the schematic
    * - Full rate at typical: bits read back wrong after the checkerboard
      - at most 0
@@ -169,11 +168,11 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Real-number model's access time against the transistors', worse of the two modes
      - at most 10
-     - 4.6
+     - 5.308
      - %
-     - ss_cold
-     - 1.415
-     - 4.6
+     - fs_hot
+     - 1.327
+     - 5.308
      - met on the schematic
    * - Failed checks of the self-checking bench around the model
      - at most 0
@@ -217,20 +216,44 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met
    * - Stretch: full-rate access at typical, drawn core extracted
      - at most 3
-     - 1.9609
+     - 1.222
      - ns
      - tt
-     - 1.9609
-     - 1.9609
+     - 1.222
+     - 1.222
      - met on the schematic (stretch)
    * - Stretch: standby current at typical, 1.8 V and 85 C
      - at most 0.5
-     - 0.0976
+     - 0.0573
      - uA
      - tt temp=85
-     - 0.0976
-     - 0.0976
+     - 0.0573
+     - 0.0573
      - met on the schematic (stretch)
+   * - Nominal margins run: data-line differential at SAE's rise in the reading direction, the lesser of a read of 0 and a read of 1
+     - at least 150
+     - 158.74
+     - mV
+     - ss_cold mode=1 offset_search=0
+     - 158.74
+     - 316.13
+     - met on the schematic
+   * - Nominal margins run: data-line differential at SAE's rise, the greater of a read of 0 and a read of 1
+     - at most 500
+     - 379.73
+     - mV
+     - sf_cold mode=1 offset_search=0
+     - 182.87
+     - 379.73
+     - met on the schematic
+   * - Nominal margins run at ss_cold in economy without the offset search: least data-line differential at SAE
+     - at least 150
+     - 158.74
+     - mV
+     - ss_cold mode=1 offset_search=0
+     - 158.74
+     - 158.74
+     - met on the schematic
    * - Worst setup and recovery slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
      - at least 0
      - 0.5009
@@ -249,11 +272,27 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met
    * - Model bench, block run at full rate: selected wordline at half supply to SAE at half supply, the slower of a read of 1 and a read of 0
      - at most 1.5
-     - 1.4034
+     - 0.2887
      - ns
      - ss_cold
-     - 1.4034
-     - 1.4034
+     - 0.2887
+     - 0.2887
+     - met on the schematic
+   * - Real-number model with its committed parameter set for the corner, against the transistors' access time, worse of the two modes
+     - at most 10
+     - 5.308
+     - %
+     - fs_hot
+     - 1.327
+     - 5.308
+     - met on the schematic
+   * - Wordline to SAE of the margins bench without its offset search, against the slowest of the whole macro's three reads, the larger difference of the two modes in either direction
+     - at most 30
+     - 16.7
+     - ps
+     - ss_cold
+     - 5.5
+     - 16.7
      - met on the schematic
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
      - at most 0
@@ -273,19 +312,19 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Timing block: peak of SAE in a read that follows a write, as a share of the supply of the mode
      - at least 90
-     - 100.99
+     - 101.03
      - %
      - ff_hot mode=0 temp=85
-     - 100.99
-     - 102.19
+     - 101.03
+     - 101.95
      - met on the schematic
    * - Timing block: width of SAE in a read that follows a write, its area over the supply
      - at least 0.45
-     - 0.5429
+     - 1.0391
      - ns
      - ff_hot mode=0 temp=0
-     - 0.5429
-     - 2.8204
+     - 1.0391
+     - 5.7266
      - met on the schematic
    * - Timing block with one sense amplifier on SAE: reads with the data lines 110 mV apart that leave the output latch wrong
      - at most 0
@@ -297,11 +336,11 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Timing block: width of WLEN in a read, the narrower of two, its area over the supply
      - at least 0.21, at most 5
-     - 0.68317
+     - 0.24127
      - ns
      - ff_hot mode=0 temp=0
-     - 0.68317
-     - 3.6818
+     - 0.24127
+     - 1.0031
      - met on the schematic
    * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed
      - at most 0
@@ -313,27 +352,27 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Stretch: read margin of each seed against the row's 40 mV
      - at least 40
-     - 964.67
+     - 167.61
      - mV
-     - fs_hot mode=1 sample 26
-     - 964.67
-     - 1361.4
+     - sf_cold mode=1 sample 18
+     - 167.61
+     - 485.85
      - met on the schematic (stretch)
    * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
      - at least -60, at most 60
-     - 79.723
+     - 37.1
      - mV
-     - sf_cold mode=1 sample 25
-     - -56.048
-     - 79.723
-     - missed on the schematic (stretch)
+     - sf_cold mode=1 sample 2
+     - -17.514
+     - 37.1
+     - met on the schematic (stretch)
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
      - at most 30
-     - 14.145
+     - 13.948
      - %
-     - ff_hot mode=0 offset_search=0 sample 26
-     - 11.966
-     - 14.145
+     - ff_hot mode=0 offset_search=0 sample 12
+     - 11.633
+     - 13.948
      - met on the schematic
    * - Half-selected cells that flip, every seed, at ff_hot at full rate
      - at most 0
@@ -353,11 +392,11 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed, at tt in economy
      - at least 80
-     - 98.884
+     - 98.914
      - %
-     - tt mode=1 offset_search=0 sample 23
-     - 98.884
-     - 99.606
+     - tt mode=1 offset_search=0 sample 24
+     - 98.914
+     - 99.546
      - met on the schematic
    * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at tt in economy
      - at most 0
@@ -371,9 +410,10 @@ slice in these runs is extracted. The faults ``sae_write_end_tap`` (timing bench
 CPU time
 --------
 
-CPU time of each ngspice run of that sign-off run, read every 5 s from the process table (so
-within 5 s), with up to eight runs sharing the 8 cores. A full-rate run is 8.3 to 10.1 CPU
-minutes against the plan's 10.
+CPU time of each ngspice run of that sign-off run, read every 5 s from the process table, so
+each run is undercounted by up to 5 s: the runs read this way add up to 188.9 of the 202.0 CPU
+minutes, and the 189 margins runs, about 21 s each, lose the most. Three runs shared the 8
+cores at a time.
 
 .. list-table::
    :header-rows: 1
@@ -381,226 +421,275 @@ minutes against the plan's 10.
    * - Run (bench, corner)
      - CPU minutes
    * - fullrate, tt
-     - 9.55
+     - 10.37
    * - fullrate, ss_cold
-     - 9.38
+     - 9.87
    * - fullrate, ff_hot
-     - 9.83
+     - 10.62
    * - fullrate, fs_hot
-     - 8.30
+     - 9.06
    * - fullrate, sf_cold
-     - 10.12
+     - 10.62
    * - economy, tt
-     - 6.80
-   * - economy, ss_cold
      - 6.68
+   * - economy, ss_cold
+     - 7.21
    * - economy, ff_hot
-     - 6.70
+     - 7.10
    * - economy, fs_hot
-     - 6.28
+     - 7.01
    * - economy, sf_cold
-     - 6.77
+     - 7.39
    * - wake, tt
-     - 1.78
+     - 1.91
    * - wake, ss_cold
-     - 1.67
+     - 1.79
    * - wake, ff_hot
-     - 1.82
+     - 2.19
    * - wake, fs_hot
-     - 1.55
+     - 2.13
    * - wake, sf_cold
-     - 1.92
+     - 2.10
    * - addressing, tt
-     - 2.47
+     - 3.75
    * - power, tt
-     - 1.60
+     - 2.02
    * - standby, ff_hot
-     - 0.80
+     - 1.06
    * - standby, tt at 85 C
-     - 0.62
-   * - margins, 180 runs
-     - 50.7 in all, 16.9 s a run on average
-   * - model, 5 corners and the planted fault at ss_cold (ngspice only)
-     - 6.5 in all
+     - 1.34
+   * - margins, 189 of the 190 runs read (120 with the offset search)
+     - 66.2 in all, 21.0 s a run on average
+   * - model, 5 corners: whole-macro reads at full rate and in economy
+     - 3.93 and 5.19
+   * - model, 5 corners: block runs; margins deck at 3 corners in both modes
+     - 0.62; 1.33
    * - timing, 20 runs
-     - 1.0 in all (runs under 5 s are undercounted)
-   * - timing with the planted fault, 20 runs
-     - 1.1 in all (as above)
-   * - bitslice read, 3 corners (its own configuration)
-     - 0.8
+     - 1.3 in all (runs under 5 s are undercounted)
+   * - planted faults: timing, 20 runs, and margins at ss_cold in economy, 1 run
+     - 1.5 and 0.3
+   * - bitslice read, 3 corners in both modes (its own configuration)
+     - 2.9
+   * - flow (OpenROAD) and the rest of the Python
+     - 0.5 and 0.6
 
 Margins over mismatch
 ---------------------
 
-The read margin and the error count over the mismatch runs of the locked margin rows in the
-sign-off runs of commits d30eede, 9c57df3 and 2a2b093 (the same figures in each), by corner and mode (mode 0 full rate, mode 1 economy). The offset is the sense
-amplifier's input offset from the bench's search, resolved to 5 mV. The read margin column is the
-mean over the seeds; the row takes the mean minus 3 sigma.
+The mismatch runs of the locked margin rows in the sign-off run of commit d04814f, by corner and
+mode (mode 0 full rate, mode 1 economy), read from each run's log. The offset is the sense
+amplifier's input offset from the bench's search, resolved to 5 mV of lowering. The differential
+is the data lines' at SAE's rise in the reading direction, the lesser of the read of 0 and the
+read of 1. The row takes the read margin's mean minus 3 sigma. The plan's budget is the nominal
+differential at SAE (the nominal run of the same corner and mode without the offset search) less
+the offset's mean and 3 sigma of the offset, so the difference between the budget and the row is
+what the cell's and the timing block's own seeds take.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, mode
-     - Offset mean (mV)
-     - Offset sigma (mV)
+     - Offset mean, sigma (mV)
      - Offset range (mV)
-     - Read margin, mean (mV)
-     - CLK to SAE, mean (ns)
+     - Differential at SAE, mean, sigma (mV)
+     - Wordline to SAE, mean, sigma (ns)
+     - Read margin, mean, sigma (mV)
+     - Row: mean - 3 sigma (mV)
+     - Budget: nominal differential - mean - 3 sigma of offset (mV)
      - Errors
    * - fs_hot, 0
-     - 16.0
-     - 33.9
-     - -51.5 to 59.3
-     - 1242
-     - 1.868
+     - -0.4, 9.1
+     - -17.5 to 22.0
+     - 234.9, 25.3
+     - 0.302, 0.010
+     - 233.4, 23.5
+     - 162.8
+     - 235.2 + 0.4 - 27.2 = 208.4
      - 0
    * - fs_hot, 1
-     - 21.3
-     - 33.2
-     - -48.0 to 67.1
-     - 1073
-     - 3.623
+     - 15.9, 7.7
+     - 2.3 to 27.1
+     - 251.5, 30.6
+     - 0.578, 0.025
+     - 257.7, 30.5
+     - 166.1
+     - 255.9 - 15.9 - 23.1 = 217.0
      - 0
    * - sf_cold, 0
-     - 9.8
-     - 33.2
-     - -56.1 to 64.3
-     - 1332
-     - 1.977
+     - 5.4, 8.6
+     - -11.8 to 22.2
+     - 212.2, 35.5
+     - 0.252, 0.013
+     - 215.2, 31.6
+     - 120.5
+     - 206.5 - 5.4 - 25.9 = 175.2
      - 0
    * - sf_cold, 1
-     - 31.3
-     - 29.6
-     - -29.3 to 79.7
-     - 1089
-     - 5.199
+     - 21.6, 6.3
+     - 12.2 to 37.1
+     - 301.9, 87.3
+     - 0.561, 0.037
+     - 312.6, 83.6
+     - 61.7
+     - 316.1 - 21.6 - 18.9 = 275.7
      - 0
 
-The project's rows at ff_hot at full rate and at tt in economy ran 30 seeds each without the
-offset search: the disturb reached 14.14% at ff_hot (sample 26) and the write level fell to
-98.88% at tt in economy (sample 23), with no flip and no error.
+The offset's sigma is 6.3 to 9.1 mV, within the 12 mV that the amplifier is sized for; with 30
+seeds a sigma is known to about 13%, and the search's 5 mV steps (visible in the plot of the
+datasheet) add about 1.4 mV of quantisation. Its mean is -0.4 and 5.4 mV at full rate and 15.9
+and 21.6 mV in economy; the schematic amplifier gave -3 to 0 mV, so the drawn slice's wiring
+adds the rest (pending ``review_T5``). The read margin binds at sf_cold in economy at 61.7 mV,
+against a budget of 275.7 mV: there the differential at SAE itself spreads from 164.9 to 508.0
+mV over the seeds, and SAE from 0.497 to 0.640 ns after the wordline, through the mismatch of
+the cell and of the timing block's read delay, which these runs do not separate. No seed lost a
+read or a write.
 
-The mirrored slice brought the offset's mean to 10 to 31 mV, against 28 to 50 mV on the first
-drawn slice and 6 to 8 mV on the schematic (the note on the amplifier's symmetry). The sigma is
-30 to 34 mV, against 24 to 32 mV on the first drawn slice and 10 to 15 mV in the plan; with 30
-seeds a sigma is known to about 13%. The read margin, mean minus 3 sigma, is 992 mV at its
-worst (fs_hot, economy), far above the 40 mV row, because SAE fires at more than a volt of
-differential.
+The project's rows at ff_hot at full rate and at tt in economy ran 30 seeds each without the
+offset search: the disturb reached 13.95% at ff_hot (sample 12) and the write level fell to
+98.91% at tt in economy (sample 24), with no flip and no error.
+
+30 seeds at ss_cold in each mode, with ``signoff sim signoff/akimbo_ram.toml margins --corner
+ss_cold --samples 30 --at mode=M --at offset_search=1`` on the circuits of commit d04814f,
+outside the sign-off run (62 runs, 36.5 CPU minutes at eight at a time), where the nominal runs
+put the least differential:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Offset mean, sigma (mV)
+     - Offset range (mV)
+     - Differential at SAE, mean, sigma (mV)
+     - Read margin, mean, sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Errors
+   * - ss_cold, 0
+     - 10.7, 11.9
+     - -7.5 to 42.1
+     - 178.0, 20.6
+     - 183.5, 19.1
+     - 126.4
+     - 0
+   * - ss_cold, 1
+     - 34.1, 7.4
+     - 22.0 to 47.1
+     - 156.2, 18.6
+     - 149.7, 22.1
+     - 83.5
+     - 0
+
+Both meet the 40 mV of the read margin row and lie above sf_cold in economy; the row of 30 seeds
+at ss_cold stays owed in the pending list (``read_margin_ss_cold``), because the sign-off run
+has no CPU time left for it. The offset at ss_cold reached 47.1 mV in economy, inside the 60 mV
+of the stretch row offset_seeds, which is printed at fs_hot and sf_cold only.
 
 Nominal margins at the five corners
 -----------------------------------
 
-``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE`` at
-commit 0f89d85 (the circuits of the sign-off run above), once for each corner and mode, with no
-mismatch sample. The last two columns compare CLK to SAE with the macro's reads in the sign-off
-run (median and range over the full-rate bench's 64 reads in mode 0 and the economy bench's 32
-in mode 1).
+``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE --at
+offset_search=1`` on commit d04814f, once for each corner and mode, with no mismatch sample.
+The differentials at SAE and the wordline-to-SAE delays of the runs without the offset search
+in the sign-off run above are the same to the fourth digit.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, mode
      - Read margin (mV)
+     - Offset (mV)
+     - Differential at SAE, least and greatest (mV)
+     - Wordline to SAE (ns)
      - Write level (%)
      - Disturb (%)
      - Errors
-     - Offset (mV)
-     - CLK to SAE, bench (ns)
-     - CLK to SAE, macro (ns)
    * - tt, 0
-     - 1472
-     - 99.13
-     - 10.82
+     - 252.6
+     - -2.3
+     - 254.9, 295.8
+     - 0.227
+     - 99.17
+     - 10.84
      - 0
-     - 15.7
-     - 1.487
-     - 1.525 (1.496 to 1.532)
    * - ss_cold, 0
-     - 1343
-     - 99.19
-     - 9.19
+     - 186.2
+     - 7.3
+     - 178.9, 208.8
+     - 0.291
+     - 99.20
+     - 9.15
      - 0
-     - 12.4
-     - 2.167
-     - 2.211 (2.188 to 2.247)
    * - ff_hot, 0
-     - 1579
-     - 99.24
-     - 12.38
+     - 230.5
+     - -6.1
+     - 236.6, 279.1
+     - 0.158
+     - 99.21
+     - 12.34
      - 0
-     - 17.8
-     - 1.186
-     - 1.208 (1.190 to 1.215)
    * - fs_hot, 0
-     - 1278
-     - 99.28
-     - 10.56
+     - 232.6
+     - -2.6
+     - 235.2, 267.2
+     - 0.300
+     - 99.24
+     - 10.49
      - 0
-     - 12.2
-     - 1.866
-     - 1.887 (1.878 to 1.927)
    * - sf_cold, 0
-     - 1361
-     - 99.03
-     - 10.33
+     - 209.0
+     - 2.5
+     - 206.5, 253.5
+     - 0.252
+     - 99.07
+     - 10.26
      - 0
-     - 12.1
-     - 1.975
-     - 2.008 (1.974 to 2.030)
    * - tt, 1
-     - 1148
-     - 99.02
-     - 9.92
+     - 268.1
+     - 12.3
+     - 255.8, 299.4
+     - 0.487
+     - 99.16
+     - 9.63
      - 0
-     - 20.3
-     - 3.394
-     - 3.513 (3.477 to 3.532)
    * - ss_cold, 1
-     - 1102
-     - 99.44
-     - 7.84
+     - 150.8
+     - 32.1
+     - 158.7, 182.9
+     - 0.601
+     - 99.47
+     - 7.93
      - 0
-     - 38.6
-     - 5.244
-     - 5.489 (5.396 to 5.535)
    * - ff_hot, 1
-     - 1232
-     - 99.60
-     - 11.42
+     - 289.5
+     - -2.5
+     - 292.0, 340.0
+     - 0.343
+     - 99.66
+     - 11.47
      - 0
-     - 16.8
-     - 2.499
-     - 2.527 (2.457 to 2.532)
    * - fs_hot, 1
-     - 1096
-     - 99.35
-     - 9.32
+     - 268.1
+     - 12.2
+     - 255.9, 283.8
+     - 0.576
+     - 99.31
+     - 9.15
      - 0
-     - 19.6
-     - 3.621
-     - 3.676 (3.644 to 3.679)
    * - sf_cold, 1
-     - 1102
-     - 99.38
-     - 8.10
+     - 338.3
+     - 22.2
+     - 316.1, 379.7
+     - 0.560
+     - 99.30
+     - 8.90
      - 0
-     - 27.1
-     - 5.193
-     - 5.348 (5.331 to 5.383)
 
-At full rate the bench's CLK to SAE lies within the macro's range at sf_cold and 4 to 21 ps below
-its fastest read elsewhere, inside the 30 ps match. In economy it lies within the range at
-ff_hot, 23 ps below at fs_hot, and 83 to 152 ps below at tt, ss_cold and sf_cold. There the
-bench fires SAE earlier than the macro, on less bitline differential, so its read margin errs on
-the low side. The bench's SAE is a single read of row 15 with three dummy slices, and the macro's
-reads differ by up to 140 ps with the address. The cause was found later in the step control of
-both benches, and the model bench now holds the two within 30 ps (the note on the margins bench
-against the whole macro).
-
-The worst read margin is at fs_hot in both modes (1278 and 1096 mV), inside the rows' corners.
-The greatest disturb is at ff_hot at full rate (12.38%) and the lowest write level at tt in
-economy (99.02%, against 99.03% at sf_cold at full rate), so each has a project row of 30 seeds
-there. Every corner and mode counts 0 errors.
+Every nominal read margin lies under 300 mV but the one at sf_cold in economy (338 mV), and the
+differential at SAE lies between 158.7 and 379.7 mV, inside the 150 to 500 mV of the project's
+rows. The least read margin and differential are at ss_cold in both modes, outside the margin
+rows' corners (30 seeds there above). The greatest disturb is at ff_hot at full rate (12.34%),
+where the project's disturb row runs, and the lowest write level at sf_cold at full rate
+(99.07%), inside the write level row's own corners; the project's write level row at tt in
+economy (99.16% here) keeps the corner that the runs before the read tap gave.
 
 Step control and initial conditions
 -----------------------------------
@@ -816,8 +905,134 @@ read back every bit at all five corners, with the slowest access 7.0652 ns at ss
 6.8289 ns at trtol 7, 6.6967 ns at trtol 3 and 6.5177 ns at trtol 1, so the economy bench's step
 error is larger than the 25 ps found at full rate on tt.
 
+Step control after the read tap
+-------------------------------
+
+The slice's bench and the timing bench were run in economy with ``signoff sim`` on the circuits
+of commit d04814f, once with the bench as committed and once with its step as before (5 ps in
+the slice's bench, 20 ps in the timing bench), one run at a time. CPU time is the user time of
+the whole ``signoff sim`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, economy
+     - Figure
+     - Before
+     - Now
+     - CPU (s), before and now
+   * - slice read, tt
+     - SAE to Q (ns); differential at SAE (mV)
+     - 0.82695; 200.24
+     - 0.82749; 200.55
+     - 71.0, 29.2
+   * - slice read, ss_cold
+     - SAE to Q (ns); differential at SAE (mV)
+     - 1.34976; 248.01
+     - 1.35008; 248.09
+     - 73.4, 26.5
+   * - slice read, ff_hot
+     - SAE to Q (ns); differential at SAE (mV)
+     - 0.62044; 151.54
+     - 0.62122; 152.09
+     - 65.2, 25.1
+   * - timing, ss_cold, 0 C
+     - WLEN width, SAE width, resolve (ns)
+     - 0.8999, 5.7381, 0.9765
+     - 0.9064, 5.7197, 0.9582
+     - 28.8, 13.8 (both temperatures)
+   * - timing, ss_cold, 85 C
+     - WLEN width, SAE width, resolve (ns)
+     - 0.9885, 4.3334, 0.8482
+     - 1.0031, 4.3287, 0.8220
+     -
+   * - timing, ff_hot, 0 C
+     - WLEN width, SAE width, resolve (ns)
+     - 0.4621, 2.5085, 0.4859
+     - 0.4749, 2.4944, 0.4548
+     - 32.5, 14.6 (both temperatures)
+   * - timing, ff_hot, 85 C
+     - WLEN width, SAE width, resolve (ns)
+     - 0.5261, 2.2776, 0.4954
+     - 0.5471, 2.2686, 0.4742
+     -
+
+Every run counted 0 read and 0 setup errors, and SAE peaked at 101.4% or more. The longer step
+widens WLEN by up to 4.0% (ff_hot, 85 C) and narrows SAE by up to 0.6%; the rows hold WLEN
+between 0.21 and 5 ns and SAE at 0.45 ns or more, so neither moves near its limit. resolve_ns,
+printed and judged by no row, is up to 6.4% shorter.
+
+The margins bench's own options were tried on copies of its run folders (the note on the
+sign-off run's CPU time after the small-swing read): ``noopiter`` moved no figure by more than
+0.001 mV but saved nothing over the seeds of both corners, and a step limit of per/100 outside
+the forced time points in economy moved the differential at SAE at sf_cold by 18.7 mV. Both
+were dropped, so the margins bench's step control is that of the runs above.
+
 Model bench
 -----------
+
+In the sign-off run of commit d04814f (``spec/model/CORNER/command.log`` of the run), with the
+parameter sets committed at commit 5d5a065. Delays are in ns, each pair full rate then economy;
+the access pairs are the model's then the transistors'. The committed set of every corner gave
+the same error as the delays measured in the run (row model_shipped_agreement), as it must with
+circuits unchanged since the sets were written. The SAE match is the row sae_match, wordline to
+SAE of the margins bench against the slowest of the macro's reads, at its three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to wordline
+     - Wordline to SAE
+     - SAE to Q
+     - Full rate, model, transistors
+     - Economy, model, transistors
+     - Error, measured and shipped (%)
+     - SAE match (ps)
+   * - tt
+     - 0.5420, 1.0257
+     - 0.2249, 0.5390
+     - 0.4194, 0.8236
+     - 1.1860, 1.1768
+     - 2.3880, 2.3145
+     - 3.177
+     - 14.7
+   * - ss_cold
+     - 0.8064, 1.6921
+     - 0.2887, 0.7008
+     - 0.6344, 1.3672
+     - 1.7290, 1.7473
+     - 3.7600, 3.6687
+     - 2.489
+     - 16.7
+   * - ff_hot
+     - 0.4754, 0.8197
+     - 0.1559, 0.3931
+     - 0.3387, 0.5864
+     - 0.9700, 0.9627
+     - 1.7990, 1.7389
+     - 3.456
+     - 5.5
+   * - fs_hot
+     - 0.6616, 1.0899
+     - 0.3024, 0.6665
+     - 0.5357, 0.9418
+     - 1.5000, 1.5092
+     - 2.6980, 2.5620
+     - 5.308
+     - not run
+   * - sf_cold
+     - 0.7077, 1.5081
+     - 0.2496, 0.6260
+     - 0.5521, 1.1840
+     - 1.5090, 1.5218
+     - 3.3180, 3.2745
+     - 1.327
+     - not run
+
+The model is slower than the transistors in economy at every corner, by up to 5.3% at fs_hot,
+and within 1.1% at full rate. The rest of this section is the first landing of the model bench,
+on commit c5fc665, before the read tap.
 
 ``signoff sim signoff/akimbo_ram.toml model --corner C`` on commit c5fc665, one run at each
 corner (a run at tt on commit eba1d69, with the model as the logic bench has it, gave the same
@@ -1026,7 +1241,7 @@ runs' transistor figures (``measure.model.run_model`` with the corner, outside t
 equals the measured delays' error, as it must with unchanged circuits. A model bench run with
 the committed set, ``signoff sim signoff/akimbo_ram.toml model --corner ss_cold`` on commit
 037dccd, gave 4.6% for model_agreement and for model_shipped_agreement (2.8000 and 6.5740 ns
-against 2.8647 and 6.8910 ns). The other four corners have not been run with the row yet.
+against 2.8647 and 6.8910 ns). The sets were written again at commit 5d5a065 for the read tap, and the sign-off run of commit d04814f ran the row at every corner (model bench above).
 
 .. list-table::
    :header-rows: 1

@@ -12,19 +12,53 @@ Where the time went, from ``rusage all`` on copies of run folders with signoff's
 - A margins run in economy at fs_hot spends 2 s parsing and expanding, 12 s in its main
   transient (1919 accepted time points, about two thirds of the time in device evaluation) and
   about 9 s in the offset search, whose firings each start from their own initial solution. The
-  forced time points around the economy reads add about a tenth to the main run, and the
-  margins rows added this round (the nominal differential at every corner in both modes, 11 runs)
-  and the model bench's own nominal margins runs add the rest.
+  forced time points around the economy reads add about a tenth to the main run. The margins
+  runs are 191 against 180 before, the nominal differential at every corner in both modes
+  being the new ones; the rest of their growth was not split further.
 - The model bench's reads of the whole macro now take time points every 0.1 ns around the reads,
   40 to 64 CPU seconds each.
 - The slice's bench ran economy's 40 ns cycles at the 5 ps step of full rate, 72 s a run.
 - A full-rate run at tt spends 598 s in its transient: 10785 accepted and 3124 rejected time
   points, 5.7 iterations each, 429 s of it in device evaluation.
 
-Fix: the slice's bench takes steps of up to 20 ps in economy, the timing bench 60 ps in
-economy, the offset search four firings over the seeds' range instead of six over a wider one,
-the nominal differential rows leave the offset search out, the model bench runs the margins
-deck only at the three corners of its row, and sign-off runs three benches at a time. The
-figures each change moved are in the run records (step control). A coarser reltol in the
-margins bench was tried and dropped, because it moved the differential at sf_cold in economy
-by 14 mV for no steady gain.
+Fix: since that run the slice's bench takes steps of up to 20 ps in economy and the timing
+bench 60 ps in economy, and sign-off runs three benches at a time instead of four. The offset
+search is five firings over -60 to 100 mV, as many as in that run (five over -80 to 80 mV); the
+nominal differential rows already left the offset search out there, and the model bench already
+ran the margins deck at the three corners of its row only. The figures each change moved are in
+the run records (step control). Four firings over -40 to 60 mV were tried and dropped, because
+the amplifier's kickback leaves the lines' differential at SAE below the lowering that is
+applied, and seed 2 at sf_cold in economy, with 37.1 mV of offset, found no flip inside that
+bracket. A coarser reltol in the margins bench was tried and dropped, because it moved the
+differential at sf_cold in economy by 14 mV for no steady gain.
+
+Tried after the fix and dropped
+-------------------------------
+
+Each on copies of ``signoff sim`` run folders with signoff's start-up file and ``rusage all``,
+circuits of commit d04814f:
+
+- ``.options noopiter`` in the margins bench, which skips the direct Newton iteration of each
+  initial solution. It moved no figure by more than 0.001 mV at any of the five corners in
+  either mode, and halved the initial solutions' iterations at sf_cold at full rate (where direct
+  Newton fails after its 100 tries and gmin stepping follows), but at fs_hot in economy, where
+  direct Newton converges in about 50 iterations, it raised them from 451 to 567 in a run. The
+  seed runs are half at each corner, so it gains nothing.
+- A step limit of per/100 in place of per/200 for the economy main run outside the forced time
+  points around the reads: a fifth fewer time points, but at sf_cold it moved the differential at
+  SAE by 18.7 mV (316.1 to 334.9 mV) and SAE by 12 ps, against 0.7 mV at fs_hot.
+- On the full-rate bench at tt over its first 800 ns: itl4 25, abstol 1e-10 with vntol 1e-5,
+  and rshunt 1e12 changed its 47349 Newton iterations by 0 to 3% and its 1817 rejected time
+  points by at most 3%; the rejections are those of the truncation-error test, not of Newton.
+
+The same margins deck run alone by hand took 20.1 to 27.6 CPU seconds on this machine from one
+run to the next, so a cut of a few percent cannot be told from the machine's own spread in one
+sign-off run.
+
+Result
+------
+
+The clean-clone run of commit d04814f, three runs at a time, took 202.0 CPU minutes and 69.1
+minutes, SIGNOFF PASS for the macro and the slice: the fix took 5.7 minutes off, and the run is
+still 2.0 minutes over the budget, which stays open in the pending list (``cpu_budget``) with
+its reason. The per-run figures are in the run records (CPU time).

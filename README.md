@@ -21,7 +21,7 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 2a2b093, SIGNOFF PASS for the macro and
+Figures from the sign-off run in a fresh clone (commit d04814f, SIGNOFF PASS for the macro and
 for the drawn slice, every corner of each row, with the bit slice's extracted layout and the
 other blocks' schematics; `doc/run_records.rst` holds every figure and its run, and
 `doc/datasheet.rst` is the datasheet):
@@ -29,27 +29,30 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Full rate, bits wrong (64 words) | 0 | 0 | every corner |
-| Full-rate access | 4.5 ns | 2.91 ns | ss_cold |
+| Full-rate access | 4.5 ns | 1.83 ns | ss_cold |
 | Economy, bits wrong (32 words) | 0 | 0 | every corner |
-| Economy access | 12 ns | 7.01 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 992 mV | fs_hot, economy |
-| Write level, every seed | 80% | 98.9% | tt, economy (project row) |
-| Half-select disturb, every seed | 30% | 14.1% | ff_hot, full rate (project row) |
+| Economy access | 12 ns | 4.00 ns | ss_cold |
+| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 61.7 mV | sf_cold, economy |
+| Differential at SAE, nominal (project rows) | 150 to 500 mV | 158.7 to 379.7 mV | ss_cold and sf_cold, economy |
+| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 16.7 ps | ss_cold |
+| Write level, every seed | 80% | 98.9% | sf_cold and tt, economy |
+| Half-select disturb, every seed | 30% | 13.9% | ff_hot, full rate (project row) |
 | Half-selected cells that flip | 0 | 0 | every seed |
-| Wake time | 30 ns | 27.3 ns | ss_cold |
+| Wake time | 30 ns | 26.2 ns | ss_cold |
 | Wake data, bits wrong | 0 | 0 | every corner |
-| Standby current | 2 uA | 0.74 uA | ff_hot |
-| Active power | 0.6 mW | 0.384 mW | tt |
-| Model against the transistors' access | 10% | 4.6% | ss_cold |
+| Standby current | 2 uA | 0.270 uA | ff_hot |
+| Active power | 0.6 mW | 0.421 mW | tt |
+| Model against the transistors' access, as measured and as shipped | 10% | 5.3%, 5.3% | fs_hot |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Sequencer's flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.135 ns, 0.199 ns | slow corner |
 | Sequencer in economy: setup and hold slack (project rows) | 0 ns, 0 ns | 0.501 ns, 0.210 ns | ss, 1.28 V |
 | Address check, bits wrong | 0 | 0 | tt |
-| Timing block rows (setup, SAE, WLEN) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
-| Bit slice: DRC, LVS, SAE to Q | 0 errors, match, 1.5 ns | 0, match, 0.61 ns | ss_cold |
+| Timing block rows (setup, SAE, WLEN, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
+| Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.35 ns | ss_cold, economy |
 
-The run took 22.9 minutes on 8 cores and 170.9 CPU minutes, within the 200 CPU minutes that
-the project allows. What is still open is listed in `signoff/pending`.
+The run took 69.1 minutes on 8 cores, three runs at a time, and 202.0 CPU minutes, over the
+200 CPU minutes that the project allows; that and the rest of what is still open are listed in
+`signoff/pending`.
 
 ## Commands
 
