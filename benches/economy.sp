@@ -18,11 +18,12 @@ Akimbo-Ram economy: inverse checkerboard on 32 words written and read back at 25
 save clk q0 q1 q2 q3 vdd vpwb xram.vpw xram.sae xram.xslice0.dl xram.xslice0.dlb xram.xslice1.dl xram.xslice1.dlb
 save xram.xslice2.dl xram.xslice2.dlb xram.xslice3.dl xram.xslice3.dlb
 * xspice devices make ngspice tighten trtol to 1 for the whole circuit; trtol 7 as for an analog
-* circuit, with the harness's gear integration, but no step over 0.25 ns. at sf_cold one 0.53 ns
-* step flipped idle cells whose bitline a read had taken to 0 V, and the error check, whose charge
-* floor lies above a storage node's charge, passed it (note on the economy read-back at sf_cold)
+* circuit, with the harness's gear integration, but no step over 0.4 ns. at sf_cold one 0.53 ns
+* step flipped idle cells whose bitline an access had taken to 0 V, and the error check, whose
+* charge floor lies above a storage node's charge, passed it (note on the economy read-back at
+* sf_cold); 0.25 ns took a tenth more CPU time for 1 to 2% of access (run records, step control)
 set xtrtol=7
-tran 1n 2680n 0 0.25n
+tran 1n 2680n 0 0.4n
 let vpw = v(xram.vpw)
 let sae = v(xram.sae)
 let dl0 = v(xram.xslice0.dl)

@@ -223,3 +223,14 @@ The bench now runs at trtol 7 with no step over 0.25 ns. That bounds every step,
 high or not, to under half the 0.53 ns step that flipped the cells, where trtol 3 still left 3
 steps over 0.5 ns at sf_cold, and it takes a tenth less CPU time. The access that it gives is
 2% slower than at trtol 3, on the safe side of the row.
+
+Step limit after the read tap
+-----------------------------
+
+With the read tap a read leaves its bitlines within a few hundred millivolts of the supply, and
+only the write of an access takes a bitline to 0 V. To bring the sign-off run under its CPU
+budget the limit went from 0.25 to 0.4 ns, still under the 0.53 ns step that flipped the cells.
+``signoff sim signoff/akimbo_ram.toml economy`` at all five corners on the circuits of commit
+0c0cc4e read back every bit; the access moved by -0.5% to +1.6% against the sign-off run of
+commit d04814f at 0.25 ns (run records, step control). The bench's own error count still fails
+any flip.
