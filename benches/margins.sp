@@ -28,9 +28,10 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 * klu and device bypass took a third off a run at tt and moved no figure by more than 0.2 mv,
 * 0.002% or 1 ps (run records, step control). at sf_cold the direct newton iteration of most
 * initial solutions fails in its 100 tries before gmin stepping converges, so noopiter goes to
-* gmin stepping at once: over the seeds of both margin corners it saves more iterations at sf_cold
-* than it adds at fs_hot, where direct newton mostly converges in about 50. it moved the
-* nominal figures by at most 2.7 mv and 2.4 ps, at ff_hot in economy (run records, step control)
+* gmin stepping at once. it halved those iterations at sf_cold at full rate and raised them by a
+* quarter at fs_hot in economy, where direct newton mostly converges in about 50; its gain in a
+* sign-off run is inside the run-to-run spread. it moved the nominal figures by at most 2.7 mv
+* and 2.4 ps, at ff_hot in economy (run records, step control)
 .options klu bypass=1 noopiter
 
 * supplies, with their own for the input buffers

@@ -263,17 +263,17 @@ temperature range in both modes.
 .. image:: read_margin_seeds.png
    :alt: read margin and sense amplifier offset of every seed
 
-In the sign-off run of commit d04814f the sense amplifier's offset had a sigma of 6.3 to 9.1 mV over
+In the sign-off run of commit 6697080 the sense amplifier's offset had a sigma of 6.3 to 9.1 mV over
 the 30 seeds of each margin corner and mode, within the 12 mV that it is sized for, and a mean of
 -0.4 and 5.4 mV at full rate and 15.9 and 21.6 mV in economy (fs_hot and sf_cold), where the drawn slice's wiring adds a
-systematic part. The read margin, mean minus three sigma, is 61.7 mV at its worst (sf_cold in economy). The
+systematic part. The read margin, mean minus three sigma, is 61.9 mV at its worst (sf_cold in economy). The
 spread of the read margin over the seeds (83.6 mV sigma there) is mostly that of the
 differential at SAE itself, through the mismatch of the devices that set it (the cell and the
 timing block, which were not run apart), not that of the offset. At sf_cold in economy the differential at SAE
 ranges from 165 to 508 mV over the seeds, and SAE from 0.50 to 0.64 ns after the wordline. The
 nominal runs put the least differential at SAE, and so the least nominal read margin, at
-ss_cold, outside the margin rows' corners; 30 seeds there (``signoff sim`` on the same circuits, outside the sign-off run) gave
-126.4 mV at full rate and 83.5 mV in economy, above the 61.7 mV of sf_cold, but the row that
+ss_cold, outside the margin rows' corners; 30 seeds there (``signoff sim`` on the circuits of commit d04814f, outside the sign-off run) gave
+126.4 mV at full rate and 83.5 mV in economy, above the 61.9 mV of sf_cold, but the row that
 would hold it in the sign-off run is open (the open items below).
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as

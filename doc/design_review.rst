@@ -463,9 +463,11 @@ pending list until the column is redrawn.
        extracted array.
      - moderate
      - The time was measured before cutting: forced time points only around the reads, the
-       offset search without them. Every run's CPU time of the sign-off run is recorded.
+       offset search without them, economy's longer steps in the slice, timing and economy
+       benches, and gmin stepping at once in the margins bench, each with the figures that it
+       moved. Every run's CPU time of the sign-off run is recorded.
      - CPU time of every run of the final sign-off run, in the run records; that run took
-       202.0 CPU minutes, over the 200 allowed, which stays open (pending ``cpu_budget``)
+       196.9 CPU minutes, within the 200 allowed
    * - U6
      - SAE fired 101 ps before WL15 fell at tt and the bitlines gained about 350 mV after it;
        the two circuit faults patched timing lines that the read tap rewrites.

@@ -7,20 +7,26 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit d04814f with an empty HOME, which ran
+``bash .ci/run`` in a fresh clone of commit 6697080 with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores,
-three runs at a time. The run took 69.1 minutes and 202.0 CPU minutes (user and system time of
-the whole of ``.ci/run``, as ``/usr/bin/time`` gave them: 11987 s and 133 s), and ended with exit
-status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF PASS for the macro: all 39
-rows are met, including the model's agreement as measured and as shipped, the logic bench and
-reset test and the flow's rows at full rate and in economy, and all three planted faults were
-caught. The run is over the 200 CPU minutes that the project allows, which the pending list
-holds (``cpu_budget``). The circuits and benches of the commits after it differ from it only in
+three runs at a time, with nothing else running on the machine. The run took 67.3 minutes and
+196.9 CPU minutes (user and system time of the whole of ``.ci/run``, as ``/usr/bin/time`` gave
+them: 11555 s and 257 s), and ended with exit status 0. The verdicts were SIGNOFF PASS for the
+slice and SIGNOFF PASS for the macro: all 39 rows are met, including the model's agreement as
+measured and as shipped, the logic bench and reset test and the flow's rows at full rate and in
+economy, and all three planted faults were caught. The run is within the 200 CPU minutes that
+the project allows. The circuits and benches of the commits after it differ from it only in
 comments.
 
-The run before it, of commit e4db058 (the same circuits, four runs at a time, the slice's and
-the timing bench's economy runs at their shorter steps, the offset search over -80 to 80 mV),
-also ended SIGNOFF PASS for both, in 55.4 minutes and 207.7 CPU minutes.
+The run before it, of commit d04814f (the same circuits, the economy bench's step limit at
+0.25 ns and the margins bench without ``noopiter``), also ended SIGNOFF PASS for both, in 69.1
+minutes and 202.0 CPU minutes (11987 s and 133 s). In the table of rows its figures differ from
+those below in the economy bench's (listed under step control after the read tap) and in the
+margins runs', by at most 0.92 mV (the least seed's read margin, 167.61 against 168.53 mV; the
+read margin row 61.677 against 61.861 mV) and in the least wordline-to-SAE difference of row
+sae_match (5.5 against 8 ps); every other figure in it is the same. The one before that, of commit e4db058 (four runs at a time, the slice's and the
+timing bench's economy runs at their shorter steps, the offset search over -80 to 80 mV), took
+55.4 minutes and 207.7 CPU minutes.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets
 at the top), the layout fault caught, and its row in both modes:
@@ -88,19 +94,19 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
      - at most 12
-     - 4.0014
+     - 3.9829
      - ns
      - ss_cold
-     - 1.8116
-     - 4.0014
+     - 1.8094
+     - 3.9829
      - met on the schematic
    * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
      - at least 40
-     - 61.677
+     - 61.861
      - mV
      - sf_cold mode=1, 3sigma of 30 samples
-     - 61.677
-     - 563.52
+     - 61.861
+     - 563.41
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
      - at least 80
@@ -236,15 +242,15 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - mV
      - ss_cold mode=1 offset_search=0
      - 158.74
-     - 316.13
+     - 316.12
      - met on the schematic
    * - Nominal margins run: data-line differential at SAE's rise, the greater of a read of 0 and a read of 1
      - at most 500
-     - 379.73
+     - 379.72
      - mV
      - sf_cold mode=1 offset_search=0
      - 182.87
-     - 379.73
+     - 379.72
      - met on the schematic
    * - Nominal margins run at ss_cold in economy without the offset search: least data-line differential at SAE
      - at least 150
@@ -291,7 +297,7 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - 16.7
      - ps
      - ss_cold
-     - 5.5
+     - 8
      - 16.7
      - met on the schematic
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
@@ -352,10 +358,10 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Stretch: read margin of each seed against the row's 40 mV
      - at least 40
-     - 167.61
+     - 168.53
      - mV
      - sf_cold mode=1 sample 18
-     - 167.61
+     - 168.53
      - 485.85
      - met on the schematic (stretch)
    * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
@@ -407,13 +413,97 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - 0
      - met on the schematic
 
+Differential at SAE in the whole-macro benches
+----------------------------------------------
+
+Every read of the full-rate bench (64 reads) and of the economy bench (32 reads) prints the
+data lines' differential at SAE's rise for each bit, and the bench prints the least and the
+greatest of them, from ``spec/fullrate/CORNER/post.log`` and ``spec/economy/CORNER/post.log`` of
+the sign-off run above. These benches take coarser steps than the margins bench, which place
+SAE late (the rows sae_match and the model's), so the differentials that they print err high;
+the project's rows on the differential judge the margins bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Access (ns)
+     - CLK to SAE (ns)
+     - Differential at SAE, least and greatest (mV)
+     - Dip of VPW (mV)
+   * - fullrate, tt
+     - 1.2220
+     - 0.8059
+     - 234.8, 342.5
+     - 35.78
+   * - fullrate, ss_cold
+     - 1.8287
+     - 1.1685
+     - 154.7, 254.6
+     - 34.41
+   * - fullrate, ff_hot
+     - 0.9748
+     - 0.6455
+     - 215.0, 311.4
+     - 36.57
+   * - fullrate, fs_hot
+     - 1.5783
+     - 1.0187
+     - 218.5, 309.7
+     - 37.01
+   * - fullrate, sf_cold
+     - 1.5985
+     - 1.0305
+     - 242.1, 354.3
+     - 28.39
+   * - economy, tt
+     - 2.5048
+     - 1.6170
+     - 263.7, 396.5
+     - 30.62
+   * - economy, ss_cold
+     - 3.9829
+     - 2.5287
+     - 152.0, 266.9
+     - 32.70
+   * - economy, ff_hot
+     - 1.8094
+     - 1.2028
+     - 263.4, 373.4
+     - 29.77
+   * - economy, fs_hot
+     - 2.7228
+     - 1.7547
+     - 230.5, 294.2
+     - 35.46
+   * - economy, sf_cold
+     - 3.5443
+     - 2.2717
+     - 338.3, 506.8
+     - 24.79
+
+The least differential is at ss_cold in both modes, 154.7 mV at full rate and 152.0 mV in
+economy. The greatest, 506.8 mV at sf_cold in economy, is over the 500 mV that the row sae_swing
+holds on the margins bench's nominal run (379.7 mV there); the 32 reads of that run spread from
+338.3 to 506.8 mV. With the bench's step limit at 0.25 ns it printed 316.5 to 491.6 mV (step
+control after the read tap), so 15.2 mV of the greatest came with the longer step. Over the 32
+reads of the economy bench the differential depends on the column: at tt the reads of columns 1
+and 3 averaged 344.5 and 365.0 mV, those of columns 0 and 2 307.9 and 310.9 mV, and at ss_cold
+228.5 and 223.1 against 180.8 and 175.7 mV; reads of 0 averaged 15 to 34 mV more than reads of 1.
+The least differential, which the margins bench's nominal run at sf_cold matched to 0.4 mV with
+the step limit at 0.25 ns, comes from columns 0 and 2. The cause of the column's share (the slice's routed wiring to the column
+mux, pending ``review_T4``, or the column decoder's timing) was not traced.
+
 CPU time
 --------
 
 CPU time of each ngspice run of that sign-off run, read every 5 s from the process table, so
-each run is undercounted by up to 5 s: the runs read this way add up to 188.9 of the 202.0 CPU
-minutes, and the 189 margins runs, about 21 s each, lose the most. Three runs shared the 8
-cores at a time.
+each run is undercounted by up to 5 s: the runs read this way add up to 182.8 of the 196.9 CPU
+minutes, and the 189 margins runs, about 20 s each, lose the most. Three runs shared the 8
+cores at a time. Against the run of commit d04814f (same table, read the same way) the economy
+runs took 30.9 CPU minutes in all against 35.4, the margins runs 62.2 against 66.2, the model
+bench 12.2 against 11.1 and the full-rate runs, whose bench did not change, 53.4 against 50.5,
+so the same deck varies by a few percent from one run to the next.
 
 .. list-table::
    :header-rows: 1
@@ -421,62 +511,62 @@ cores at a time.
    * - Run (bench, corner)
      - CPU minutes
    * - fullrate, tt
-     - 10.37
+     - 11.13
    * - fullrate, ss_cold
-     - 9.87
+     - 9.96
    * - fullrate, ff_hot
-     - 10.62
+     - 11.46
    * - fullrate, fs_hot
-     - 9.06
+     - 9.83
    * - fullrate, sf_cold
-     - 10.62
+     - 10.97
    * - economy, tt
-     - 6.68
+     - 6.21
    * - economy, ss_cold
-     - 7.21
+     - 5.70
    * - economy, ff_hot
-     - 7.10
+     - 6.51
    * - economy, fs_hot
-     - 7.01
+     - 6.18
    * - economy, sf_cold
-     - 7.39
+     - 6.33
    * - wake, tt
-     - 1.91
+     - 2.07
    * - wake, ss_cold
-     - 1.79
+     - 1.88
    * - wake, ff_hot
-     - 2.19
+     - 2.22
    * - wake, fs_hot
-     - 2.13
+     - 2.00
    * - wake, sf_cold
-     - 2.10
+     - 1.84
    * - addressing, tt
-     - 3.75
+     - 3.69
    * - power, tt
-     - 2.02
+     - 2.07
    * - standby, ff_hot
-     - 1.06
+     - 0.94
    * - standby, tt at 85 C
-     - 1.34
+     - 0.95
    * - margins, 189 of the 190 runs read (120 with the offset search)
-     - 66.2 in all, 21.0 s a run on average
+     - 62.2 in all, 19.7 s a run on average
    * - model, 5 corners: whole-macro reads at full rate and in economy
-     - 3.93 and 5.19
-   * - model, 5 corners: block runs; margins deck at 3 corners in both modes
-     - 0.62; 1.33
+     - 4.34 and 5.08
+   * - model, 5 corners: block runs at full rate and in economy; margins deck at 3 corners, full rate and economy
+     - 0.65 and 0.61; 0.66 and 0.90
    * - timing, 20 runs
      - 1.3 in all (runs under 5 s are undercounted)
    * - planted faults: timing, 20 runs, and margins at ss_cold in economy, 1 run
-     - 1.5 and 0.3
+     - 1.4 and 0.3
    * - bitslice read, 3 corners in both modes (its own configuration)
-     - 2.9
-   * - flow (OpenROAD) and the rest of the Python
-     - 0.5 and 0.6
+     - 1.8
+   * - flow (OpenROAD); Python, pip and the other short processes read
+     - 0.35; 1.4
 
 Margins over mismatch
 ---------------------
 
-The mismatch runs of the locked margin rows in the sign-off run of commit d04814f, by corner and
+The mismatch runs of the locked margin rows in the sign-off run of commit 6697080, by corner and
 mode (mode 0 full rate, mode 1 economy), read from each run's log. The offset is the sense
 amplifier's input offset from the bench's search, resolved to 5 mV of lowering. The differential
 is the data lines' at SAE's rise in the reading direction, the lesser of the read of 0 and the
@@ -501,19 +591,19 @@ what the cell's and the timing block's own seeds take.
      - -0.4, 9.1
      - -17.5 to 22.0
      - 234.9, 25.3
-     - 0.302, 0.010
-     - 233.4, 23.5
-     - 162.8
+     - 0.301, 0.010
+     - 233.4, 23.6
+     - 162.7
      - 235.2 + 0.4 - 27.2 = 208.4
      - 0
    * - fs_hot, 1
      - 15.9, 7.7
      - 2.3 to 27.1
-     - 251.5, 30.6
+     - 251.5, 30.5
      - 0.578, 0.025
      - 257.7, 30.5
-     - 166.1
-     - 255.9 - 15.9 - 23.1 = 217.0
+     - 166.3
+     - 255.2 - 15.9 - 23.1 = 216.2
      - 0
    * - sf_cold, 0
      - 5.4, 8.6
@@ -530,16 +620,16 @@ what the cell's and the timing block's own seeds take.
      - 301.9, 87.3
      - 0.561, 0.037
      - 312.6, 83.6
-     - 61.7
-     - 316.1 - 21.6 - 18.9 = 275.7
+     - 61.9
+     - 316.1 - 21.6 - 18.9 = 275.6
      - 0
 
 The offset's sigma is 6.3 to 9.1 mV, within the 12 mV that the amplifier is sized for; with 30
 seeds a sigma is known to about 13%, and the search's 5 mV steps (visible in the plot of the
 datasheet) add about 1.4 mV of quantisation. Its mean is -0.4 and 5.4 mV at full rate and 15.9
 and 21.6 mV in economy; the schematic amplifier gave -3 to 0 mV, so the drawn slice's wiring
-adds the rest (pending ``review_T5``). The read margin binds at sf_cold in economy at 61.7 mV,
-against a budget of 275.7 mV: there the differential at SAE itself spreads from 164.9 to 508.0
+adds the rest (pending ``review_T5``). The read margin binds at sf_cold in economy at 61.9 mV,
+against a budget of 275.6 mV: there the differential at SAE itself spreads from 164.9 to 508.0
 mV over the seeds, and SAE from 0.497 to 0.640 ns after the wordline, through the mismatch of
 the cell and of the timing block's read delay, which these runs do not separate. No seed lost a
 read or a write.
@@ -549,8 +639,8 @@ offset search: the disturb reached 13.95% at ff_hot (sample 12) and the write le
 98.91% at tt in economy (sample 24), with no flip and no error.
 
 30 seeds at ss_cold in each mode, with ``signoff sim signoff/akimbo_ram.toml margins --corner
-ss_cold --samples 30 --at mode=M --at offset_search=1`` on the circuits of commit d04814f,
-outside the sign-off run (62 runs, 36.5 CPU minutes at eight at a time), where the nominal runs
+ss_cold --samples 30 --at mode=M --at offset_search=1`` on the circuits of commit d04814f (the
+margins bench without ``noopiter``), outside the sign-off run (62 runs, 36.5 CPU minutes at eight at a time), where the nominal runs
 put the least differential:
 
 .. list-table::
@@ -587,9 +677,14 @@ Nominal margins at the five corners
 -----------------------------------
 
 ``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE --at
-offset_search=1`` on commit d04814f, once for each corner and mode, with no mismatch sample.
-The differentials at SAE and the wordline-to-SAE delays of the runs without the offset search
-in the sign-off run above are the same to the fourth digit.
+offset_search=1`` on commit 6697080, once for each corner and mode, with no mismatch sample,
+outside the sign-off run. The differentials at SAE and the wordline-to-SAE delays of the runs
+without the offset search in the sign-off run above are the same to the fourth digit. Against
+the same runs on commit d04814f (the margins bench without ``noopiter``) only the two rows at
+ff_hot and fs_hot in economy moved: at ff_hot the read margin from 289.5 to 290.5 mV, the
+differential from 292.0 and 340.0 to 293.0 and 337.4 mV and the wordline-to-SAE delay from 0.343
+to 0.341 ns and the write level from 99.66 to 99.65%, at fs_hot the read margin from 268.1 to 267.4 mV, the least differential from 255.9
+to 255.2 mV and the delay from 0.576 to 0.575 ns.
 
 .. list-table::
    :header-rows: 1
@@ -659,18 +754,18 @@ in the sign-off run above are the same to the fourth digit.
      - 7.93
      - 0
    * - ff_hot, 1
-     - 289.5
+     - 290.5
      - -2.5
-     - 292.0, 340.0
-     - 0.343
-     - 99.66
+     - 293.0, 337.4
+     - 0.341
+     - 99.65
      - 11.47
      - 0
    * - fs_hot, 1
-     - 268.1
+     - 267.4
      - 12.2
-     - 255.9, 283.8
-     - 0.576
+     - 255.2, 283.8
+     - 0.575
      - 99.31
      - 9.15
      - 0
@@ -962,16 +1057,67 @@ widens WLEN by up to 4.0% (ff_hot, 85 C) and narrows SAE by up to 0.6%; the rows
 between 0.21 and 5 ns and SAE at 0.45 ns or more, so neither moves near its limit. resolve_ns,
 printed and judged by no row, is up to 6.4% shorter.
 
+The economy bench's step limit went from 0.25 to 0.4 ns at commit 6697080 (the note on the
+economy read-back at sf_cold). Before: ``signoff sim signoff/akimbo_ram.toml economy`` on a
+scratch copy of commit 6697080 with the limit set back to 0.25 ns, which gave the figures of the
+sign-off run of commit d04814f to the last digit. Now: the sign-off run of commit 6697080. CPU
+time is that of the two sign-off runs, read from the process table (CPU time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Economy, corner
+     - Access (ns), before and now
+     - CLK to SAE (ns), before and now
+     - Differential at SAE, least and greatest (mV), before and now
+     - CPU (min), before and now
+   * - tt
+     - 2.5168, 2.5048
+     - 1.6256, 1.6170
+     - 255.2 to 398.6, 263.7 to 396.5
+     - 6.68, 6.21
+   * - ss_cold
+     - 4.0014, 3.9829
+     - 2.5412, 2.5287
+     - 155.7 to 263.3, 152.0 to 266.9
+     - 7.21, 5.70
+   * - ff_hot
+     - 1.8116, 1.8094
+     - 1.1802, 1.2028
+     - 265.1 to 353.5, 263.4 to 373.4
+     - 7.10, 6.51
+   * - fs_hot
+     - 2.7244, 2.7228
+     - 1.7518, 1.7547
+     - 230.8 to 302.0, 230.5 to 294.2
+     - 7.01, 6.18
+   * - sf_cold
+     - 3.4901, 3.5443
+     - 2.2364, 2.2717
+     - 316.5 to 491.6, 338.3 to 506.8
+     - 7.39, 6.33
+
+Every run read back every bit. The longer limit moved the access by -0.5% (tt) to +1.6%
+(sf_cold), CLK to SAE by -0.5% to +1.9%, the least differential at SAE by -3.7 mV (ss_cold) to
++21.8 mV (sf_cold) and the greatest by -7.8 mV (fs_hot) to +19.9 mV (ff_hot), +15.2 mV at sf_cold,
+which took sf_cold's greatest over 500 mV (the differential in the whole-macro benches, above). The economy
+row's worst access, at ss_cold, went from 4.0014 to 3.9829 ns, far inside its 12 ns; no row
+judges this bench's differential. The five runs took 30.9 CPU minutes against 35.4.
+
 The margins bench's own options were tried on copies of its run folders (the note on the
-sign-off run's CPU time after the small-swing read): ``noopiter`` moved no figure by more than
-0.001 mV but saved nothing over the seeds of both corners, and a step limit of per/100 outside
-the forced time points in economy moved the differential at SAE at sf_cold by 18.7 mV. Both
-were dropped, so the margins bench's step control is that of the runs above.
+sign-off run's CPU time after the small-swing read): ``noopiter`` moved no figure there by more
+than 0.001 mV, and a step limit of per/100 outside the forced time points in economy moved the
+differential at SAE at sf_cold by 18.7 mV and was dropped. ``noopiter`` went into the margins
+bench at commit 6697080: through ``signoff sim`` it moved the nominal runs at ff_hot and fs_hot
+in economy by up to 2.7 mV and 2.4 ps and no other nominal figure (nominal margins at the five
+corners), and the seeds' figures in the sign-off run by at most 0.92 mV (sign-off run). The
+margins runs took 62.2 CPU minutes against 66.2 in the run before, a gain inside the spread of
+the same deck from one run to the next.
 
 Model bench
 -----------
 
-In the sign-off run of commit d04814f (``spec/model/CORNER/command.log`` of the run), with the
+In the sign-off run of commit 6697080 (``spec/model/CORNER/command.log`` of the run), with the
 parameter sets committed at commit 5d5a065. Delays are in ns, each pair full rate then economy;
 the access pairs are the model's then the transistors'. The committed set of every corner gave
 the same error as the delays measured in the run (row model_shipped_agreement), as it must with
@@ -1012,7 +1158,7 @@ SAE of the margins bench against the slowest of the macro's reads, at its three 
      - 0.9700, 0.9627
      - 1.7990, 1.7389
      - 3.456
-     - 5.5
+     - 8.0
    * - fs_hot
      - 0.6616, 1.0899
      - 0.3024, 0.6665
@@ -1031,7 +1177,8 @@ SAE of the margins bench against the slowest of the macro's reads, at its three 
      - not run
 
 The model is slower than the transistors in economy at every corner, by up to 5.3% at fs_hot,
-and within 1.1% at full rate. The rest of this section is the first landing of the model bench,
+and within 1.1% at full rate. In the run of commit d04814f, whose margins bench had no
+``noopiter``, the SAE match at ff_hot was 5.5 ps and every other figure of this table the same. The rest of this section is the first landing of the model bench,
 on commit c5fc665, before the read tap.
 
 ``signoff sim signoff/akimbo_ram.toml model --corner C`` on commit c5fc665, one run at each
@@ -1154,49 +1301,53 @@ Each block's shortest bench ran once, outside CI, at corners that the specificat
 allow but the lock does not hold: fast and hot at the low supply, slow and hot, slow and cold at
 the high supply, and the passives (res and cap) of the other extreme against slow and fast
 transistors. The corners were added to scratch copies of ``signoff/akimbo_ram.toml`` and
-``signoff/bitslice.toml`` and run with ``signoff sim`` on the extracted slice, with the circuits of
-the sign-off run above. The timing bench
-runs each corner at 0 C and 85 C in both modes, so its corner temperature does not apply.
+``signoff/bitslice.toml`` and run with ``signoff sim`` on commit 6697080, the circuits of the
+sign-off run above, with the drawn slice extracted. The timing bench runs each corner at 0 C and
+85 C in both modes, so its corner temperature does not apply, and its blocks carry no kit
+resistor or capacitor, so x_ss_hot and x_ss_rc_low gave the same figures as the locked ss_cold
+and x_ff_rc_high the same as ff_hot.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Process, supply, economy supply, temperature, res and cap
-     - Timing bench (20 runs a row)
-     - Slice read, SAE to Q (ns)
-     - Address check (bits wrong)
+     - Timing bench (4 runs a corner): setup and read errors; WLEN width (ns)
+     - Slice read, SAE to Q, full rate and economy (ns)
+     - Address check: bits wrong; CLK to SAE (ns)
    * - x_ff_hot_low
      - ff, 1.62 V, 1.33 V, 85 C, low
-     - every row met
-     - 0.488
-     - 0
+     - 0 and 0; 0.302 to 0.624
+     - 0.548, 0.788
+     - 0; 0.877
    * - x_ss_hot
      - ss, 1.62 V, 1.33 V, 85 C, high
-     - every row met
-     - 0.691
-     - 0
+     - 0 and 0; 0.502 to 1.003
+     - 0.669, 1.127
+     - 0; 1.209
    * - x_ss_cold_high
      - ss, 1.98 V, 1.47 V, 0 C, high
-     - every row met
-     - 0.441
-     - 0
+     - 0 and 0; 0.374 to 0.839
+     - 0.473, 0.890
+     - 0; 0.754
    * - x_ss_rc_low
      - ss, 1.62 V, 1.33 V, 0 C, low
-     - every row met
-     - 0.699
-     - 0
+     - 0 and 0; 0.502 to 1.003
+     - 0.668, 1.350
+     - 0; 1.154
    * - x_ff_rc_high
      - ff, 1.98 V, 1.47 V, 85 C, high
-     - every row met
-     - 0.348
-     - 0
+     - 0 and 0; 0.241 to 0.547
+     - 0.419, 0.621
+     - 0; 0.646
 
-Over the five crossings the timing bench gave 0 setup errors and 0 read errors, SAE's peak at
-101.4% or more, SAE at least 0.485 ns wide and WLEN 0.693 to 3.633 ns wide, the same bounds
-as at the locked corners. The address check ran at the crossings with the sense amplifier as it
-was before its pull-down devices were doubled and its set pull-ups changed, and was not run
-again. No block stopped working, so no crossing became a project row.
+Over the five crossings the timing bench's rows were all met: SAE's peak at 101.0% or more, SAE
+at least 1.039 ns wide and WLEN 0.241 to 1.003 ns wide, the bounds of the locked corners (run
+with them in the same ``signoff sim``). The slice's SAE to Q is longest at x_ss_rc_low in
+economy, 1.350 ns, as at ss_cold, under its 1.5 ns. The address check is a full-rate run with
+each row's number in its column 0 word; its bench prints CLK to SAE but no access time. No block
+stopped working, so no crossing became a project row. The full-rate, economy, wake and margins
+benches were not run at the crossings.
 
 Block check decks
 -----------------
@@ -1241,7 +1392,8 @@ runs' transistor figures (``measure.model.run_model`` with the corner, outside t
 equals the measured delays' error, as it must with unchanged circuits. A model bench run with
 the committed set, ``signoff sim signoff/akimbo_ram.toml model --corner ss_cold`` on commit
 037dccd, gave 4.6% for model_agreement and for model_shipped_agreement (2.8000 and 6.5740 ns
-against 2.8647 and 6.8910 ns). The sets were written again at commit 5d5a065 for the read tap, and the sign-off run of commit d04814f ran the row at every corner (model bench above).
+against 2.8647 and 6.8910 ns). The sets were written again at commit 5d5a065 for the read tap,
+and the sign-off run of commit 6697080 ran the row at every corner (model bench above).
 
 .. list-table::
    :header-rows: 1

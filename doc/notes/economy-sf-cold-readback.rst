@@ -230,7 +230,7 @@ Step limit after the read tap
 With the read tap a read leaves its bitlines within a few hundred millivolts of the supply, and
 only the write of an access takes a bitline to 0 V. To bring the sign-off run under its CPU
 budget the limit went from 0.25 to 0.4 ns, still under the 0.53 ns step that flipped the cells.
-``signoff sim signoff/akimbo_ram.toml economy`` at all five corners on the circuits of commit
-0c0cc4e read back every bit; the access moved by -0.5% to +1.6% against the sign-off run of
-commit d04814f at 0.25 ns (run records, step control). The bench's own error count still fails
-any flip.
+The sign-off run of commit 6697080 read back every bit at all five corners; against the sign-off
+run of commit d04814f at 0.25 ns the access moved by -0.5% to +1.6% and the greatest
+differential at SAE at sf_cold from 491.6 to 506.8 mV (run records, step control after the read
+tap). The bench's own error count still fails any flip.

@@ -32,33 +32,53 @@ applied, and seed 2 at sf_cold in economy, with 37.1 mV of offset, found no flip
 bracket. A coarser reltol in the margins bench was tried and dropped, because it moved the
 differential at sf_cold in economy by 14 mV for no steady gain.
 
-Tried after the fix and dropped
--------------------------------
+Tried after the fix
+-------------------
 
 Each on copies of ``signoff sim`` run folders with signoff's start-up file and ``rusage all``,
 circuits of commit d04814f:
 
 - ``.options noopiter`` in the margins bench, which skips the direct Newton iteration of each
-  initial solution. It moved no figure by more than 0.001 mV at any of the five corners in
-  either mode, and halved the initial solutions' iterations at sf_cold at full rate (where direct
-  Newton fails after its 100 tries and gmin stepping follows), but at fs_hot in economy, where
-  direct Newton converges in about 50 iterations, it raised them from 451 to 567 in a run. The
-  seed runs are half at each corner, so it gains nothing.
+  initial solution. On those copies it moved no figure by more than 0.001 mV, and halved the
+  initial solutions' iterations at sf_cold at full rate (where direct Newton fails after its 100
+  tries and gmin stepping follows), but at fs_hot in economy, where direct Newton converges in
+  about 50 iterations, it raised them from 451 to 567 in a run. It was first dropped, and then
+  kept in the second fix below.
 - A step limit of per/100 in place of per/200 for the economy main run outside the forced time
   points around the reads: a fifth fewer time points, but at sf_cold it moved the differential at
-  SAE by 18.7 mV (316.1 to 334.9 mV) and SAE by 12 ps, against 0.7 mV at fs_hot.
+  SAE by 18.7 mV (316.1 to 334.9 mV) and SAE by 12 ps, against 0.7 mV at fs_hot. Dropped.
 - On the full-rate bench at tt over its first 800 ns: itl4 25, abstol 1e-10 with vntol 1e-5,
   and rshunt 1e12 changed its 47349 Newton iterations by 0 to 3% and its 1817 rejected time
   points by at most 3%; the rejections are those of the truncation-error test, not of Newton.
+  Dropped.
 
 The same margins deck run alone by hand took 20.1 to 27.6 CPU seconds on this machine from one
 run to the next, so a cut of a few percent cannot be told from the machine's own spread in one
 sign-off run.
 
+The clean-clone run of commit d04814f, three runs at a time, took 202.0 CPU minutes and 69.1
+minutes, SIGNOFF PASS for the macro and the slice: the first fix took 5.7 minutes off, and the
+run was still 2.0 minutes over the budget.
+
+Second fix
+----------
+
+The economy bench's step limit went from 0.25 to 0.4 ns, still under the 0.53 ns step that once
+flipped idle cells at sf_cold (the note on the economy read-back at sf_cold), since with the read
+tap only the write of an access takes a bitline to 0 V. At sf_cold it had taken a tenth less
+CPU time than 0.25 ns in an earlier run of that bench. It moved the access time by -0.5% to
++1.6% and the differential at SAE at sf_cold by up to 22 mV (run records, step control after
+the read tap). ``noopiter`` went into the margins
+bench; through ``signoff sim`` at the five corners it moved the nominal figures at ff_hot and
+fs_hot in economy by up to 2.7 mV and 2.4 ps and no other figure (run records).
+
 Result
 ------
 
-The clean-clone run of commit d04814f, three runs at a time, took 202.0 CPU minutes and 69.1
-minutes, SIGNOFF PASS for the macro and the slice: the fix took 5.7 minutes off, and the run is
-still 2.0 minutes over the budget, which stays open in the pending list (``cpu_budget``) with
-its reason. The per-run figures are in the run records (CPU time).
+The clean-clone run of commit 6697080, three runs at a time, took 196.9 CPU minutes and 67.3
+minutes, SIGNOFF PASS for the macro and the slice, within the budget. Read from the process table,
+the economy runs took 30.9 CPU minutes against 35.4 in the run of commit d04814f and the margins
+runs 62.2 against 66.2, while the full-rate runs, whose bench did not change, took 53.4 against
+50.5: the gain of ``noopiter`` is inside that spread, and the 3.1 minutes left under the budget
+are about as large as the spread of one run. The per-run figures are in the run records (CPU
+time).

@@ -21,7 +21,7 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit d04814f, SIGNOFF PASS for the macro and
+Figures from the sign-off run in a fresh clone (commit 6697080, SIGNOFF PASS for the macro and
 for the drawn slice, every corner of each row, with the bit slice's extracted layout and the
 other blocks' schematics; `doc/run_records.rst` holds every figure and its run, and
 `doc/datasheet.rst` is the datasheet):
@@ -31,8 +31,8 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Full rate, bits wrong (64 words) | 0 | 0 | every corner |
 | Full-rate access | 4.5 ns | 1.83 ns | ss_cold |
 | Economy, bits wrong (32 words) | 0 | 0 | every corner |
-| Economy access | 12 ns | 4.00 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 61.7 mV | sf_cold, economy |
+| Economy access | 12 ns | 3.98 ns | ss_cold |
+| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 61.9 mV | sf_cold, economy |
 | Differential at SAE, nominal (project rows) | 150 to 500 mV | 158.7 to 379.7 mV | ss_cold and sf_cold, economy |
 | Wordline to SAE, margins bench against the macro (project row) | 30 ps | 16.7 ps | ss_cold |
 | Write level, every seed | 80% | 98.9% | sf_cold and tt, economy |
@@ -50,8 +50,9 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Timing block rows (setup, SAE, WLEN, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
 | Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.35 ns | ss_cold, economy |
 
-The run took 69.1 minutes on 8 cores, three runs at a time, and 202.0 CPU minutes, over the
-200 CPU minutes that the project allows; that and the rest of what is still open are listed in
+The run took 67.3 minutes on 8 cores, three runs at a time, and 196.9 CPU minutes, within
+the 200 CPU minutes that the project allows; the same benches vary by a few percent in CPU time
+from one run to the next, so the margin of 3.1 minutes is thin. What is still open is listed in
 `signoff/pending`.
 
 ## Commands
