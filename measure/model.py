@@ -209,16 +209,22 @@ def sae_delays(waves, edges, rows, period):
 MARGINS_FIGURE = re.compile(r"^(wl_to_sae_ns|clk_to_sae_ns)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
+def log_figures(pattern, text, bench):
+    """Figures of the form name = value that a bench printed once each."""
+    figures = {}
+    for name, value in pattern.findall(text):
+        if name in figures:
+            raise BenchError(f"the {bench} bench printed {name} twice")
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"the {bench} bench printed {name} = {value}") from None
+    return figures
+
+
 def parse_margins_log(text):
     """CLK to SAE and wordline to SAE of the margins bench's log, in seconds."""
-    figures = {}
-    for name, value in MARGINS_FIGURE.findall(text):
-        if name in figures:
-            raise BenchError(f"the margins bench printed {name} twice")
-        try:
-            figures[name] = float(value) * 1e-9
-        except ValueError:
-            raise BenchError(f"the margins bench printed {name} = {value}") from None
+    figures = {name: value * 1e-9 for name, value in log_figures(MARGINS_FIGURE, text, "margins").items()}
     for name in ("clk_to_sae_ns", "wl_to_sae_ns"):
         if name not in figures or not figures[name] > 0 or not np.isfinite(figures[name]):
             raise BenchError(f"the margins bench printed no usable {name}")
@@ -295,14 +301,7 @@ MODEL_FIGURE = re.compile(r"^(access_full_ns|access_economy_ns|failures)\s*=\s*(
 
 
 def parse_model_log(text):
-    figures = {}
-    for name, value in MODEL_FIGURE.findall(text):
-        if name in figures:
-            raise BenchError(f"the model bench printed {name} twice")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"the model bench printed {name} = {value}") from None
+    figures = log_figures(MODEL_FIGURE, text, "model")
     for name in ("access_full_ns", "access_economy_ns", "failures"):
         if name not in figures or not np.isfinite(figures[name]):
             raise BenchError(f"the model bench printed no {name}")
