@@ -16,7 +16,9 @@ slice and SIGNOFF PASS for the macro: all 39 rows are met, including the model's
 measured and as shipped, the logic bench and reset test and the flow's rows at full rate and in
 economy, and all three planted faults were caught. The run is within the 200 CPU minutes that
 the project allows. The circuits and benches of the commits after it differ from it only in
-comments.
+comments; the model bench's parser of the printed figures was rewritten after it, and
+``signoff sim signoff/akimbo_ram.toml model --corner tt`` on commit 07d1c50 gave the same figures
+as this run at tt (3.177% and 14.7 ps).
 
 The run before it, of commit d04814f (the same circuits, the economy bench's step limit at
 0.25 ns and the margins bench without ``noopiter``), also ended SIGNOFF PASS for both, in 69.1
