@@ -21,7 +21,8 @@ save xram.xslice2.dl xram.xslice2.dlb xram.xslice3.dl xram.xslice3.dlb
 * circuit, with the harness's gear integration, but no step over 0.4 ns. at sf_cold one 0.53 ns
 * step flipped idle cells whose bitline an access had taken to 0 V, and the error check, whose
 * charge floor lies above a storage node's charge, passed it (note on the economy read-back at
-* sf_cold); 0.25 ns took a tenth more CPU time for 1 to 2% of access (run records, step control)
+* sf_cold); 0.25 ns took a seventh more CPU time in a sign-off run, and moved access by at most
+* 1.6% and the differential at SAE by at most 22 mV (run records, step control after the read tap)
 set xtrtol=7
 tran 1n 2680n 0 0.4n
 let vpw = v(xram.vpw)
