@@ -467,7 +467,8 @@ pending list until the column is redrawn.
        benches, and gmin stepping at once in the margins bench, each with the figures that it
        moved. Every run's CPU time of the sign-off run is recorded.
      - CPU time of every run of the final sign-off run, in the run records; that run took
-       196.9 CPU minutes, within the 200 allowed
+       196.9 CPU minutes, within the 200 allowed, and the same decks, run again on commit
+       3ee4aa3 after a restart of the machine, 159.4
    * - U6
      - SAE fired 101 ps before WL15 fell at tt and the bitlines gained about 350 mV after it;
        the two circuit faults patched timing lines that the read tap rewrites.

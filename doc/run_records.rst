@@ -20,6 +20,14 @@ comments; the model bench's parser of the printed figures was rewritten after it
 ``signoff sim signoff/akimbo_ram.toml model --corner tt`` on commit 07d1c50 gave the same figures
 as this run at tt (3.177% and 14.7 ps).
 
+A second clean-clone run, of commit 3ee4aa3 (the last of those commits), after the machine had
+been restarted, the same way with three runs at a time and nothing else running, also ended
+SIGNOFF PASS for the slice and the macro with exit status 0, and both tables below, written out
+from it by ``doc/spec_table.py``, are the same as this run's to the last digit. It took 54.6
+minutes and 159.4 CPU minutes (9331 s and 232 s). The same decks with the same figures took a
+fifth less CPU time after the restart (CPU time below), so the budget is judged here on the
+larger figure, 196.9 CPU minutes.
+
 The run before it, of commit d04814f (the same circuits, the economy bench's step limit at
 0.25 ns and the margins bench without ``noopiter``), also ended SIGNOFF PASS for both, in 69.1
 minutes and 202.0 CPU minutes (11987 s and 133 s). In the table of rows its figures differ from
@@ -506,6 +514,13 @@ cores at a time. Against the run of commit d04814f (same table, read the same wa
 runs took 30.9 CPU minutes in all against 35.4, the margins runs 62.2 against 66.2, the model
 bench 12.2 against 11.1 and the full-rate runs, whose bench did not change, 53.4 against 50.5,
 so the same deck varies by a few percent from one run to the next.
+
+The run of commit 3ee4aa3, read the same way after the machine had been restarted, took less
+on every bench with the same figures: the full-rate runs 47.2 CPU minutes against 53.4, the
+economy runs 28.2 against 30.9, the margins runs 42.2 against 62.2 (190 runs, 13.3 s a run on
+average against 19.7), the wake runs 9.3 against 10.0, the model bench 8.5 against 12.2, and the runs read
+add up to 145.5 of its 159.4 CPU minutes. The short runs gained most. Whether the host under
+the machine or its load changed was not traced; the table below is the slower run's.
 
 .. list-table::
    :header-rows: 1

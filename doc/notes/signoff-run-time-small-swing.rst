@@ -82,3 +82,10 @@ runs 62.2 against 66.2, while the full-rate runs, whose bench did not change, to
 50.5: the gain of ``noopiter`` is inside that spread, and the 3.1 minutes left under the budget
 are about as large as the spread of one run. The per-run figures are in the run records (CPU
 time).
+
+The clean-clone run of commit 3ee4aa3, the same decks after a restart of the machine, gave the
+same figures to the last digit in 159.4 CPU minutes and 54.6 minutes. The margins runs took a
+third less CPU time than in the run of commit 6697080 and the full-rate runs an eighth less, so
+the CPU time of one sign-off run moves by up to a fifth with the machine it lands on; the
+budget is judged on the larger figure, and the row owed at ss_cold (signoff/pending) is not
+added on the smaller one.

@@ -52,8 +52,11 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 
 The run took 67.3 minutes on 8 cores, three runs at a time, and 196.9 CPU minutes, within
 the 200 CPU minutes that the project allows; the same benches vary by a few percent in CPU time
-from one run to the next, so the margin of 3.1 minutes is thin. What is still open is listed in
-`signoff/pending`.
+from one run to the next, so the margin of 3.1 minutes is thin. A second clean-clone run, of
+commit 3ee4aa3 (comments, records and the model bench's parser changed since), after a restart
+of the machine, gave every figure to the last digit in 54.6 minutes and 159.4 CPU minutes: the
+same decks took a fifth less CPU time there, so the budget is judged on the larger figure. What
+is still open is listed in `signoff/pending`.
 
 ## Commands
 
