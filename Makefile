@@ -31,7 +31,7 @@ CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 
 CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads)
 BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice \
-	tests/cases/array_ic_inverse_slice.spice
+	tests/cases/array_ic_inverse_slice.spice tests/cases/array_ic_margins_slice.spice
 
 .PHONY: all build models wakeseq array cases layout layout-image
 
@@ -57,9 +57,13 @@ netlist/array_slice.spice: netlist/array.py
 tests/cases/array_ic_%.spice: netlist/array.py
 	$(PYTHON) netlist/array.py --ic $* --path xram.xarray > $@
 
-# the margins bench's slice, row 15 and its neighbours included
+# the model bench's block runs' slice, row 15 and its neighbours included
 tests/cases/array_ic_inverse_slice.spice: netlist/array.py
 	$(PYTHON) netlist/array.py --ic inverse --path xarray --columns 4 > $@
+
+# the margins bench's slice, with the data pattern of its reads
+tests/cases/array_ic_margins_slice.spice: netlist/array.py
+	$(PYTHON) netlist/array.py --ic margins --path xarray --columns 4 > $@
 
 tests/cases/array_saves.spice: netlist/array.py
 	$(PYTHON) netlist/array.py --saves --path xram.xarray > $@

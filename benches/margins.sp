@@ -6,7 +6,7 @@ Akimbo-Ram margins: read margin against the amplifier offset, write level and ha
 .include ../netlist/array_slice.spice
 .include ../netlist/bitslice.spice
 .include margins_loads.spice
-.include ../tests/cases/array_ic_inverse_slice.spice
+.include ../tests/cases/array_ic_margins_slice.spice
 
 * mode 1 is economy, at vdd_eco and 25 MHz
 .param mode=0
@@ -40,13 +40,15 @@ vss vss 0 0
 vpwb vpwb 0 0.3
 vdrv vdrv 0 {vsup}
 
-* cycles: 0 read 1 from the target, 1 write 0, 2 read 0, 3 write 1, 4 read 1
+* cycles: 0 read 1 from the target, 1 write 0, 2 read 0, 3 write 1, 4 read 1 from the cell below
+* the target, whose address differs in a2 alone
 * clk rises at t0 + k*per, and inputs change on the falling edges
 vclk clk_src 0 pulse(0 {vsup} {t0-edge/2} {edge} {edge} {per/2-edge} {per})
 vwen wen_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(1)} 0 {falling(1)+edge} {vsup}
 + {falling(2)} {vsup} {falling(2)+edge} 0 {falling(3)} 0 {falling(3)+edge} {vsup})
 va0 a0_src 0 {vsup}
 va1 a1_src 0 {vsup}
+va2 a2_src 0 pwl(0 {vsup} {falling(3)} {vsup} {falling(3)+edge} 0)
 vd d_src 0 pwl(0 {vsup} {falling(0)} {vsup} {falling(0)+edge} 0 {falling(2)} 0 {falling(2)+edge} {vsup})
 vhigh high_src 0 {vsup}
 vlow low_src 0 0
@@ -56,16 +58,17 @@ xbclk clk_src 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_4
 xbwen wen_src 0 0 vdrv vdrv wen sky130_fd_sc_hd__buf_2
 xba0 a0_src 0 0 vdrv vdrv a0 sky130_fd_sc_hd__buf_2
 xba1 a1_src 0 0 vdrv vdrv a1 sky130_fd_sc_hd__buf_2
+xba2 a2_src 0 0 vdrv vdrv a2 sky130_fd_sc_hd__buf_2
 xbd d_src 0 0 vdrv vdrv d sky130_fd_sc_hd__buf_2
 xbmode mode_src 0 0 vdrv vdrv mode sky130_fd_sc_hd__buf_2
 
-* static pins share a buffer, row 15 on a5 to a2, ready and fbb high, cen and clamp low
+* static pins share a buffer, row 15 or 14 on a5 to a3, ready and fbb high, cen and clamp low
 xbhigh high_src 0 0 vdrv vdrv high sky130_fd_sc_hd__buf_2
 xblow low_src 0 0 vdrv vdrv low sky130_fd_sc_hd__buf_2
 
 * bit 0 of the macro, with the rest of the macro as loads
 xtiming clk low wen mode high low wlen pch_b sae wden vdd vss timing
-xrow high high high high wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss rowdec
+xrow a2 high high high wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss rowdec
 xcol a0 a1 cs0 cs1 cs2 cs3 cs_b0 cs_b1 cs_b2 cs_b3 vdd vss coldec
 xarray bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vpw vdd vss array_slice vsup={vsup}
@@ -124,15 +127,19 @@ bhdlb hold_dlb xslice.dlb i=v(hold)*(v(hold_dlb)-v(xslice.dlb))/500*min(1,max(0,
 bwl wl15 vss i=v(hold)*v(wl15)/100
 
 * the target is row 15, column 3 (bl3 and blb3), holding 1, with its neighbours in columns 0 to 2
-* holding 0, 1 and 0. the schematic lumps each bitline and wordline, so no cell of the slice is
-* electrically worse than another here. row 15 is taken as the far end of the bitline from the
-* precharge and the amplifier, which the drawn slice must keep true.
+* holding 0, 1 and 0. the last read of 1 is of row 14, column 3, whose neighbours hold 1, 0 and 1.
+* all of a row's cells pull their bitlines in a read, and the drawn slice's wiring couples the
+* unselected bitlines into the data lines: 0, 1, 0 takes the most from a read of 0 in column 3 and
+* 1, 0, 1 from a read of 1, by up to 86 mv at tt in economy (note on the margins bench's data
+* pattern). the schematic lumps each bitline and wordline, so no cell of the slice is
+* electrically worse than another here. rows 14 and 15 are taken as the far end of the bitline
+* from the precharge and the amplifier, which the drawn slice must keep true.
 
 * output latch at 0, so that the first read of 1 must set it
 .ic v(xslice.qlat)=0 v(xslice.qlat_b)={vsup}
 
 .control
-save clk sae wl15 xslice.dl xslice.dlb xslice.qlat
+save clk sae wl14 wl15 xslice.dl xslice.dlb xslice.qlat
 + xarray.xr15c0.q xarray.xr15c0.qb xarray.xr15c1.q xarray.xr15c1.qb
 + xarray.xr15c2.q xarray.xr15c2.qb xarray.xr15c3.q xarray.xr15c3.qb
 let half = vsup/2
@@ -156,15 +163,16 @@ tran $&step $&fall4
 set mainplot = $curplot
 let diff = v(xslice.dl) - v(xslice.dlb)
 
-* reads of 1, 0 and 1; the latch 1 ns after sae must hold the stored value
+* reads of 1, 0 and 1 (the last of row 14); the latch 1 ns after sae must hold the stored value
 meas tran tsae0 when v(sae)=$&half rise=1 from=$&start0 to=$&start1
 meas tran tlift0 when v(sae)=$&tenth rise=1 from=$&start0 to=$&start1
 meas tran tclk1 when v(clk)=$&half rise=1 from=$&start2 to=$&start3
 meas tran twl1 when v(wl15)=$&half rise=1 from=$&start2 to=$&start3
 meas tran tsae1 when v(sae)=$&half rise=1 from=$&start2 to=$&start3
+meas tran dfirst find diff at=$&tsae0
 meas tran dread0 find diff at=$&tsae1
 meas tran tclk2 when v(clk)=$&half rise=1 from=$&start4 to=$&start5
-meas tran twl2 when v(wl15)=$&half rise=1 from=$&start4 to=$&start5
+meas tran twl2 when v(wl14)=$&half rise=1 from=$&start4 to=$&start5
 meas tran tsae2 when v(sae)=$&half rise=1 from=$&start4 to=$&start5
 meas tran dread1 find diff at=$&tsae2
 let tlatch0 = tsae0 + 1e-9
@@ -252,7 +260,10 @@ let errors = wrong_reads + lost_writes
 let wl_to_sae_ns = 1e9*(tsae1 - twl1 + tsae2 - twl2 + abs(tsae1 - twl1 - tsae2 + twl2))/2
 let clk_to_sae_ns = 1e9*(tsae1 - tclk1 + tsae2 - tclk2 + abs(tsae1 - tclk1 - tsae2 + tclk2))/2
 let sae_diff_mv = 1e3*(dread1 - dread0 - abs(dread1 + dread0))/2
-let sae_diff_max_mv = 1e3*(dread1 - dread0 + abs(dread1 + dread0))/2
+* the greatest of the three reads: the first read of 1, whose neighbours hold 0, 1, 0, takes
+* the least from the coupling (note on the margins bench's data pattern)
+let rmax = (dread1 - dread0 + abs(dread1 + dread0))/2
+let sae_diff_max_mv = 1e3*(rmax + dfirst + abs(rmax - dfirst))/2
 print write_level_pct disturb_pct flips errors sae_diff_mv sae_diff_max_mv wl_to_sae_ns clk_to_sae_ns
 if offset_search > 0
   let margin0 = offset - dread0

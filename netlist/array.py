@@ -7,7 +7,8 @@ Usage:
     python3 netlist/array.py --ic PATTERN --path P > tests/cases/array_ic_PATTERN.spice
     python3 netlist/array.py --saves --path P      > tests/cases/array_saves.spice
 
-PATTERN is checker (cell at row r, column c holds (r + c) mod 2), inverse or zeros.
+PATTERN is checker (cell at row r, column c holds (r + c) mod 2), inverse, zeros or margins
+(inverse, but for row 14, column 3, which holds 1).
 P is the instance path of the array in the bench, e.g. xram.xarray.
 """
 import argparse
@@ -33,6 +34,12 @@ def cell_value(pattern, row, column):
         return 1 - parity
     if pattern == "zeros":
         return 0
+    if pattern == "margins":
+        # the margins bench reads a 0 from row 15, column 3, whose neighbours in columns 0 to 2
+        # hold 0, 1, 0, and a 1 from row 14, column 3, whose neighbours hold 1, 0, 1: on the drawn
+        # slice the unselected bitlines couple into the data lines, and these neighbours take the
+        # most from each read (note on the margins bench's data pattern)
+        return 1 if (row, column) == (14, 3) else 1 - parity
     raise ValueError(f"unknown background {pattern!r}")
 
 
@@ -103,7 +110,7 @@ def saves(path, columns=COLUMNS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--ic", choices=["checker", "inverse", "zeros"])
+    parser.add_argument("--ic", choices=["checker", "inverse", "zeros", "margins"])
     parser.add_argument("--saves", action="store_true")
     parser.add_argument("--path", default="xram.xarray")
     parser.add_argument("--columns", type=int, default=COLUMNS)

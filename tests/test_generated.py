@@ -13,6 +13,7 @@ ARRAY_FILES = [
     (["--ic", "checker", "--path", "xram.xarray"], "tests/cases/array_ic_checker.spice"),
     (["--saves", "--path", "xram.xarray"], "tests/cases/array_saves.spice"),
     (["--ic", "inverse", "--path", "xarray", "--columns", "4"], "tests/cases/array_ic_inverse_slice.spice"),
+    (["--ic", "margins", "--path", "xarray", "--columns", "4"], "tests/cases/array_ic_margins_slice.spice"),
 ]
 
 

@@ -122,5 +122,5 @@ def test_bench_control_wires_match_the_macro():
 
 def test_bench_takes_its_initial_conditions_from_the_generator():
     deck = (ROOT / "benches/margins.sp").read_text()
-    assert ".include ../tests/cases/array_ic_inverse_slice.spice" in deck
+    assert ".include ../tests/cases/array_ic_margins_slice.spice" in deck
     assert not re.search(r"^\.ic v\(xarray\.", deck, re.MULTILINE)
