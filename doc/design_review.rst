@@ -477,4 +477,32 @@ pending list until the column is redrawn.
        Firing SAE at the wordline's fall was tried and dropped (the note on the read tap). The
        faults are remade on the new netlist.
      - faults ``sae_read_end`` (row ``timing_sae_width``) and ``mode_tap_inverted`` (row
-       ``economy_read_tap``)
+       ``economy_read_tap``); the second is listed as open in the pending list since that row
+       misses on the design itself (V1)
+
+Found in the run records
+------------------------
+
+The whole-macro benches' differentials at SAE, printed for every read, were set beside the
+margins bench's and worked through read by read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The margins bench read its target with the neighbours at 0, 1, 0 in every read. The
+       drawn slice's wiring couples the unselected bitlines into the data lines, and 1, 0, 1
+       takes 86 mV more from a read of 1 at tt in economy; with it the read margin row gave
+       2.4 mV at sf_cold in economy, where the bench gave 61.9 mV.
+     - serious
+     - The bench reads a 0 beside 0, 1, 0 and its last 1 from row 14 beside 1, 0, 1, the worst
+       neighbours for each (the note on the margins bench's data pattern). The rows that this
+       leaves unmet stand in the pending list until the slice's redraw takes the coupling away.
+     - rows ``read_margin``, ``sae_differential``, ``economy_read_tap`` and ``sae_swing`` on the
+       margins bench; the pattern survey and the schematic comparison in the note
