@@ -45,7 +45,9 @@ Sense path
 
 A read lets the selected cell discharge one bitline for a short wordline pulse. A read tap of
 the timing block ends the pulse and fires SAE two gates later, while the data lines are 150 to
-500 mV apart, so the bitlines swing little and the amplifier's offset enters the read margin. The
+500 mV apart, so that the amplifier's offset enters the read margin; at ss_cold, with the data
+pattern that takes the most from a read, they are only 116 to 140 mV apart (open items below),
+since the drawn slice's wiring couples the row's other bitlines into the data lines. The
 read tap has a delay of its own, whose later stages put their delay in long nfets, so that the
 pulse follows the cell's nfet current over the skewed corners. The amplifier is a gate-input
 latch, so its inputs neither load nor disturb the bitlines while they develop. It has no trim,
@@ -263,18 +265,19 @@ temperature range in both modes.
 .. image:: read_margin_seeds.png
    :alt: read margin and sense amplifier offset of every seed
 
-In the sign-off run of commit 6697080 the sense amplifier's offset had a sigma of 6.3 to 9.1 mV over
-the 30 seeds of each margin corner and mode, within the 12 mV that it is sized for, and a mean of
--0.4 and 5.4 mV at full rate and 15.9 and 21.6 mV in economy (fs_hot and sf_cold), where the drawn slice's wiring adds a
-systematic part. The read margin, mean minus three sigma, is 61.9 mV at its worst (sf_cold in economy). The
-spread of the read margin over the seeds (83.6 mV sigma there) is mostly that of the
-differential at SAE itself, through the mismatch of the devices that set it (the cell and the
-timing block, which were not run apart), not that of the offset. At sf_cold in economy the differential at SAE
-ranges from 165 to 508 mV over the seeds, and SAE from 0.50 to 0.64 ns after the wordline. The
-nominal runs put the least differential at SAE, and so the least nominal read margin, at
-ss_cold, outside the margin rows' corners; 30 seeds there (``signoff sim`` on the circuits of commit d04814f, outside the sign-off run) gave
-126.4 mV at full rate and 83.5 mV in economy, above the 61.9 mV of sf_cold, but the row that
-would hold it in the sign-off run is open (the open items below).
+The margins bench reads each value with the neighbours in its row that take the most from it.
+In the sign-off run of commit 4badd18 the sense amplifier's offset had a sigma of 5.6 to 8.0 mV
+over the 30 seeds of each margin corner and mode, within the 12 mV that it is sized for, and a
+mean of -3.3 and 2.8 mV at full rate and 13.0 and 19.1 mV in economy (fs_hot and sf_cold), where
+the drawn slice's wiring adds a systematic part. The read margin, mean minus three sigma, is
+47.4 mV at its worst (sf_cold in economy), met without margin: on other mismatch draws the same
+corner gave 2.4 mV (open items below). The spread of the read margin over the seeds (75.1 mV
+sigma there) is mostly that of the differential at SAE itself, through the mismatch of the
+devices that set it (the cell and the timing block, which were not run apart), not that of the
+offset. At sf_cold in economy the differential at SAE ranges from 145 to 538 mV over the seeds,
+and SAE from 0.52 to 0.64 ns after the wordline. The nominal runs put the least differential at
+SAE at ss_cold, outside the margin rows' corners, where it misses its 150 mV; the row of 30
+seeds that would hold the read margin there is open (the open items below).
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of

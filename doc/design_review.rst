@@ -498,11 +498,13 @@ margins bench's and worked through read by read.
    * - V1
      - The margins bench read its target with the neighbours at 0, 1, 0 in every read. The
        drawn slice's wiring couples the unselected bitlines into the data lines, and 1, 0, 1
-       takes 86 mV more from a read of 1 at tt in economy; with it the read margin row gave
-       2.4 mV at sf_cold in economy, where the bench gave 61.9 mV.
+       takes 86 mV more from a read of 1 at tt in economy; with it, on the same mismatch draws,
+       the read margin row gave 2.4 mV at sf_cold in economy, where the bench gave 61.9 mV.
      - serious
      - The bench reads a 0 beside 0, 1, 0 and its last 1 from row 14 beside 1, 0, 1, the worst
        neighbours for each (the note on the margins bench's data pattern). The rows that this
-       leaves unmet stand in the pending list until the slice's redraw takes the coupling away.
+       leaves unmet, and the read margin met without margin (47.4 mV in the sign-off run of
+       commit 4badd18), stand in the pending list until the slice's redraw takes the coupling
+       away.
      - rows ``read_margin``, ``sae_differential``, ``economy_read_tap`` and ``sae_swing`` on the
        margins bench; the pattern survey and the schematic comparison in the note

@@ -7,36 +7,42 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
-``bash .ci/run`` in a fresh clone of commit 6697080 with an empty HOME, which ran
+``bash .ci/run`` in a fresh clone of commit 4badd18 with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores,
-three runs at a time, with nothing else running on the machine. The run took 67.3 minutes and
-196.9 CPU minutes (user and system time of the whole of ``.ci/run``, as ``/usr/bin/time`` gave
-them: 11555 s and 257 s), and ended with exit status 0. The verdicts were SIGNOFF PASS for the
-slice and SIGNOFF PASS for the macro: all 39 rows are met, including the model's agreement as
-measured and as shipped, the logic bench and reset test and the flow's rows at full rate and in
-economy, and all three planted faults were caught. The run is within the 200 CPU minutes that
-the project allows. The circuits and benches of the commits after it differ from it only in
-comments; the model bench's parser of the printed figures was rewritten after it, and
-``signoff sim signoff/akimbo_ram.toml model --corner tt`` on commit 07d1c50 gave the same figures
-as this run at tt (3.177% and 14.7 ps).
+three runs at a time, with nothing else running on the machine. The run took 52.4 minutes and
+153.8 CPU minutes (user and system time of the whole of ``.ci/run``, as ``/usr/bin/time`` gave
+them: 9022 s and 203 s), and ended with exit status 0. The verdicts were SIGNOFF PASS for the
+slice and SIGNOFF OPEN for the macro: 37 of its 39 rows are met, and the two that miss,
+sae_differential and economy_read_tap (116.5 mV at ss_cold in economy against 150 mV), are in
+the pending list, as is the planted fault ``mode_tap_inverted``, which signoff cannot show
+caught while its row misses on the design itself; the other two faults were caught. In this run
+the margins bench reads each value with the neighbours in its row that take the most from it
+(the note on the margins bench's data pattern). The run of commit c8ac74a before it, with the
+same circuits and benches, gave the same tables to the last digit, in 52.5 minutes and 153.6
+CPU minutes, but ended SIGNOFF FAIL, because the pending list still held the read margin row,
+which that run met.
 
-A second clean-clone run, of commit 3ee4aa3 (the last of those commits), after the machine had
-been restarted, the same way with three runs at a time and nothing else running, also ended
-SIGNOFF PASS for the slice and the macro with exit status 0, and both tables below, written out
-from it by ``doc/spec_table.py``, are the same as this run's to the last digit. It took 54.6
-minutes and 159.4 CPU minutes (9331 s and 232 s). The same decks with the same figures took a
-fifth less CPU time after the restart (CPU time below), so the budget is judged here on the
-larger figure, 196.9 CPU minutes.
+The earlier runs below read every value beside neighbours at 0, 1, 0. The run of commit 6697080
+ended SIGNOFF PASS for both in 67.3 minutes and 196.9 CPU minutes (11555 s and 257 s), and a
+second run of its decks, on commit 3ee4aa3 after the machine had been restarted, gave the same
+figures to the last digit in 54.6 minutes and 159.4 CPU minutes (9331 s and 232 s): the same
+decks took a fifth less CPU time after the restart (CPU time below), so the budget is judged on
+the larger figure, 196.9 CPU minutes. The runs of commits c8ac74a and 4badd18 ran on the machine
+as restarted; scaled by the same ratio, 153.8 CPU minutes there would be about 190 on the
+machine before the restart, an estimate that no run has measured. Of the rows, those
+runs differ from the table below only in the margins bench's: the read margin row gave 61.9 mV,
+the differential at SAE 158.7 to 379.7 mV and the SAE match 16.7 ps (margins over mismatch,
+nominal margins and model bench below).
 
-The run before it, of commit d04814f (the same circuits, the economy bench's step limit at
+The run before those, of commit d04814f (the same circuits, the economy bench's step limit at
 0.25 ns and the margins bench without ``noopiter``), also ended SIGNOFF PASS for both, in 69.1
-minutes and 202.0 CPU minutes (11987 s and 133 s). In the table of rows its figures differ from
-those below in the economy bench's (listed under step control after the read tap) and in the
-margins runs', by at most 0.92 mV (the least seed's read margin, 167.61 against 168.53 mV; the
-read margin row 61.677 against 61.861 mV) and in the least wordline-to-SAE difference of row
-sae_match (5.5 against 8 ps); every other figure in it is the same. The one before that, of commit e4db058 (four runs at a time, the slice's and the
-timing bench's economy runs at their shorter steps, the offset search over -80 to 80 mV), took
-55.4 minutes and 207.7 CPU minutes.
+minutes and 202.0 CPU minutes (11987 s and 133 s); against the run of commit 6697080 its figures
+differ in the economy bench's (listed under step control after the read tap) and in the margins
+runs', by at most 0.92 mV (the least seed's read margin, 167.61 against 168.53 mV; the read
+margin row 61.677 against 61.861 mV) and in the least wordline-to-SAE difference of row
+sae_match (5.5 against 8 ps). The one before that, of commit e4db058 (four runs at a time, the
+slice's and the timing bench's economy runs at their shorter steps, the offset search over -80
+to 80 mV), took 55.4 minutes and 207.7 CPU minutes.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets
 at the top), the layout fault caught, and its row in both modes:
@@ -64,8 +70,8 @@ at the top), the layout fault caught, and its row in both modes:
 The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
 words the transistor rows' status "on the schematic" because four blocks have no layout; the bit
 slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
-``timing_sae_width``), ``mode_tap_inverted`` (margins bench, row ``economy_read_tap``) and
-``wake_count_zero`` (logic bench) were caught.
+``timing_sae_width``) and ``wake_count_zero`` (logic bench) were caught; ``mode_tap_inverted``
+(margins bench, row ``economy_read_tap``) is open, since its row misses without it.
 
 .. list-table::
    :header-rows: 1
@@ -112,27 +118,27 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
      - at least 40
-     - 61.861
+     - 47.421
      - mV
      - sf_cold mode=1, 3sigma of 30 samples
-     - 61.861
-     - 563.41
+     - 47.421
+     - 497.92
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
      - at least 80
-     - 98.912
+     - 98.951
      - %
-     - sf_cold mode=1 sample 13
-     - 98.912
-     - 99.648
+     - sf_cold mode=0 sample 27
+     - 98.951
+     - 99.628
      - met on the schematic
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
      - at most 30
-     - 13.291
+     - 12.827
      - %
-     - fs_hot mode=0 sample 12
-     - 8.0951
-     - 13.291
+     - fs_hot mode=0 sample 14
+     - 8.6003
+     - 12.827
      - met on the schematic
    * - Half-selected cells that flip, every seed
      - at most 0
@@ -246,30 +252,30 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - 0.0573
      - 0.0573
      - met on the schematic (stretch)
-   * - Nominal margins run: data-line differential at SAE's rise in the reading direction, the lesser of a read of 0 and a read of 1
+   * - Nominal margins run: data-line differential at SAE's rise in the reading direction, the lesser of a read of 0 and a read of 1, each with the neighbours in its row that take the most from it
      - at least 150
-     - 158.74
+     - 116.46
      - mV
      - ss_cold mode=1 offset_search=0
-     - 158.74
-     - 316.12
-     - met on the schematic
-   * - Nominal margins run: data-line differential at SAE's rise, the greater of a read of 0 and a read of 1
+     - 116.46
+     - 289.9
+     - missed on the schematic
+   * - Nominal margins run: data-line differential at SAE's rise, the greatest of its three reads
      - at most 500
-     - 379.72
+     - 385.78
      - mV
      - sf_cold mode=1 offset_search=0
-     - 182.87
-     - 379.72
+     - 184.9
+     - 385.78
      - met on the schematic
    * - Nominal margins run at ss_cold in economy without the offset search: least data-line differential at SAE
      - at least 150
-     - 158.74
+     - 116.46
      - mV
      - ss_cold mode=1 offset_search=0
-     - 158.74
-     - 158.74
-     - met on the schematic
+     - 116.46
+     - 116.46
+     - missed on the schematic
    * - Worst setup and recovery slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
      - at least 0
      - 0.5009
@@ -304,11 +310,11 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Wordline to SAE of the margins bench without its offset search, against the slowest of the whole macro's three reads, the larger difference of the two modes in either direction
      - at most 30
-     - 16.7
+     - 16.8
      - ps
      - ss_cold
-     - 8
-     - 16.7
+     - 5.6
+     - 16.8
      - met on the schematic
    * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
      - at most 0
@@ -368,27 +374,27 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Stretch: read margin of each seed against the row's 40 mV
      - at least 40
-     - 168.53
+     - 118.37
      - mV
-     - sf_cold mode=1 sample 18
-     - 168.53
-     - 485.85
+     - sf_cold mode=0 sample 19
+     - 118.37
+     - 413.41
      - met on the schematic (stretch)
    * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
      - at least -60, at most 60
-     - 37.1
+     - 42.047
      - mV
-     - sf_cold mode=1 sample 2
-     - -17.514
-     - 37.1
+     - sf_cold mode=1 sample 14
+     - -12.598
+     - 42.047
      - met on the schematic (stretch)
    * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
      - at most 30
-     - 13.948
+     - 13.884
      - %
-     - ff_hot mode=0 offset_search=0 sample 12
-     - 11.633
-     - 13.948
+     - ff_hot mode=0 offset_search=0 sample 14
+     - 12.072
+     - 13.884
      - met on the schematic
    * - Half-selected cells that flip, every seed, at ff_hot at full rate
      - at most 0
@@ -408,11 +414,11 @@ slice in these runs is extracted. The faults ``sae_read_end`` (timing bench, row
      - met on the schematic
    * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed, at tt in economy
      - at least 80
-     - 98.914
+     - 98.904
      - %
-     - tt mode=1 offset_search=0 sample 24
-     - 98.914
-     - 99.546
+     - tt mode=1 offset_search=0 sample 27
+     - 98.904
+     - 99.685
      - met on the schematic
    * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at tt in economy
      - at most 0
@@ -494,20 +500,26 @@ the project's rows on the differential judge the margins bench.
 
 The least differential is at ss_cold in both modes, 154.7 mV at full rate and 152.0 mV in
 economy. The greatest, 506.8 mV at sf_cold in economy, is over the 500 mV that the row sae_swing
-holds on the margins bench's nominal run (379.7 mV there); the 32 reads of that run spread from
+holds on the margins bench's nominal run (379.7 mV there in the run of commit 6697080, and 385.8
+mV, the greatest of three reads, in the run of commit 4badd18); the 32 reads of that run spread from
 338.3 to 506.8 mV. With the bench's step limit at 0.25 ns it printed 316.5 to 491.6 mV (step
 control after the read tap), so 15.2 mV of the greatest came with the longer step. Over the 32
 reads of the economy bench the differential depends on the column: at tt the reads of columns 1
 and 3 averaged 344.5 and 365.0 mV, those of columns 0 and 2 307.9 and 310.9 mV, and at ss_cold
 228.5 and 223.1 against 180.8 and 175.7 mV; reads of 0 averaged 15 to 34 mV more than reads of 1.
 The least differential, which the margins bench's nominal run at sf_cold matched to 0.4 mV with
-the step limit at 0.25 ns, comes from columns 0 and 2. The cause of the column's share (the slice's routed wiring to the column
-mux, pending ``review_T4``, or the column decoder's timing) was not traced.
+the step limit at 0.25 ns when it read every value beside neighbours at 0, 1, 0, comes from
+columns 0 and 2. The column's and the data's share comes from the slice's routed wiring, which
+couples the unselected bitlines of the row into the data lines, so that what the neighbours hold
+moves a read by up to 86 mV at tt in economy; the bench's coarse steps add up to 43 mV more (the
+note on the margins bench's data pattern, with a rerun of these reads at 0.05 ns). The figures
+in this section are the same in the sign-off runs of commits 3ee4aa3 and 4badd18 (the full-rate
+and economy benches did not change).
 
 CPU time
 --------
 
-CPU time of each ngspice run of that sign-off run, read every 5 s from the process table, so
+CPU time of each ngspice run of the sign-off run of commit 6697080, read every 5 s from the process table, so
 each run is undercounted by up to 5 s: the runs read this way add up to 182.8 of the 196.9 CPU
 minutes, and the 189 margins runs, about 20 s each, lose the most. Three runs shared the 8
 cores at a time. Against the run of commit d04814f (same table, read the same way) the economy
@@ -521,6 +533,13 @@ economy runs 28.2 against 30.9, the margins runs 42.2 against 62.2 (190 runs, 13
 average against 19.7), the wake runs 9.3 against 10.0, the model bench 8.5 against 12.2, and the runs read
 add up to 145.5 of its 159.4 CPU minutes. The short runs gained most. Whether the host under
 the machine or its load changed was not traced; the table below is the slower run's.
+
+The run of commit 4badd18, whose margins bench reads each value with its worst neighbours, read
+the same way on the machine as restarted: the full-rate runs took 43.2 CPU minutes, the margins
+runs 41.5 (190 runs, against 42.2 in the run of commit 3ee4aa3 on the same machine), the
+economy runs 28.4, the model bench 9.0 and the wake runs 8.6, and the runs read add up to 139.8
+of its 153.8 CPU minutes. The new data pattern, one more input buffer and one more measure,
+costs the margins bench no CPU time that this reading can tell.
 
 .. list-table::
    :header-rows: 1
@@ -583,14 +602,16 @@ the machine or its load changed was not traced; the table below is the slower ru
 Margins over mismatch
 ---------------------
 
-The mismatch runs of the locked margin rows in the sign-off run of commit 6697080, by corner and
-mode (mode 0 full rate, mode 1 economy), read from each run's log. The offset is the sense
-amplifier's input offset from the bench's search, resolved to 5 mV of lowering. The differential
-is the data lines' at SAE's rise in the reading direction, the lesser of the read of 0 and the
-read of 1. The row takes the read margin's mean minus 3 sigma. The plan's budget is the nominal
-differential at SAE (the nominal run of the same corner and mode without the offset search) less
-the offset's mean and 3 sigma of the offset, so the difference between the budget and the row is
-what the cell's and the timing block's own seeds take.
+The mismatch runs of the locked margin rows in the sign-off run of commit 4badd18, by corner and
+mode (mode 0 full rate, mode 1 economy), read from each run's log. The margins bench reads its 0
+beside neighbours at 0, 1, 0 and its last 1 beside 1, 0, 1, the worst for each (the note on the
+margins bench's data pattern). The offset is the sense amplifier's input offset from the bench's
+search, resolved to 5 mV of lowering. The differential is the data lines' at SAE's rise in the
+reading direction, the lesser of the read of 0 and the last read of 1. The row takes the read
+margin's mean minus 3 sigma. The plan's budget is the nominal differential at SAE (the nominal
+run of the same corner and mode without the offset search) less the offset's mean and 3 sigma of
+the offset, so the difference between the budget and the row is what the cell's and the timing
+block's own seeds take.
 
 .. list-table::
    :header-rows: 1
@@ -605,60 +626,70 @@ what the cell's and the timing block's own seeds take.
      - Budget: nominal differential - mean - 3 sigma of offset (mV)
      - Errors
    * - fs_hot, 0
-     - -0.4, 9.1
-     - -17.5 to 22.0
-     - 234.9, 25.3
-     - 0.301, 0.010
-     - 233.4, 23.6
-     - 162.7
-     - 235.2 + 0.4 - 27.2 = 208.4
+     - -3.3, 6.1
+     - -12.6 to 12.3
+     - 201.7, 22.6
+     - 0.302, 0.006
+     - 203.5, 21.0
+     - 140.4
+     - 197.6 + 3.3 - 18.3 = 182.6
      - 0
    * - fs_hot, 1
-     - 15.9, 7.7
-     - 2.3 to 27.1
-     - 251.5, 30.5
-     - 0.578, 0.025
-     - 257.7, 30.5
-     - 166.3
-     - 255.2 - 15.9 - 23.1 = 216.2
+     - 13.0, 5.6
+     - 7.1 to 32.1
+     - 221.6, 29.8
+     - 0.585, 0.020
+     - 211.1, 30.6
+     - 119.2
+     - 215.7 - 13.0 - 16.7 = 186.0
      - 0
    * - sf_cold, 0
-     - 5.4, 8.6
-     - -11.8 to 22.2
-     - 212.2, 35.5
-     - 0.252, 0.013
-     - 215.2, 31.6
-     - 120.5
-     - 206.5 - 5.4 - 25.9 = 175.2
+     - 2.8, 8.0
+     - -7.5 to 31.9
+     - 167.7, 27.7
+     - 0.253, 0.009
+     - 165.3, 27.3
+     - 83.4
+     - 160.2 - 2.8 - 23.9 = 133.5
      - 0
    * - sf_cold, 1
-     - 21.6, 6.3
-     - 12.2 to 37.1
-     - 301.9, 87.3
-     - 0.561, 0.037
-     - 312.6, 83.6
-     - 61.9
-     - 316.1 - 21.6 - 18.9 = 275.6
+     - 19.1, 6.0
+     - 12.1 to 42.0
+     - 280.5, 72.2
+     - 0.569, 0.032
+     - 272.7, 75.1
+     - 47.4
+     - 289.9 - 19.1 - 17.9 = 252.9
      - 0
 
-The offset's sigma is 6.3 to 9.1 mV, within the 12 mV that the amplifier is sized for; with 30
+The offset's sigma is 5.6 to 8.0 mV, within the 12 mV that the amplifier is sized for; with 30
 seeds a sigma is known to about 13%, and the search's 5 mV steps (visible in the plot of the
-datasheet) add about 1.4 mV of quantisation. Its mean is -0.4 and 5.4 mV at full rate and 15.9
-and 21.6 mV in economy; the schematic amplifier gave -3 to 0 mV, so the drawn slice's wiring
-adds the rest (pending ``review_T5``). The read margin binds at sf_cold in economy at 61.9 mV,
-against a budget of 275.6 mV: there the differential at SAE itself spreads from 164.9 to 508.0
-mV over the seeds, and SAE from 0.497 to 0.640 ns after the wordline, through the mismatch of
+datasheet) add about 1.4 mV of quantisation. Its mean is -3.3 and 2.8 mV at full rate and 13.0
+and 19.1 mV in economy; the schematic amplifier gave -3 to 0 mV, so the drawn slice's wiring
+adds the rest (pending ``review_T5``). The read margin binds at sf_cold in economy at 47.4 mV,
+against a budget of 252.9 mV: there the differential at SAE itself spreads from 144.9 to 538.3
+mV over the seeds, and SAE from 0.515 to 0.643 ns after the wordline, through the mismatch of
 the cell and of the timing block's read delay, which these runs do not separate. No seed lost a
 read or a write.
 
+The bench's added a2 buffer changed every later device's draw, so these seeds are not those of
+the runs before it: in the sign-off run of commit 6697080, with the neighbours at 0, 1, 0 in
+every read, the rows gave 162.7, 166.3, 120.5 and 61.9 mV in the order above, with offset
+sigmas of 6.3 to 9.1 mV. On those earlier draws, with 1, 0, 1 beside the target in every read
+(the note on the margins bench's data pattern), the row gave 2.4 mV at sf_cold in economy, where
+a read of 1 binds, so 3 sigma of 30 seeds
+there moves by tens of mV with the draw, and the row is met without margin (pending
+``read_margin_draws``).
+
 The project's rows at ff_hot at full rate and at tt in economy ran 30 seeds each without the
-offset search: the disturb reached 13.95% at ff_hot (sample 12) and the write level fell to
-98.91% at tt in economy (sample 24), with no flip and no error.
+offset search: the disturb reached 13.88% at ff_hot (sample 14) and the write level fell to
+98.90% at tt in economy (sample 27), with no flip and no error.
 
 30 seeds at ss_cold in each mode, with ``signoff sim signoff/akimbo_ram.toml margins --corner
 ss_cold --samples 30 --at mode=M --at offset_search=1`` on the circuits of commit d04814f (the
-margins bench without ``noopiter``), outside the sign-off run (62 runs, 36.5 CPU minutes at eight at a time), where the nominal runs
-put the least differential:
+margins bench without ``noopiter``, and with the neighbours at 0, 1, 0 in every read), outside
+the sign-off run (62 runs, 36.5 CPU minutes at eight at a time), where the nominal runs put the
+least differential:
 
 .. list-table::
    :header-rows: 1
@@ -685,23 +716,24 @@ put the least differential:
      - 83.5
      - 0
 
-Both meet the 40 mV of the read margin row and lie above sf_cold in economy; the row of 30 seeds
-at ss_cold stays owed in the pending list (``read_margin_ss_cold``), because the sign-off run
-has no CPU time left for it. The offset at ss_cold reached 47.1 mV in economy, inside the 60 mV
+Both met the 40 mV of the read margin row with that data pattern; with the worst pattern for a
+read of 1 they were not run. The row of 30 seeds at ss_cold stays owed in the pending list
+(``read_margin_ss_cold``), because the sign-off run has no CPU time left for it. The offset at ss_cold reached 47.1 mV in economy, inside the 60 mV
 of the stretch row offset_seeds, which is printed at fs_hot and sf_cold only.
 
 Nominal margins at the five corners
 -----------------------------------
 
-``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=MODE --at
-offset_search=1`` on commit 6697080, once for each corner and mode, with no mismatch sample,
-outside the sign-off run. The differentials at SAE and the wordline-to-SAE delays of the runs
-without the offset search in the sign-off run above are the same to the fourth digit. Against
-the same runs on commit d04814f (the margins bench without ``noopiter``) only the two rows at
-ff_hot and fs_hot in economy moved: at ff_hot the read margin from 289.5 to 290.5 mV, the
-differential from 292.0 and 340.0 to 293.0 and 337.4 mV and the wordline-to-SAE delay from 0.343
-to 0.341 ns and the write level from 99.66 to 99.65%, at fs_hot the read margin from 268.1 to 267.4 mV, the least differential from 255.9
-to 255.2 mV and the delay from 0.576 to 0.575 ns.
+``signoff sim signoff/akimbo_ram.toml margins --corner CORNER --samples 0 --at mode=0,1 --at
+offset_search=1`` on commit 4badd18, once for each corner and mode, with no mismatch sample,
+outside the sign-off run. The bench reads its 0 beside neighbours at 0, 1, 0 and its last 1
+beside 1, 0, 1; the least differential is the lesser of those two reads, the greatest the
+greatest of its three reads (the note on the margins bench's data pattern). The differentials at
+SAE and the wordline-to-SAE delays of the runs without the offset search in the sign-off run
+above are the same to the fourth digit. Against the same runs on commit 6697080, which read
+every value beside 0, 1, 0, the read of 0, the offset, the write level and the disturb are the
+same, the delays within 2 ps, and the last read of 1 lost 66 to 93 mV (the least differential
+was 158.7 to 316.1 mV there, and the read margin 150.8 to 338.3 mV).
 
 .. list-table::
    :header-rows: 1
@@ -715,93 +747,96 @@ to 255.2 mV and the delay from 0.576 to 0.575 ns.
      - Disturb (%)
      - Errors
    * - tt, 0
-     - 252.6
+     - 207.0
      - -2.3
-     - 254.9, 295.8
+     - 204.7, 295.9
      - 0.227
      - 99.17
      - 10.84
      - 0
    * - ss_cold, 0
-     - 186.2
+     - 132.7
      - 7.3
-     - 178.9, 208.8
+     - 140.0, 210.0
      - 0.291
      - 99.20
      - 9.15
      - 0
    * - ff_hot, 0
-     - 230.5
+     - 200.3
      - -6.1
-     - 236.6, 279.1
+     - 194.2, 278.7
      - 0.158
-     - 99.21
+     - 99.20
      - 12.34
      - 0
    * - fs_hot, 0
-     - 232.6
+     - 200.2
      - -2.6
-     - 235.2, 267.2
+     - 197.6, 272.0
      - 0.300
      - 99.24
      - 10.49
      - 0
    * - sf_cold, 0
-     - 209.0
+     - 157.7
      - 2.5
-     - 206.5, 253.5
+     - 160.2, 256.3
      - 0.252
      - 99.07
      - 10.26
      - 0
    * - tt, 1
-     - 268.1
+     - 200.8
      - 12.3
-     - 255.8, 299.4
-     - 0.487
+     - 213.1, 301.9
+     - 0.486
      - 99.16
      - 9.63
      - 0
    * - ss_cold, 1
-     - 150.8
+     - 84.4
      - 32.1
-     - 158.7, 182.9
-     - 0.601
+     - 116.5, 184.9
+     - 0.600
      - 99.47
      - 7.93
      - 0
    * - ff_hot, 1
-     - 290.5
+     - 251.9
      - -2.5
-     - 293.0, 337.4
-     - 0.341
+     - 249.4, 333.9
+     - 0.343
      - 99.65
      - 11.47
      - 0
    * - fs_hot, 1
-     - 267.4
+     - 203.5
      - 12.2
-     - 255.2, 283.8
+     - 215.7, 287.4
      - 0.575
      - 99.31
      - 9.15
      - 0
    * - sf_cold, 1
-     - 338.3
+     - 267.7
      - 22.2
-     - 316.1, 379.7
+     - 289.9, 385.8
      - 0.560
      - 99.30
      - 8.90
      - 0
 
-Every nominal read margin lies under 300 mV but the one at sf_cold in economy (338 mV), and the
-differential at SAE lies between 158.7 and 379.7 mV, inside the 150 to 500 mV of the project's
-rows. The least read margin and differential are at ss_cold in both modes, outside the margin
-rows' corners (30 seeds there above). The greatest disturb is at ff_hot at full rate (12.34%),
-where the project's disturb row runs, and the lowest write level at sf_cold at full rate
-(99.07%), inside the write level row's own corners; the project's write level row at tt in
-economy (99.16% here) keeps the corner that the runs before the read tap gave.
+Every nominal read margin lies under 300 mV, from 84.4 mV at ss_cold in economy to 267.7 mV at
+sf_cold in economy. The least differential at SAE lies under the project rows' 150 mV at
+ss_cold in both modes (140.0 mV at full rate, 116.5 mV in economy), with the read of 1 beside
+1, 0, 1; those rows are in the pending list. The greatest is 385.8 mV, at sf_cold in economy,
+inside the 500 mV of the row sae_swing. The least read margin and differential are at ss_cold in
+both modes, outside the margin rows' corners (30 seeds there above, with the earlier pattern).
+The greatest disturb is at ff_hot at full rate (12.34%), where the project's disturb row runs,
+and the lowest write level at sf_cold at full rate (99.07%), inside the write level row's own
+corners; the project's write level row at tt in economy (99.16% here) keeps the corner that the
+runs before the read tap gave.
 
 Step control and initial conditions
 -----------------------------------
@@ -1134,8 +1169,10 @@ the same deck from one run to the next.
 Model bench
 -----------
 
-In the sign-off run of commit 6697080 (``spec/model/CORNER/command.log`` of the run), with the
-parameter sets committed at commit 5d5a065. Delays are in ns, each pair full rate then economy;
+In the sign-off run of commit 4badd18 (``spec/model/CORNER/command.log`` of the run), with the
+parameter sets committed at commit 5d5a065; every figure but the SAE match is the same as in the
+sign-off run of commit 6697080, whose margins bench read every value beside neighbours at 0, 1,
+0 (there the SAE match was 14.7, 16.7 and 8.0 ps). Delays are in ns, each pair full rate then economy;
 the access pairs are the model's then the transistors'. The committed set of every corner gave
 the same error as the delays measured in the run (row model_shipped_agreement), as it must with
 circuits unchanged since the sets were written. The SAE match is the row sae_match, wordline to
@@ -1159,7 +1196,7 @@ SAE of the margins bench against the slowest of the macro's reads, at its three 
      - 1.1860, 1.1768
      - 2.3880, 2.3145
      - 3.177
-     - 14.7
+     - 14.9
    * - ss_cold
      - 0.8064, 1.6921
      - 0.2887, 0.7008
@@ -1167,7 +1204,7 @@ SAE of the margins bench against the slowest of the macro's reads, at its three 
      - 1.7290, 1.7473
      - 3.7600, 3.6687
      - 2.489
-     - 16.7
+     - 16.8
    * - ff_hot
      - 0.4754, 0.8197
      - 0.1559, 0.3931
@@ -1175,7 +1212,7 @@ SAE of the margins bench against the slowest of the macro's reads, at its three 
      - 0.9700, 0.9627
      - 1.7990, 1.7389
      - 3.456
-     - 8.0
+     - 5.6
    * - fs_hot
      - 0.6616, 1.0899
      - 0.3024, 0.6665

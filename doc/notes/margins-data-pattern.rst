@@ -8,8 +8,8 @@ The margins bench read its target, row 15 of column 3, with the neighbours in co
 holding 0, 1 and 0 in every read. The whole-macro economy bench at tt printed differentials at
 SAE from 263.7 to 396.5 mV over its 32 reads, and column 3's reads averaged 365.0 mV, where the
 margins bench printed 255.8 and 299.4 mV for the same column. A pattern of the neighbours that
-the bench did not hold takes 86 mV more from a read of 1, and with it the read margin row misses
-at sf_cold in economy.
+the bench did not hold takes 86 mV more from a read of 1, and with it, on the same mismatch
+draws, the read margin row gave 2.4 mV at sf_cold in economy, under its 40 mV.
 
 Cause
 -----
@@ -99,10 +99,15 @@ neighbours that take the least from a read of 1, and the row sae_swing now takes
 the three reads. The read of 0 with its best neighbours, 1, 0, 1, is not in the bench (335.3 mV
 at tt in economy, 423.8 mV at sf_cold in economy, under the 500 mV of sae_swing).
 
-This makes the bench stricter; it does not mend the design. With it the rows read_margin,
-sae_differential and economy_read_tap miss (signoff/pending, with the figures of the sign-off
-run), and the planted fault on the mode taps, which economy_read_tap catches, cannot be shown
-caught while that row misses on the design itself. The coupling goes with the slice's redraw by
+This makes the bench stricter; it does not mend the design. In the sign-off run of commit
+4badd18 the rows sae_differential and economy_read_tap miss at ss_cold (116.5 mV in economy and
+140.1 mV at full rate), and the planted fault on the mode taps, which economy_read_tap catches,
+cannot be shown caught while that row misses on the design itself (all three in
+signoff/pending). The read margin row is met there at 47.4 mV at sf_cold in economy, on the
+mismatch draws that the added a2 buffer brought (it changed every later device's draw), against
+2.4 mV on the earlier draws with the worst pattern for a read of 1: 3 sigma of 30 seeds there
+moves by tens of mV with the draw, and the row is met without margin (``read_margin_draws`` in
+the pending list). The coupling goes with the slice's redraw by
 placement, whose data lines run straight with at most 6 fF of wire (pending ``review_T4``); the
 read tap was not lengthened to cover the drawn wiring's coupling, since the redraw takes it away
 and the swing at the best corner is bounded.

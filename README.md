@@ -21,10 +21,14 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 6697080, SIGNOFF PASS for the macro and
-for the drawn slice, every corner of each row, with the bit slice's extracted layout and the
-other blocks' schematics; `doc/run_records.rst` holds every figure and its run, and
-`doc/datasheet.rst` is the datasheet):
+Figures from the sign-off run in a fresh clone (commit 4badd18, every corner of each row, with
+the bit slice's extracted layout and the other blocks' schematics; `doc/run_records.rst` holds
+every figure and its run, and `doc/datasheet.rst` is the datasheet). The drawn slice is signed
+off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 37 of 39 rows met. The
+margins bench reads each value with the neighbours in its row that take the most from it, and
+the drawn slice's wiring couples those neighbours' bitlines into the data lines, so the
+differential at SAE misses its 150 mV at ss_cold, and the planted fault that its row catches
+cannot be shown caught; these are open in `signoff/pending` until the slice is redrawn:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -32,10 +36,10 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Full-rate access | 4.5 ns | 1.83 ns | ss_cold |
 | Economy, bits wrong (32 words) | 0 | 0 | every corner |
 | Economy access | 12 ns | 3.98 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds | 40 mV | 61.9 mV | sf_cold, economy |
-| Differential at SAE, nominal (project rows) | 150 to 500 mV | 158.7 to 379.7 mV | ss_cold and sf_cold, economy |
-| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 16.7 ps | ss_cold |
-| Write level, every seed | 80% | 98.9% | sf_cold and tt, economy |
+| Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 47.4 mV, met without margin (open) | sf_cold, economy |
+| Differential at SAE, nominal (project rows) | 150 to 500 mV | 116.5 to 385.8 mV, unmet at ss_cold (open) | ss_cold and sf_cold, economy |
+| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 16.8 ps | ss_cold |
+| Write level, every seed | 80% | 98.9% | sf_cold at full rate, tt in economy |
 | Half-select disturb, every seed | 30% | 13.9% | ff_hot, full rate (project row) |
 | Half-selected cells that flip | 0 | 0 | every seed |
 | Wake time | 30 ns | 26.2 ns | ss_cold |
@@ -50,13 +54,13 @@ other blocks' schematics; `doc/run_records.rst` holds every figure and its run, 
 | Timing block rows (setup, SAE, WLEN, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
 | Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.35 ns | ss_cold, economy |
 
-The run took 67.3 minutes on 8 cores, three runs at a time, and 196.9 CPU minutes, within
-the 200 CPU minutes that the project allows; the same benches vary by a few percent in CPU time
-from one run to the next, so the margin of 3.1 minutes is thin. A second clean-clone run, of
-commit 3ee4aa3 (comments, records and the model bench's parser changed since), after a restart
-of the machine, gave every figure to the last digit in 54.6 minutes and 159.4 CPU minutes: the
-same decks took a fifth less CPU time there, so the budget is judged on the larger figure. What
-is still open is listed in `signoff/pending`.
+The run took 52.4 minutes on 8 cores, three runs at a time, and 153.8 CPU minutes. The same
+decks took a fifth less CPU time after a restart of the machine than before it: the run of
+commit 6697080, whose margins bench read every value beside neighbours at 0, 1, 0 and gave a
+read margin of 61.9 mV and SIGNOFF PASS, took 196.9 CPU minutes and 67.3 minutes, and the same
+decks on commit 3ee4aa3 after the restart 159.4. The budget of 200 CPU minutes is judged on the
+slower machine, where this run was not measured (about 190 at the same ratio), so the margin is
+thin. What is still open is listed in `signoff/pending`.
 
 ## Commands
 
