@@ -111,9 +111,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn slice's own configuration first, then the macro's; both run even if the first fails.
-# three runs at a time, so that the runs share the machine less: eight margins runs side by side
-# took 21.4 CPU seconds each and four 16.9 s, though one alone later took 20.6 s (run records)
-JOBS ?= 3
+# as many runs at a time as the machine has cores
+JOBS ?= $(shell nproc)
 signoff: build
 	@status=0; signoff run signoff/bitslice.toml -j $(JOBS) || status=1; signoff run $(CONFIG) -j $(JOBS) || status=1; exit $$status
 

@@ -139,7 +139,7 @@ bwl wl15 vss i=v(hold)*v(wl15)/100
 .ic v(xslice.qlat)=0 v(xslice.qlat_b)={vsup}
 
 .control
-save clk sae wl14 wl15 xslice.dl xslice.dlb xslice.qlat
+save clk sae wl14 wl15 xslice.dl xslice.dlb xslice.qlat bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3
 + xarray.xr15c0.q xarray.xr15c0.qb xarray.xr15c1.q xarray.xr15c1.qb
 + xarray.xr15c2.q xarray.xr15c2.qb xarray.xr15c3.q xarray.xr15c3.qb
 let half = vsup/2
@@ -162,6 +162,14 @@ end
 tran $&step $&fall4
 set mainplot = $curplot
 let diff = v(xslice.dl) - v(xslice.dlb)
+let bldiff = v(bl3) - v(blb3)
+let column0 = (v(bl0) + v(blb0) - abs(v(bl0) - v(blb0)))/2
+let column1 = (v(bl1) + v(blb1) - abs(v(bl1) - v(blb1)))/2
+let column2 = (v(bl2) + v(blb2) - abs(v(bl2) - v(blb2)))/2
+let column3 = (v(bl3) + v(blb3) - abs(v(bl3) - v(blb3)))/2
+let columns01 = (column0 + column1 - abs(column0 - column1))/2
+let columns23 = (column2 + column3 - abs(column2 - column3))/2
+let lowest = (columns01 + columns23 - abs(columns01 - columns23))/2
 
 * reads of 1, 0 and 1 (the last of row 14); the latch 1 ns after sae must hold the stored value
 meas tran tsae0 when v(sae)=$&half rise=1 from=$&start0 to=$&start1
@@ -175,6 +183,20 @@ meas tran tclk2 when v(clk)=$&half rise=1 from=$&start4 to=$&start5
 meas tran twl2 when v(wl14)=$&half rise=1 from=$&start4 to=$&start5
 meas tran tsae2 when v(sae)=$&half rise=1 from=$&start4 to=$&start5
 meas tran dread1 find diff at=$&tsae2
+meas tran bfirst find bldiff at=$&tsae0
+meas tran bread0 find bldiff at=$&tsae1
+meas tran bread1 find bldiff at=$&tsae2
+
+* each read's greatest bitline swing, from the clk edge to the next falling edge
+let stop0 = t0 + per/2
+let stop1 = stop0 + 2*per
+let stop2 = stop0 + 4*per
+meas tran floor0 min lowest from=$&start0 to=$&stop0
+meas tran floor1 min lowest from=$&start2 to=$&stop1
+meas tran floor2 min lowest from=$&start4 to=$&stop2
+meas tran toff0 when v(wl15)=$&half fall=1 from=$&start0 to=$&stop0
+meas tran toff1 when v(wl15)=$&half fall=1 from=$&start2 to=$&stop1
+meas tran toff2 when v(wl14)=$&half fall=1 from=$&start4 to=$&stop2
 let tlatch0 = tsae0 + 1e-9
 let tlatch1 = tsae1 + 1e-9
 let tlatch2 = tsae2 + 1e-9
@@ -264,7 +286,32 @@ let sae_diff_mv = 1e3*(dread1 - dread0 - abs(dread1 + dread0))/2
 * the least from the coupling (note on the margins bench's data pattern)
 let rmax = (dread1 - dread0 + abs(dread1 + dread0))/2
 let sae_diff_max_mv = 1e3*(rmax + dfirst + abs(rmax - dfirst))/2
-print write_level_pct disturb_pct flips errors sae_diff_mv sae_diff_max_mv wl_to_sae_ns clk_to_sae_ns
+
+* read path: data lines' differential over the selected bitlines' at sae, the least of the reads
+let share0 = dfirst/bfirst
+let share1 = dread0/bread0
+let share2 = dread1/bread1
+let share01 = (share0 + share1 - abs(share0 - share1))/2
+let transfer_pct = 100*(share01 + share2 - abs(share01 - share2))/2
+let bl_diff_mv = 1e3*(bread1 - bread0 - abs(bread1 + bread0))/2
+let floor01 = (floor0 + floor1 - abs(floor0 - floor1))/2
+let bl_swing_mv = 1e3*(vsup - (floor01 + floor2 - abs(floor01 - floor2))/2)
+let dfirst_mv = 1e3*dfirst
+let dread0_mv = -1e3*dread0
+let dread1_mv = 1e3*dread1
+let bfirst_mv = 1e3*bfirst
+let bread0_mv = -1e3*bread0
+let bread1_mv = 1e3*bread1
+let swing0_mv = 1e3*(vsup - floor0)
+let swing1_mv = 1e3*(vsup - floor1)
+let swing2_mv = 1e3*(vsup - floor2)
+let lag0 = tsae0 - toff0
+let lag1 = tsae1 - toff1
+let lag2 = tsae2 - toff2
+let lag01 = (lag0 + lag1 - abs(lag0 - lag1))/2
+let wl_off_to_sae_ns = 1e9*(lag01 + lag2 - abs(lag01 - lag2))/2
+print dfirst_mv dread0_mv dread1_mv bfirst_mv bread0_mv bread1_mv swing0_mv swing1_mv swing2_mv
+print write_level_pct disturb_pct flips errors sae_diff_mv sae_diff_max_mv transfer_pct bl_diff_mv bl_swing_mv wl_off_to_sae_ns wl_to_sae_ns clk_to_sae_ns
 if offset_search > 0
   let margin0 = offset - dread0
   let margin1 = dread1 - offset

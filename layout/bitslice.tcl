@@ -6,6 +6,8 @@ set output build/layout/bitslice.gds
 set precharge_w 0.84
 set equalize_w 0.42
 set mux_w 0.84
+set mux_pw 3.36
+set mux_pl 0.35
 set write_enable_w 2
 set write_data_w 2
 set data_inverter_pw 0.84
@@ -32,6 +34,7 @@ set well_switch_w 2
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set hvt sky130_fd_pr__pfet_01v8_hvt
+set lvt sky130_fd_pr__pfet_01v8_lvt
 
 # routing grid: gate stubs in metal1 rise to metal2 tracks above their row, drain and source
 # stubs fall to tracks below it, and a net that reaches more than one channel gets a metal3 trunk
@@ -97,8 +100,8 @@ lappend rows [list equalize p $devices]
 # 4:1 mux on the column pitch
 set devices {}
 foreach column {0 1 2 3} {
-    lappend devices [list xmux_xp$column $pfet $mux_w 0.15 bl$column cs_b$column dl]
-    lappend devices [list xmux_xpb$column $pfet $mux_w 0.15 blb$column cs_b$column dlb]
+    lappend devices [list xmux_xp$column $lvt $mux_pw $mux_pl bl$column cs_b$column dl]
+    lappend devices [list xmux_xpb$column $lvt $mux_pw $mux_pl blb$column cs_b$column dlb]
 }
 lappend rows [list mux_p p $devices]
 set devices {}

@@ -80,36 +80,32 @@ xmxp4   tap_b   mode    mx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xtapn   tap     tap_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xtapp   tap     tap_b   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* read delay, apart from the write chain. Its first pair is of like inverters and the other
-* pairs have their delay in long-l nfets and fast rising edges, so that the delay follows the
-* cell's nfet current over the skewed corners. Like inverters alone put 2.2 times the
-* differential at sf_cold economy as at fs_hot, and hvt or long-l rising edges twice as much.
-xrd1n   rd1     gclk    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.7 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse
-xrd1p   rd1     gclk    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* read delay, apart from the write chain. It starts from pch_b, which also opens the wordline,
+* so the read pulse is these stages and not the difference of two long paths: started from gclk,
+* the precharge driver's slow rising edge took most of it back at ff_hot and sf_cold and left
+* pulses that vanished with 0.05 um of l. The falling edges carry the delay in nfets and the
+* rising edges are fast, so that the pulse follows the cell's nfet current over the corners.
+xrd1n   rd1     pch_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse
+xrd1p   rd1     pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd2n   rd2     rd1     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ l = 0.3, not 0.5, takes the pmos share down
-xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge; at l = 0.3 the slow-pmos corners read 540 to 690 mV
+xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the economy extension; l = 0.3 put 410 mV at sf_cold in economy
 xrd3p   rd3     rd2     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep; l = 0.18 to cut its leakage put 536 mV at sf_cold in economy
-xrd5n   rd5     rd4     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the economy extension; 0.4 left 143 mV at ss_cold once the input pair doubled
-xrd5p   rd5     rd4     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrd6n   rd6     rd5     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd6p   rd6     rd5     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep; l = 0.18 to cut its leakage put 536 mV at sf_cold in economy
+xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep, a few na at ff_hot
 
-* read tap select, rd4 at full rate and rd6 in economy. A read ends its wordline and fires SAE
-* here, with the data lines 180 to 400 mV apart, instead of at the write tap. At ss_cold in
-* economy the full-rate tap would leave about 120 mV.
-xrxn1   rtap_b  rd4     rx_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* read tap select, rd2 at full rate and rd4 in economy. A read ends its wordline here and fires
+* SAE once the wordline is off, with the data lines 170 to 370 mV apart.
+xrxn1   rtap_b  rd2     rx_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn2   rx_n1   mode_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrxn3   rtap_b  rd6     rx_n2   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrxn3   rtap_b  rd4     rx_n2   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn4   rx_n2   mode    vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrxp1   rx_p    rd4     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrxp1   rx_p    rd2     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxp2   rx_p    mode_b  vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrxp3   rtap_b  rd6     rx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrxp3   rtap_b  rd4     rx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxp4   rtap_b  mode    rx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrtapn  rtap    rtap_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xrtapp  rtap    rtap_b  vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrtapp  rtap    rtap_b  vdd     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ standard vt though off in sleep: hvt made the pulse twice as long at the slow-pmos corners
 
 * read end, low from the read tap on in a read
 xren1   read_end_b wen  re_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -147,19 +143,31 @@ xpdrp   pch_b   pch_n   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=12.0 l=0.15 ad
 xwln1   wl_n    pch_b   wl_n1   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwln2   wl_n1   tap_b   wl_n2   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwln3   wl_n2   read_end_b vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xwlp1   wl_n    pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwlp2   wl_n    tap_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xwlp3   wl_n    read_end_b vdd  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xwlp1   wl_n    pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the read pulse ends through this edge, so it is kept short at the slow-pmos corners
+xwlp2   wl_n    tap_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xwlp3   wl_n    read_end_b vdd  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xwdrn   wlen    wl_n    vss     vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xwdrp   wlen    wl_n    vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 30 fF of decoder
 
-* sense enable, reads only, from the read tap
-xsan1   sae_n   wen     sa_n1   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsan2   sa_n1   rtap    sa_n2   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsan3   sa_n2   access_end_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* wordline off: three gates after wlen, as the decoder's two and the wordline's fall
+xwo1n   wo1     wlen    vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwo1p   wo1     wlen    vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwo2n   wo2     wo1     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwo2p   wo2     wo1     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xwo3n   wl_off  wo2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xwo3p   wl_off  wo2     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* sense enable, reads only, after the read tap and the wordline's fall. The selected bitlines
+* share their charge with the data lines through the mux before SAE, so the amplifier decides
+* the bitlines' differential and no cell pulls a line while it decides.
+xsan1   sae_n   wen     sa_n1   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ four in series
+xsan2   sa_n1   rtap    sa_n2   vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsan3   sa_n2   access_end_b sa_n3 vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsan4   sa_n3   wl_off  vss     vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsap1   sae_n   wen     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap2   sae_n   rtap    vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsap3   sae_n   access_end_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsap4   sae_n   wl_off  vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsdrn   sae     sae_n   vss     vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdrp   sae     sae_n   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 110 fF of tails and drawn wire; at 6 um the latch was still unset 1 ns after sae at ss_cold in economy
 
