@@ -85,7 +85,7 @@ xtapp   tap     tap_b   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=
 * the precharge driver's slow rising edge took most of it back at ff_hot and sf_cold and left
 * pulses that vanished with 0.05 um of l. The falling edges carry the delay in nfets and the
 * rising edges are fast, so that the pulse follows the cell's nfet current over the corners.
-xrd1n   rd1     pch_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse
+xrd1n   rd1     pch_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse: 0.3 left wlen 0.13 ns wide at ff, 0 C and 0.75 put 486 mV at tt
 xrd1p   rd1     pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd2n   rd2     rd1     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge; at l = 0.3 the slow-pmos corners read 540 to 690 mV
@@ -95,7 +95,7 @@ xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1
 xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep, a few na at ff_hot
 
 * read tap select, rd2 at full rate and rd4 in economy. A read ends its wordline here and fires
-* SAE once the wordline is off, with the data lines 170 to 370 mV apart.
+* SAE once the wordline is off, with the data lines 180 to 400 mV apart.
 xrxn1   rtap_b  rd2     rx_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn2   rx_n1   mode_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn3   rtap_b  rd4     rx_n2   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
