@@ -478,7 +478,7 @@ pending list until the column is redrawn.
        faults are remade on the new netlist.
      - faults ``sae_read_end`` (row ``timing_sae_width``) and ``mode_tap_inverted`` (row
        ``economy_read_tap``); the second is listed as open in the pending list since that row
-       misses on the design itself (V1)
+       misses on the design itself (P1)
 
 Found in the run records
 ------------------------
@@ -495,7 +495,7 @@ margins bench's and worked through read by read.
      - Severity
      - Fix
      - Test or run
-   * - V1
+   * - P1
      - The margins bench read its target with the neighbours at 0, 1, 0 in every read. The
        drawn slice's wiring couples the unselected bitlines into the data lines, and 1, 0, 1
        takes 86 mV more from a read of 1 at tt in economy; with it, on the same mismatch draws,
@@ -508,3 +508,73 @@ margins bench's and worked through read by read.
        away.
      - rows ``read_margin``, ``sae_differential``, ``economy_read_tap`` and ``sae_swing`` on the
        margins bench; the pattern survey and the schematic comparison in the note
+
+Review of the small-swing read as built
+---------------------------------------
+
+The landed read tap and amplifier were run from a clean clone and read again, with nominal
+margins runs on the schematic and the drawn slice, twelve mismatch seeds with waveforms, and runs
+at crossings of the specification's ranges. V2 and V6 concern the read window's spread and its
+crossings and stand in the pending list until that work is done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The column mux passed about a quarter of the bitline differential: at ss_cold in
+       economy on the drawn slice the selected bitlines were 629 mV apart at SAE and the data
+       lines 159 mV.
+     - serious
+     - SAE fires after the wordline has fallen, once the bitlines have shared their charge with
+       the data lines, and the mux pmos is low-vt (the note on the read path that carries the
+       bitline differential).
+     - row ``read_transfer`` (margins bench, five corners, both modes, at least 70%); the
+       margins bench prints both differentials for every read
+   * - V2
+     - The differential at SAE spread 72 mV sigma over 30 seeds at sf_cold in economy, because
+       SAE landed where the mux nfet turned on.
+     - serious
+     - SAE now lands after the wordline's fall, where the data lines have settled. The read
+       delay's own mismatch and the split of the spread by source are open.
+     - pending ``review_V2``
+   * - V3
+     - The read tap chosen for the routed slice would not hold after the redraw: with 6 fF on
+       each data line the differential at sf_cold in economy was 695 to 704 mV.
+     - serious
+     - The read tap is derived again on the new read path. The differential with 6 fF on each
+       data line is recorded (the note on the read path's data-line load); the tap is derived
+       once more on the redrawn slice.
+     - rows ``sae_differential`` and ``sae_swing`` at five corners in both modes
+   * - V4
+     - The bitlines swung nearly fully and SAE came about 0.5 ns before the wordline fell.
+     - moderate
+     - The wordline now falls 0.13 to 0.40 ns before SAE and the selected bitlines stop at the
+       shared differential. The unselected bitlines of the row still fall further, since the
+       data lines' load is not on them, and the power split is redone with the swing measured.
+     - margins prints ``bl_swing_mv`` and ``wl_off_to_sae_ns``; the note on active power over
+       the small-swing read's goal
+   * - V5
+     - The fault on the mode taps was aimed at a row that the design missed, and neither
+       circuit fault at a figure of the model.
+     - serious
+     - The faults are remade on the new timing netlist and aimed at rows that the design meets,
+       one of them at the shipped model's agreement with the transistors.
+     - the faults of ``signoff/akimbo_ram.toml``, caught at every corner of their rows in the
+       sign-off run (run records)
+   * - V6
+     - A crossing of the specification's ranges off the five locked corners gave under 150 mV
+       at SAE at full rate.
+     - moderate
+     - Open: the crossings are run again on the new read path with the read window's work.
+     - pending ``review_V6``
+   * - V7
+     - The sign-off run took 52 to 67 minutes on 8 cores, three benches at a time.
+     - minor
+     - The Makefile takes its sign-off jobs from the machine's core count.
+     - wall time and CPU minutes of the clean-clone sign-off run, in the run records
