@@ -27,8 +27,8 @@ every figure and its run, and `doc/datasheet.rst` is the datasheet). The drawn s
 off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 37 of 39 rows met. The
 margins bench reads each value with the neighbours in its row that take the most from it, and
 the drawn slice's wiring couples those neighbours' bitlines into the data lines, so the
-differential at SAE misses its 150 mV at ss_cold, and the planted fault that its row catches
-cannot be shown caught; these are open in `signoff/pending` until the slice is redrawn:
+differential at SAE misses its 150 mV at ss_cold; these rows are open in `signoff/pending` until
+the slice is redrawn:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
