@@ -6,6 +6,7 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -85,19 +86,31 @@ def run_corner(corner, runs):
     with open(log, "w") as stream:
         status = subprocess.run(["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(runs / corner)],
                                 cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT).returncode
-    if not run_usable(status, log.read_text()):
+    if not run_usable(status, log.read_text(), elsewhere=rows_elsewhere(corner)):
         raise CornerError(f"the model bench at {corner} exited with {status} ({log})")
     return bench_output(runs, corner)
 
 
-def run_usable(status, summary):
+def run_usable(status, summary, elsewhere=()):
     """A run that misses the shipped model's row is what this script exists to repair, so that row
-    alone may be missed; any other missed row, or a failure without rows, makes the run unusable."""
+    alone may be missed; any other missed row, or a failure without rows, makes the run unusable.
+    Rows named in elsewhere are held at other corners and go unmeasured here."""
     if status == 0:
         return True
     rows = [line for line in summary.splitlines() if line.startswith("row ")]
-    others = [line for line in rows if ", met " not in line and not line.startswith(f"row {SHIPPED_ROW},")]
+    others = [line for line in rows if ", met " not in line and not line.startswith(f"row {SHIPPED_ROW},")
+              and not (line.split(",")[0][4:] in elsewhere and ", not measured:" in line)]
     return bool(rows) and not others
+
+
+def rows_elsewhere(corner, config=ROOT / CONFIG):
+    """The model bench's rows that list their corners and leave this one out."""
+    specs = []
+    for path in (config, ROOT / tomllib.loads(config.read_text()).get("include", "")):
+        if path.is_file():
+            specs += tomllib.loads(path.read_text()).get("spec", [])
+    return {spec["name"] for spec in specs if spec.get("figure", "").startswith("model.")
+            and "corners" in spec and corner not in spec["corners"]}
 
 
 def revision():

@@ -118,3 +118,19 @@ def test_a_run_that_misses_another_row_or_crashed_is_refused():
     assert not model_corners.run_usable(1, other)
     assert not model_corners.run_usable(1, "model tt: the command exited with 1\n")
     assert not model_corners.run_usable(2, "")
+
+
+UNMEASURED = SUMMARY.replace("row sae_match, met on the schematic: 13.8 ps (at most 30) at tt",
+                             "row sae_match, not measured: 1 of 1 runs gave no value: at fs_hot")
+
+
+def test_a_row_held_at_other_corners_may_go_unmeasured():
+    assert model_corners.run_usable(1, UNMEASURED, elsewhere={"sae_match"})
+    assert not model_corners.run_usable(1, UNMEASURED)
+    assert not model_corners.run_usable(1, UNMEASURED, elsewhere={"model_agreement"})
+
+
+def test_the_rows_held_elsewhere_come_from_the_configuration():
+    assert "sae_match" in model_corners.rows_elsewhere("fs_hot")
+    assert "sae_match" not in model_corners.rows_elsewhere("tt")
+    assert "model_agreement" not in model_corners.rows_elsewhere("fs_hot")
