@@ -92,7 +92,7 @@ xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4
 xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the economy extension; l = 0.3 put 410 mV at sf_cold in economy
 xrd3p   rd3     rd2     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ standard vt and off in sleep, a few na at ff_hot
+xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hvt lengthens the economy extension where the pmos is slow and the cell fast: standard vt left a read margin of 36 mV at sf_cold in economy
 
 * read tap select, rd2 at full rate and rd4 in economy. A read ends its wordline here and fires
 * SAE once the wordline is off, with the data lines 180 to 400 mV apart.
