@@ -65,15 +65,15 @@ xpch vdd pch_b vdd vdd sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=9.135 as=9.135 p
 xwdon vss wden vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xwdoff vdd wden vdd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* column mux gates, 6 of each kind per select line, bitlines near vdd
+* column mux gates, 6 of each kind per select line (the pmos low-vt, w = 3.36, l = 0.35), bitlines near vdd
 xcs0 vdd cs0 vdd vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xcs1 vdd cs1 vdd vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xcs2 vdd cs2 vdd vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
 xcs3 vdd cs3 vdd vss sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcsb0 vdd cs_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcsb1 vdd cs_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcsb2 vdd cs_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-xcsb3 vdd cs_b3 vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+xcsb0 vdd cs_b0 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+xcsb1 vdd cs_b1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+xcsb2 vdd cs_b2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
+xcsb3 vdd cs_b3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20.16 l=0.35 ad=5.8464 as=5.8464 pd=40.9 ps=40.9
 
 * three well switch quarters as they stand while fbb is high, bias devices on and ground devices off
 xwsbias vpwb fbb vpw vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
