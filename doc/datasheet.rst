@@ -43,17 +43,17 @@ results.
 Sense path
 ~~~~~~~~~~
 
-A read lets the selected cell discharge one bitline for a short wordline pulse. A read tap of
-the timing block ends the pulse and fires SAE two gates later, while the data lines are 150 to
-500 mV apart, so that the amplifier's offset enters the read margin; at ss_cold, with the data
-pattern that takes the most from a read, they are only 116 to 140 mV apart (open items below),
-since the drawn slice's wiring couples the row's other bitlines into the data lines. The
-read tap has a delay of its own, whose later stages put their delay in long nfets, so that the
-pulse follows the cell's nfet current over the skewed corners. The amplifier is a gate-input
-latch, so its inputs neither load nor disturb the bitlines while they develop. It has no trim,
-so its offset enters every read margin untrimmed. Its output sets an SR latch, which drives Q and
-holds it until the next read completes. The MODE select of the timing block lengthens the read
-and the write pulses in economy, where the cells are weaker.
+A read lets the selected cell discharge one bitline for a short wordline pulse. A read delay
+that starts with PCH_B ends the pulse, one pair of inverters longer in economy, where the cells
+are weaker. Its falling edges carry the delay in long nfets and its rising edges are fast, so that
+the pulse follows the cell's nfet current over the skewed corners. SAE fires three gates after
+WLEN falls, once the wordline is off. In that time the selected bitlines share their charge with
+the data lines through the column mux, whose low-vt pmos conducts over the whole swing, so the
+amplifier decides the bitlines' own differential, and no cell pulls a line while it decides. The
+amplifier is a gate-input latch, so its inputs neither load nor disturb the lines. It has no
+trim, so its offset enters every read margin untrimmed. Its output sets an SR latch, which drives
+Q and holds it until the next read completes. The MODE select of the timing block lengthens the
+read and the write pulses in economy.
 
 Pins
 ----
@@ -115,7 +115,8 @@ Read and write
 
 A read starts at the rising edge of CLK. PCH_B rises to end precharge, the selected wordline
 rises, and the selected cell discharges one bitline of its column. At the read tap the wordline
-falls and SAE fires, the amplifier resolves the data lines, and the output latch drives Q.
+falls, the bitlines and data lines settle, SAE fires, the amplifier resolves the data lines, and
+the output latch drives Q.
 Precharge resumes at the end of the access, before CLK falls. A write takes a longer pulse, from
 the write tap, with the write driver enabled, which pulls one data line low through the selected
 column. The cells of the selected row in the other three columns of each bit are half-selected,

@@ -395,8 +395,9 @@ runs are in the run records.
        faulted macro met every row that a user sees.
      - moderate
      - The economy read tap exists to give vdd_eco its differential at SAE at the slowest
-       corner; with the full-rate tap in economy the nominal margins run at ss_cold gives about
-       120 mV. The fault is remade on both tap selects and aimed at that row.
+       corner; with the full-rate tap in economy the nominal margins run at ss_cold gives 71 mV
+       and an undecided output latch on the read path that fires SAE after the wordline's fall.
+       The fault is remade on both tap selects and aimed at that row.
      - row ``economy_read_tap``; fault ``mode_tap_inverted``
    * - T11
      - The margins bench fired SAE 83 to 152 ps before the macro in economy, which at small swing
@@ -473,12 +474,13 @@ pending list until the column is redrawn.
      - SAE fired 101 ps before WL15 fell at tt and the bitlines gained about 350 mV after it;
        the two circuit faults patched timing lines that the read tap rewrites.
      - minor
-     - SAE rises two gates after the read tap and the wordline falls three gates after SAE.
-       Firing SAE at the wordline's fall was tried and dropped (the note on the read tap). The
-       faults are remade on the new netlist.
+     - SAE first rose two gates after the read tap, with the wordline falling three gates
+       later. SAE now rises after the wordline has fallen, three gates after WLEN, so the
+       bitlines stop before the amplifier decides (V1, V4). The faults are remade on the new
+       netlist.
      - faults ``sae_read_end`` (row ``timing_sae_width``) and ``mode_tap_inverted`` (row
-       ``economy_read_tap``); the second is listed as open in the pending list since that row
-       misses on the design itself (P1)
+       ``economy_read_tap``), remade again for the read that fires SAE after the wordline's
+       fall (V5)
 
 Found in the run records
 ------------------------

@@ -87,6 +87,10 @@ and sf_cold. Bringing it back under 500 mV at ff_hot would need a read pulse of 
 there, below the 0.21 ns that the timing bench's WLEN row holds at every corner, so SAE stays
 two gates after the read tap.
 
+That choice left the data lines with a quarter of the bitlines' differential, and SAE now rises
+after the wordline's fall after all. The WLEN row is open in the pending list since (the note
+on the read path that carries the bitline differential).
+
 The bitlines' swing is not what sets the power either. The power bench at tt (``signoff sim
 signoff/akimbo_ram.toml power --corner tt``) gave 0.3842 mW on commit 34077be, where every read
 took its bitlines to ground, 0.3918 mW with the read tap, and 0.3971 mW with SAE at the
