@@ -88,14 +88,14 @@ xtapp   tap     tap_b   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=
 xrd1n   rd1     pch_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse: 0.3 left wlen 0.13 ns wide at ff, 0 C and 0.75 put 486 mV at tt
 xrd1p   rd1     pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd2n   rd2     rd1     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge; at l = 0.3 the slow-pmos corners read 540 to 690 mV
+xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge, at l = 0.3 the slow-pmos corners read 540 to 690 mV; l = 0.18 takes 80 na of leakage in sleep off at ff_hot
 xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the economy extension; l = 0.3 put 410 mV at sf_cold in economy
 xrd3p   rd3     rd2     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hvt lengthens the economy extension where the pmos is slow and the cell fast: standard vt left a read margin of 36 mV at sf_cold in economy
 
 * read tap select, rd2 at full rate and rd4 in economy. A read ends its wordline here and fires
-* SAE once the wordline is off, with the data lines 220 to 450 mV apart.
+* SAE once the wordline is off, with the data lines 220 to 470 mV apart.
 xrxn1   rtap_b  rd2     rx_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn2   rx_n1   mode_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxn3   rtap_b  rd4     rx_n2   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -105,7 +105,7 @@ xrxp2   rx_p    mode_b  vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 xrxp3   rtap_b  rd4     rx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrxp4   rtap_b  mode    rx_p    vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrtapn  rtap    rtap_b  vss     vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xrtapp  rtap    rtap_b  vdd     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.18 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ standard vt though off in sleep, since hvt made the pulse twice as long at the slow-pmos corners; l = 0.18 takes 95 na of leakage off at ff_hot
+xrtapp  rtap    rtap_b  vdd     vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ standard vt though off in sleep: hvt made the pulse twice as long at the slow-pmos corners
 
 * read end, low from the read tap on in a read
 xren1   read_end_b wen  re_n1   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
