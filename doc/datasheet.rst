@@ -267,18 +267,17 @@ temperature range in both modes.
    :alt: read margin and sense amplifier offset of every seed
 
 The margins bench reads each value with the neighbours in its row that take the most from it.
-In the sign-off run of commit 4badd18 the sense amplifier's offset had a sigma of 5.6 to 8.0 mV
-over the 30 seeds of each margin corner and mode, within the 12 mV that it is sized for, and a
-mean of -3.3 and 2.8 mV at full rate and 13.0 and 19.1 mV in economy (fs_hot and sf_cold), where
-the drawn slice's wiring adds a systematic part. The read margin, mean minus three sigma, is
-47.4 mV at its worst (sf_cold in economy), met without margin: on other mismatch draws the same
-corner gave 2.4 mV (open items below). The spread of the read margin over the seeds (75.1 mV
-sigma there) is mostly that of the differential at SAE itself, through the mismatch of the
-devices that set it (the cell and the timing block, which were not run apart), not that of the
-offset. At sf_cold in economy the differential at SAE ranges from 145 to 538 mV over the seeds,
-and SAE from 0.52 to 0.64 ns after the wordline. The nominal runs put the least differential at
-SAE at ss_cold, outside the margin rows' corners, where it misses its 150 mV; the row of 30
-seeds that would hold the read margin there is open (the open items below).
+In the sign-off run of commit 3d9425c the data lines carried 92.6 to 99.7% of the selected
+bitlines' differential at SAE at the five corners in both modes, and the differential was 225.8
+to 469.8 mV (nominal runs). Over the 30 seeds of each margin corner and mode the sense
+amplifier's offset had a sigma of 7.8 to 9.3 mV, within the 12 mV that it is sized for, and a
+mean of -1.2 and 6.2 mV at full rate and 16.7 and 24.2 mV in economy (fs_hot and sf_cold), where
+the drawn slice's pairs add a systematic part. The read margin, mean minus three sigma, is 109.7
+mV at its worst (fs_hot in economy) against the row's 40 mV. Its spread over the seeds (27.7 to
+53.9 mV sigma) is mostly that of the differential at SAE, through the mismatch of the cell and of
+the timing block's read delay, which were not run apart (open items below), not that of the
+offset. The nominal runs put the least differential at fs_hot in economy, a corner of the margin
+rows.
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of
@@ -307,7 +306,7 @@ The pending list of the sign-off configuration:
 
 .. include:: open_items.rst
 
-Every stretch row is met. The margins bench fires SAE within 16.7 ps of the whole macro's reads,
+Every stretch row is met. The margins bench fires SAE within 26.9 ps of the whole macro's reads,
 from the wordline, at tt, ss_cold and ff_hot in both modes once both take fine steps around the
 reads (the project's row sae_match). The full-rate and economy benches keep their coarser steps,
 which place SAE late, so their access times err on the slow side and the differentials at SAE

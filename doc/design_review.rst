@@ -331,10 +331,11 @@ runs are in the run records.
        passed 100 mV 55 ps after the wordline at tt, so SAE decided about 1.8 V, the read-margin
        row could not bind and every read swung 16 bitlines to ground.
      - serious
-     - A read tap ends a read's wordline and fires SAE two gates later, from a delay of its own
-       whose first pair is of like inverters and whose later pairs have their delay in long-l
-       nfets, so that it follows the cell's nfet current over the skewed corners (the note on
-       the read tap). Writes keep the later write tap, and the mode select lengthens both.
+     - A read tap ends a read's wordline, from a delay of its own that starts with PCH_B and has
+       its delay in long-l nfets, so that it follows the cell's nfet current over the skewed
+       corners, and SAE fires once the wordline has fallen (the notes on the read tap and on the
+       read path that carries the bitline differential). Writes keep the later write tap, and
+       the mode select lengthens both.
      - rows ``sae_differential`` (at least 150 mV) and ``sae_swing`` (at most 500 mV), nominal
        margins runs at every corner in both modes; ``read_margin`` at fs_hot and sf_cold;
        every read's differential printed by fullrate and economy
@@ -467,9 +468,9 @@ pending list until the column is redrawn.
        offset search without them, economy's longer steps in the slice, timing and economy
        benches, and gmin stepping at once in the margins bench, each with the figures that it
        moved. Every run's CPU time of the sign-off run is recorded.
-     - CPU time of every run of the final sign-off run, in the run records; that run took
-       196.9 CPU minutes, within the 200 allowed, and the same decks, run again on commit
-       3ee4aa3 after a restart of the machine, 159.4
+     - CPU time of every run of the final sign-off run, in the run records; the run of commit
+       3d9425c took 164.3 CPU minutes, within the 200 allowed (earlier, the decks of commit
+       6697080 took 196.9 and, after a restart of the machine, 159.4)
    * - U6
      - SAE fired 101 ps before WL15 fell at tt and the bitlines gained about 350 mV after it;
        the two circuit faults patched timing lines that the read tap rewrites.
@@ -565,8 +566,10 @@ crossings and stand in the pending list until that work is done.
      - The fault on the mode taps was aimed at a row that the design missed, and neither
        circuit fault at a figure of the model.
      - serious
-     - The faults are remade on the new timing netlist and aimed at rows that the design meets,
-       one of them at the shipped model's agreement with the transistors.
+     - The faults are remade on the new timing netlist and aimed at rows that the design meets.
+       A new one, the SAE driver's pmos written w = 1.2 for 12, is aimed at the shipped model's
+       agreement with the transistors, which the inverted mode taps moved by too little at
+       ff_hot and fs_hot.
      - the faults of ``signoff/akimbo_ram.toml``, caught at every corner of their rows in the
        sign-off run (run records)
    * - V6
@@ -579,4 +582,5 @@ crossings and stand in the pending list until that work is done.
      - The sign-off run took 52 to 67 minutes on 8 cores, three benches at a time.
      - minor
      - The Makefile takes its sign-off jobs from the machine's core count.
-     - wall time and CPU minutes of the clean-clone sign-off run, in the run records
+     - wall time and CPU minutes of the clean-clone sign-off run, in the run records: 24.6
+       minutes and 164.3 CPU minutes on 8 cores for commit 3d9425c

@@ -7,6 +7,738 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
+``bash .ci/run`` in a fresh clone of commit 3d9425c, with a copy of ``shared/`` beside it, CI set,
+HOME naming a folder that did not exist and nothing else running on the machine. It ran the unit
+tests (162 passed), then ``signoff run signoff/bitslice.toml`` and ``signoff run
+signoff/akimbo_ram.toml``, each with eight runs at a time, since the Makefile now takes its jobs
+from the machine's core count (8). The run took 24.6 minutes and 164.3 CPU minutes (user and
+system time of the whole of ``.ci/run`` as ``/usr/bin/time`` gave them: 9635 s and 221 s) and
+ended with exit status 0. The verdicts were SIGNOFF PASS for the slice and SIGNOFF OPEN for the
+macro: 39 of its 40 rows are met, and the one that misses, timing_wlen_width (0.178 ns at ff and
+0 C at full rate against 0.21 ns), is in the pending list with its three attempts. The four
+planted faults were caught, each at every corner of its row.
+
+In this run a read fires SAE after the wordline has fallen, the read delay starts from PCH_B,
+and the column mux's pmos is low-vt (the note on the read path that carries the bitline
+differential). The run before it, of commit 4d30750, ended the same way in 24.1 minutes and
+159.0 CPU minutes, with the same verdicts, but the read delay's standard-vt pmos raised standby
+at ff_hot to 0.411 uA. Commit ce0ba23 took that back to 0.294 uA and lengthened the read pulse,
+and 3d9425c regenerated the model's parameter sets for it. The records below this section, up
+to the one headed "Sign-off run of commit 4badd18", are of the run of commit 3d9425c.
+
+The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets at
+the top), the layout fault caught, and its row in both modes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - SAE to Q into 20 fF, the worse of a read of 0 and a read of 1 through the drawn slice, timed by the timing block, at full rate and in economy
+     - at most 1.5
+     - 1.3615
+     - ns
+     - ss_cold mode=1
+     - 0.49449
+     - 1.3615
+     - met
+
+The macro's rows (``spec/table.md`` of the run, written out by ``doc/spec_table.py``). signoff
+words the transistor rows' status "on the schematic" because four blocks have no layout; the bit
+slice is extracted in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Full rate at 100 MHz: bits read back wrong after a checkerboard is written to all 64 words (whole circuit)
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Full rate: clock edge to data out at 50% into 20 fF, slowest of the 64 reads (whole circuit)
+     - at most 4.5
+     - 2.1553
+     - ns
+     - ss_cold
+     - 1.1294
+     - 2.1553
+     - met on the schematic
+   * - Economy at 25 MHz and vdd_eco: bits read back wrong after the inverse checkerboard is written to 32 words
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
+     - at most 12
+     - 4.4707
+     - ns
+     - ss_cold
+     - 1.981
+     - 4.4707
+     - met on the schematic
+   * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
+     - at least 40
+     - 109.66
+     - mV
+     - fs_hot mode=1, 3sigma of 30 samples
+     - 109.66
+     - 493.33
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
+     - at least 80
+     - 98.99
+     - %
+     - sf_cold mode=0 sample 15
+     - 98.99
+     - 99.681
+     - met on the schematic
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
+     - at most 30
+     - 12.535
+     - %
+     - fs_hot mode=0 sample 26
+     - 8.8111
+     - 12.535
+     - met on the schematic
+   * - Half-selected cells that flip, every seed
+     - at most 0
+     - 0
+     - cells
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
+     - at most 30
+     - 26.482
+     - ns
+     - ss_cold
+     - 25.51
+     - 26.482
+     - met on the schematic
+   * - At 100 MHz: bits of the first read after sleep that differ from the data written before sleep
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Current from every supply in sleep with CLK held low and inputs static, from the settled end of a transient
+     - at most 2
+     - 0.2939
+     - uA
+     - ff_hot
+     - 0.2939
+     - 0.2939
+     - met on the schematic
+   * - Power at 100 MHz with an alternating pattern, the well-bias source included
+     - at most 0.6
+     - 0.4705
+     - mW
+     - tt
+     - 0.4705
+     - 0.4705
+     - met on the schematic
+   * - Full rate at typical: bits read back wrong after the checkerboard
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Real-number model's access time against the transistors', worse of the two modes
+     - at most 10
+     - 6.063
+     - %
+     - ff_hot
+     - 3.404
+     - 6.063
+     - met on the schematic
+   * - Failed checks of the self-checking bench around the model
+     - at most 0
+     - 0
+     - checks
+     - tt
+     - 0
+     - 0
+     - met
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - outputs
+     - tt
+     - 0
+     - 0
+     - met
+   * - Violations of the routed wake sequencer: router DRC and antenna
+     - at most 0
+     - 0
+     - violations
+     - tt
+     - 0
+     - 0
+     - met
+   * - Worst setup slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.135
+     - ns
+     - tt
+     - 0.135
+     - 0.135
+     - met
+   * - Worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.1988
+     - ns
+     - tt
+     - 0.1988
+     - 0.1988
+     - met
+   * - Stretch: full-rate access at typical, drawn core extracted
+     - at most 3
+     - 1.4418
+     - ns
+     - tt
+     - 1.4418
+     - 1.4418
+     - met on the schematic (stretch)
+   * - Stretch: standby current at typical, 1.8 V and 85 C
+     - at most 0.5
+     - 0.0584
+     - uA
+     - tt temp=85
+     - 0.0584
+     - 0.0584
+     - met on the schematic (stretch)
+   * - Nominal margins run: data-line differential at SAE's rise in the reading direction, the lesser of a read of 0 and a read of 1, each with the neighbours in its row that take the most from it
+     - at least 150
+     - 225.85
+     - mV
+     - fs_hot mode=1 offset_search=0
+     - 225.85
+     - 370.62
+     - met on the schematic
+   * - Nominal margins run: data-line differential at SAE's rise, the greatest of its three reads
+     - at most 500
+     - 469.76
+     - mV
+     - tt mode=0 offset_search=0
+     - 263.81
+     - 469.76
+     - met on the schematic
+   * - Nominal margins run: data lines' differential over the selected bitlines' differential at SAE's rise, the least of its three reads
+     - at least 70
+     - 92.629
+     - %
+     - sf_cold mode=1 offset_search=0
+     - 92.629
+     - 99.692
+     - met on the schematic
+   * - Nominal margins run at ss_cold in economy without the offset search: least data-line differential at SAE
+     - at least 150
+     - 254.95
+     - mV
+     - ss_cold mode=1 offset_search=0
+     - 254.95
+     - 254.95
+     - met on the schematic
+   * - Worst setup and recovery slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.5009
+     - ns
+     - tt
+     - 0.5009
+     - 0.5009
+     - met
+   * - Worst hold and removal slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.2101
+     - ns
+     - tt
+     - 0.2101
+     - 0.2101
+     - met
+   * - Model bench, block run at full rate: selected wordline at half supply to SAE at half supply, the slower of a read of 1 and a read of 0
+     - at most 1.5
+     - 0.6114
+     - ns
+     - ss_cold
+     - 0.6114
+     - 0.6114
+     - met on the schematic
+   * - Real-number model with its committed parameter set for the corner, against the transistors' access time, worse of the two modes
+     - at most 10
+     - 6.063
+     - %
+     - ff_hot
+     - 3.404
+     - 6.063
+     - met on the schematic
+   * - Wordline to SAE of the margins bench without its offset search, against the slowest of the whole macro's three reads, the larger difference of the two modes in either direction
+     - at most 30
+     - 26.9
+     - ps
+     - tt
+     - 9.4
+     - 26.9
+     - met on the schematic
+   * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: cycles with a wrong WLEN, SAE, WDEN or PCH_B when CEN and WEN take their values 0.5 ns before the edge (accesses, a CEN that rises at setup, READY low, CLAMP high)
+     - at most 0
+     - 0
+     - cycles
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: peak of SAE in a read that follows a write, as a share of the supply of the mode
+     - at least 90
+     - 100.95
+     - %
+     - ff_hot mode=0 temp=85
+     - 100.95
+     - 101.89
+     - met on the schematic
+   * - Timing block: width of SAE in a read that follows a write, its area over the supply
+     - at least 0.45
+     - 0.84679
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.84679
+     - 5.1775
+     - met on the schematic
+   * - Timing block with one sense amplifier on SAE: reads with the data lines 110 mV apart that leave the output latch wrong
+     - at most 0
+     - 0
+     - reads
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: width of WLEN in a read, the narrower of two, its area over the supply
+     - at least 0.21, at most 5
+     - 0.17791
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.17791
+     - 0.79243
+     - missed on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed
+     - at most 0
+     - 0
+     - errors
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Stretch: read margin of each seed against the row's 40 mV
+     - at least 40
+     - 120.77
+     - mV
+     - fs_hot mode=1 sample 20
+     - 120.77
+     - 414.71
+     - met on the schematic (stretch)
+   * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
+     - at least -60, at most 60
+     - 37.318
+     - mV
+     - sf_cold mode=1 sample 4
+     - -21.507
+     - 37.318
+     - met on the schematic (stretch)
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
+     - at most 30
+     - 13.94
+     - %
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 12.208
+     - 13.94
+     - met on the schematic
+   * - Half-selected cells that flip, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - cells
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - errors
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed, at tt in economy
+     - at least 80
+     - 99.102
+     - %
+     - tt mode=1 offset_search=0 sample 22
+     - 99.102
+     - 99.712
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at tt in economy
+     - at most 0
+     - 0
+     - errors
+     - tt mode=1 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+
+Faults
+~~~~~~
+
+Each fault's patch is applied to a copy and its row run again at every corner of the row
+(``report.json`` of the run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - With the fault
+     - Without it
+   * - ``sae_read_end``, SAE gated by the wordline's read end
+     - timing_sae_width
+     - -0.0003 to 0.00004 ns in all 20 runs (5 corners, 2 modes, 0 and 85 C)
+     - 0.847 to 5.18 ns
+   * - ``sae_driver_dropped_digit``, the SAE driver's pmos at w = 1.2 for 12
+     - model_shipped_agreement
+     - 31.2 to 46.3% at the five corners
+     - 3.4 to 6.1%
+   * - ``mode_tap_inverted``, both mode selects inverted
+     - economy_read_tap
+     - 103.7 mV at ss_cold in economy
+     - 255.0 mV
+   * - ``wake_count_zero``, the sequencer's count
+     - logic_bench
+     - 16 checks fail
+     - 0
+   * - ``layout_input_gate`` (the slice's configuration)
+     - lvs
+     - mismatch
+     - match
+
+Read path
+~~~~~~~~~
+
+Nominal margins runs of the sign-off run (``spec/margins/CORNER_mode_M_offset_search_0``,
+extracted slice, schematic cell). The differential is that of the data lines at SAE's rise in
+the reading direction, the least and the greatest of the bench's three reads. The share is the
+data lines' differential over the selected bitlines' at SAE, the least of the three reads. The
+swing is the greatest drop of any of the slice's eight bitlines below the supply during a read,
+and the last column the time from the selected wordline's fall to SAE, both at half supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Differential (mV)
+     - Share (%)
+     - Bitlines' differential (mV)
+     - Bitline swing (mV)
+     - Wordline fall to SAE (ns)
+   * - tt, full rate
+     - 370.6, 469.8
+     - 99.7
+     - 371.4
+     - 1621
+     - 0.158
+   * - ss_cold, full rate
+     - 276.1, 347.4
+     - 99.3
+     - 278.1
+     - 1257
+     - 0.219
+   * - ff_hot, full rate
+     - 353.2, 448.1
+     - 99.0
+     - 355.6
+     - 1668
+     - 0.124
+   * - fs_hot, full rate
+     - 259.4, 312.6
+     - 99.1
+     - 260.5
+     - 1164
+     - 0.202
+   * - sf_cold, full rate
+     - 351.7, 446.5
+     - 98.3
+     - 356.8
+     - 1539
+     - 0.191
+   * - tt, economy
+     - 311.0, 388.4
+     - 98.6
+     - 315.5
+     - 1302
+     - 0.271
+   * - ss_cold, economy
+     - 254.9, 319.5
+     - 98.7
+     - 258.3
+     - 1128
+     - 0.401
+   * - ff_hot, economy
+     - 270.2, 338.7
+     - 99.0
+     - 272.6
+     - 1233
+     - 0.202
+   * - fs_hot, economy
+     - 225.8, 263.8
+     - 98.5
+     - 227.9
+     - 1001
+     - 0.306
+   * - sf_cold, economy
+     - 345.8, 427.6
+     - 92.6
+     - 371.6
+     - 1322
+     - 0.344
+
+The share is 92.6 to 99.7% at the five corners in both modes (row read_transfer), against 19 to
+35% on commit 9872784. Only the selected pair of a column follows the data lines' load, so the
+unselected bitlines of the read row still swing 1.0 to 1.7 V by the time the wordline falls.
+
+Margins over mismatch
+~~~~~~~~~~~~~~~~~~~~~
+
+The margin rows' 30 seeds a corner and mode (``spec/margins/CORNER_mode_M_sample_N``). The read
+margin is the differential at SAE less the offset that opposes it, the lesser of a read of 0 and
+a read of 1; the row takes its mean minus three sigma. The offset is found by the bench's
+floating search, to within 5 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - Read margin, mean minus 3 sigma (mV)
+     - Read margin, mean and sigma (mV)
+     - Differential at SAE, mean and sigma (mV)
+     - Offset, mean and sigma (mV)
+     - Least read margin of a seed (mV)
+   * - fs_hot, full rate
+     - 180.0
+     - 263.1, 27.7
+     - 264.0, 27.2
+     - -1.2, 8.6
+     - 188.1
+   * - fs_hot, economy
+     - 109.7
+     - 221.0, 37.1
+     - 225.9, 33.0
+     - 16.7, 7.8
+     - 120.8
+   * - sf_cold, full rate
+     - 232.8
+     - 355.5, 40.9
+     - 358.9, 39.2
+     - 6.2, 9.3
+     - 255.0
+   * - sf_cold, economy
+     - 169.8
+     - 331.6, 53.9
+     - 345.6, 51.5
+     - 24.2, 7.9
+     - 211.7
+
+The budget of the plan, differential less the mean offset less three sigma of the offset, is
+264.0 - (-1.2) - 25.9 = 239.3 mV at fs_hot at full rate, 225.9 - (16.7) - 23.4 = 185.8 mV at fs_hot in economy, 358.9 - (6.2) - 27.8 = 324.8 mV at sf_cold at full rate and 345.6 - (24.2) - 23.7 = 297.7 mV at sf_cold in economy. The rows come lower, because the differential itself spreads over the
+seeds by 27 to 52 mV sigma: the cell and the timing block's read delay set it, and were not run
+apart (pending ``review_V2``). The offset's mean of 17 to 24 mV in economy is the drawn slice's
+a b a b pairs (pending ``review_T5``).
+
+Before the economy extension's rising edge was made hvt, the run of commit 77554db (the same
+bench, run as ``make signoff JOBS=3`` in a clone, with the faults not yet remade) gave a read
+margin of 36.1 mV at sf_cold in economy, under the row's 40 mV: a mean of 163.6 and a sigma of
+42.5 mV. On commit 5ab0c78, with the hvt edge, ``signoff sim`` of the margins bench at sf_cold
+and fs_hot in economy with 30 samples gave 78.6 and 80.6 mV.
+
+Differential at SAE in the whole-macro benches of this run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``spec/fullrate/CORNER/post.log`` and ``spec/economy/CORNER/post.log``: every read prints
+each bit's differential at SAE's rise, and the bench the least and the greatest. These benches
+take coarser steps than the margins bench, which place SAE late, so their differentials err
+high; the project's rows on the differential judge the margins bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Access (ns)
+     - CLK to SAE (ns)
+     - Differential at SAE, least and greatest (mV)
+     - Dip of VPW (mV)
+   * - fullrate, tt
+     - 1.4418
+     - 1.0195
+     - 349.7, 477.1
+     - 28.07
+   * - fullrate, ss_cold
+     - 2.1553
+     - 1.5123
+     - 285.3, 395.0
+     - 24.78
+   * - fullrate, ff_hot
+     - 1.1294
+     - 0.8028
+     - 291.0, 433.7
+     - 25.61
+   * - fullrate, fs_hot
+     - 1.8408
+     - 1.2855
+     - 257.3, 344.6
+     - 24.22
+   * - fullrate, sf_cold
+     - 1.8310
+     - 1.2765
+     - 324.5, 480.8
+     - 24.59
+   * - economy, tt
+     - 2.7442
+     - 1.9434
+     - 325.8, 446.7
+     - 26.63
+   * - economy, ss_cold
+     - 4.4707
+     - 3.0574
+     - 240.1, 307.4
+     - 20.47
+   * - economy, ff_hot
+     - 1.9810
+     - 1.3761
+     - 226.7, 332.7
+     - 23.02
+   * - economy, fs_hot
+     - 3.0965
+     - 2.1268
+     - 230.0, 275.3
+     - 23.01
+   * - economy, sf_cold
+     - 3.8785
+     - 2.6884
+     - 293.7, 502.2
+     - 23.50
+
+CPU time of this run
+~~~~~~~~~~~~~~~~~~~~
+
+CPU time of each process of the run whose working folder was in the clone, read every 2 s from
+the process table, so each process is undercounted by up to 2 s. Reading started before the
+first bench, and the processes read add up to 157.1 of the 164.3 CPU minutes. The flow, the
+logic bench, the slice's DRC, LVS and extraction, pip and the unit tests are in the rest: their
+tools ran outside the clone or for under 2 s. Eight runs shared the 8 cores at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs (bench, corner)
+     - CPU minutes
+   * - fullrate, ff_hot
+     - 8.77
+   * - fullrate, fs_hot
+     - 7.58
+   * - fullrate, sf_cold
+     - 8.51
+   * - fullrate, ss_cold
+     - 7.76
+   * - fullrate, tt
+     - 8.32
+   * - economy, ff_hot
+     - 5.11
+   * - economy, fs_hot
+     - 5.25
+   * - economy, sf_cold
+     - 5.12
+   * - economy, ss_cold
+     - 4.79
+   * - economy, tt
+     - 5.43
+   * - wake, ff_hot
+     - 1.68
+   * - wake, fs_hot
+     - 1.77
+   * - wake, sf_cold
+     - 1.68
+   * - wake, ss_cold
+     - 1.63
+   * - wake, tt
+     - 1.96
+   * - addressing, tt
+     - 2.67
+   * - power, tt
+     - 2.01
+   * - standby, ff_hot
+     - 0.72
+   * - standby, tt at 85 C
+     - 0.65
+   * - margins, 10 nominal runs
+     - 1.81
+   * - margins, 120 runs with mismatch and the offset search
+     - 40.14
+   * - margins, 60 runs with mismatch, without the offset search
+     - 10.50
+   * - model, 5 corners
+     - 9.69
+   * - timing, 5 corners (20 runs)
+     - 1.48
+   * - fault mode_tap_inverted
+     - 0.22
+   * - fault sae_driver_dropped_digit
+     - 8.05
+   * - fault sae_read_end
+     - 1.41
+   * - bitslice read, 3 corners in both modes (its own configuration)
+     - 1.97
+   * - signoff itself and the measurement scripts (Python)
+     - 0.42
+   * - all processes read
+     - 157.1
+
+Against the run of commit 4badd18 (read the same way every 5 s, on the machine as it then was)
+the full-rate runs took 40.9 CPU minutes against 43.2 and the economy runs 25.7 against 28.4.
+The margins runs took 52.4 against 41.5; where their added time goes was not traced. The new fault on the model bench costs
+8.1 CPU minutes, for five model bench runs. The run of commit 4d30750 took 159.0 CPU minutes.
+
+Sign-off run of commit 4badd18
+------------------------------
+
 ``bash .ci/run`` in a fresh clone of commit 4badd18 with an empty HOME, which ran
 ``signoff run signoff/bitslice.toml`` and then ``signoff run signoff/akimbo_ram.toml`` on 8 cores,
 three runs at a time, with nothing else running on the machine. The run took 52.4 minutes and

@@ -5,7 +5,8 @@ The small-swing read was planned to bring the power bench at tt to 0.34 mW or le
 run of commit 6697080 gives 0.4208 mW, against 0.3842 mW before the read tap (the note on the read
 tap: the bitlines' swing does not set it) and 0.392 mW before the amplifier's resize. The same
 bench on commit f086439, run with ``signoff sim`` on a clone and not as a sign-off run, gives
-0.4615 mW.
+0.4615 mW, and the sign-off run of commit 3d9425c, whose read delay and leakage were tuned after
+f086439, 0.4705 mW.
 
 Where it goes
 -------------
@@ -111,7 +112,8 @@ the lowest bitline is that of any of the 16 columns, not only the four read. The
 The bitlines now swing 1.05 to 1.29 V in a read at tt and full rate, while the amplifier
 decides a differential of about 0.29 V there. The swing is what the row's cells draw from their
 bitlines while the wordline is open, from PCH_B to the read tap. The margins bench gives 1354 mV
-at tt and full rate for its own data pattern (Read path with 6 fF on each data line, Results). The charge that restores the
+at tt and full rate for its own data pattern (the note on the read path with 6 fF on each data
+line). The charge that restores the
 bitlines is drawn by the precharge devices in the slices, so it is inside the slices' 0.215 mW,
 and the split above does not separate it from the slices' other parts. A split of the slices'
 supply into the bitline precharge and the rest was not measured here, since the extracted
@@ -122,7 +124,7 @@ supply. Half of the power is in the four slices, whose routed wiring puts about 
 data line and 12 fF on each amplifier output (pending ``review_T4``), and whose precharge and
 output latch switch in every access. The timing block's internal part, 0.084 mW on 7249aa8 and
 0.087 mW on f086439, is a fifth of the macro: its write chain (six inverters at l = 0.5 and two at 0.55), its read delay (six
-stages) and its end-of-access chain (seven) all switch in every access, and their slow
+stages on 7249aa8, four and a three-stage wordline-off detect on f086439) and its end-of-access chain (seven) all switch in every access, and their slow
 long-channel edges may draw crossing current besides their charge; the split does not separate
 the two.
 

@@ -4,19 +4,19 @@ Read path with 6 fF on each data line
 A read fires SAE after the wordline has fallen, once the selected bitlines have shared their
 charge with the data lines DL and DLB through the column mux, so the amplifier decides the
 shared differential. The shared differential falls as the data lines' capacitance rises. The
-drawn slice's routed wiring puts about 17.4 fF on each data line, and a redraw of the slice is
-to bring it to about 6 fF. The effect of that load was measured on the schematic slice, with the
-drawn slice beside it for comparison.
+drawn slice's routed wiring puts about 17.4 fF on each data line, and the slice's redraw by
+placement is to bring it to about 6 fF, so the read tap that holds the window on the routed
+slice will not hold on the redrawn one.
 
 Runs
 ----
 
 All figures are nominal margins runs, ``signoff sim signoff/akimbo_ram.toml margins --corner C
---samples 0 --at mode=M --at offset_search=0``, one per corner and mode, on commit f086439 and
-two scratch copies of it:
+--samples 0 --at mode=M --at offset_search=0``, one per corner and mode, on the circuits of
+commit 3d9425c:
 
-- drawn slice: commit f086439 as it is, so the bit slice is the drawn slice's extraction
-  (capacitance only) and the other blocks are schematics.
+- drawn slice: the sign-off run of commit 3d9425c, whose bit slice is the drawn slice's
+  extraction (capacitance only) and whose other blocks are schematics.
 - schematic slice, 17.4 fF: a scratch copy whose configuration lists the bit slice without its
   layout, so that the schematic slice is simulated, and whose ``bitslice`` subcircuit has a
   capacitor of 17.4 fF from each of DL and DLB to VSS, and one of 6 fF from each of its eight
@@ -30,246 +30,244 @@ carry none of that coupling.
 Results
 -------
 
-In mV, apart from the transfer in %. The differential at SAE is the least of the read of 0 and
-the second read of 1, and its greatest is that of the three reads. The bitline differential is
-that of the selected pair at SAE, and the swing is the greatest drop of any of the slice's eight
-bitlines below the supply during a read.
+In mV, apart from the share in %. The differential at SAE is the least of the read of 0 and the
+second read of 1, and its greatest is that of the three reads. The share is the data lines'
+differential over the selected bitlines' at SAE. The bitline differential is that of the
+selected pair at SAE, and the swing is the greatest drop of any of the slice's eight bitlines
+below the supply during a read.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, mode
      - Slice
-     - Differential at SAE (sae_diff_mv)
-     - Greatest at SAE (sae_diff_max_mv)
-     - Transfer (transfer_pct)
-     - Bitline differential (bl_diff_mv)
-     - Bitline swing (bl_swing_mv)
+     - Differential at SAE
+     - Greatest at SAE
+     - Share
+     - Bitline differential
+     - Bitline swing
    * - sf_cold, economy
      - drawn slice (extracted)
-     - 120.6
-     - 164.7
-     - 99.3
-     - 121.3
-     - 637.0
-   * - sf_cold, economy
-     - schematic slice, 17.4 fF on each data line
-     - 167.3
-     - 178.4
-     - 100.0
-     - 167.2
-     - 573.2
-   * - sf_cold, economy
-     - schematic slice, 6 fF on each data line
-     - 196.5
-     - 214.2
-     - 100.0
-     - 196.5
-     - 573.8
-   * - ss_cold, economy
-     - drawn slice (extracted)
-     - 111.5
-     - 149.8
-     - 99.3
-     - 112.2
-     - 548.5
-   * - ss_cold, economy
-     - schematic slice, 17.4 fF on each data line
-     - 156.3
-     - 164.6
-     - 99.9
-     - 156.4
-     - 508.4
-   * - ss_cold, economy
-     - schematic slice, 6 fF on each data line
-     - 186.6
-     - 196.9
-     - 99.9
-     - 186.7
-     - 511.1
-   * - tt, economy
-     - drawn slice (extracted)
-     - 219.7
-     - 280.7
-     - 99.0
-     - 221.8
-     - 1036.9
-   * - tt, economy
-     - schematic slice, 17.4 fF on each data line
-     - 288.2
-     - 292.3
-     - 100.0
-     - 288.0
-     - 910.2
-   * - tt, economy
-     - schematic slice, 6 fF on each data line
-     - 341.6
-     - 350.2
-     - 100.0
-     - 340.8
-     - 910.0
-   * - ff_hot, economy
-     - drawn slice (extracted)
-     - 162.8
-     - 202.0
-     - 99.1
-     - 163.8
-     - 795.1
-   * - ff_hot, economy
-     - schematic slice, 17.4 fF on each data line
-     - 213.1
-     - 213.8
-     - 99.6
-     - 213.2
-     - 708.7
-   * - ff_hot, economy
-     - schematic slice, 6 fF on each data line
-     - 255.4
-     - 256.6
-     - 99.8
-     - 255.0
-     - 708.4
-   * - fs_hot, economy
-     - drawn slice (extracted)
-     - 160.8
-     - 189.6
-     - 98.3
-     - 162.4
-     - 738.8
-   * - fs_hot, economy
-     - schematic slice, 17.4 fF on each data line
-     - 206.0
-     - 206.1
-     - 98.7
-     - 207.4
-     - 678.8
-   * - fs_hot, economy
-     - schematic slice, 6 fF on each data line
-     - 244.4
-     - 246.2
-     - 98.6
-     - 246.1
-     - 685.9
-   * - sf_cold, full rate
-     - drawn slice (extracted)
-     - 208.8
-     - 272.1
-     - 99.4
-     - 209.7
-     - 1051.5
-   * - sf_cold, full rate
-     - schematic slice, 17.4 fF on each data line
-     - 286.8
-     - 287.6
-     - 97.0
-     - 288.6
-     - 942.1
-   * - sf_cold, full rate
-     - schematic slice, 6 fF on each data line
-     - 344.9
      - 345.8
-     - 96.8
-     - 346.7
-     - 942.4
-   * - ss_cold, full rate
-     - drawn slice (extracted)
-     - 189.5
-     - 246.0
-     - 99.5
-     - 190.4
-     - 909.7
-   * - ss_cold, full rate
+     - 427.6
+     - 92.6
+     - 371.6
+     - 1322.1
+   * - sf_cold, economy
      - schematic slice, 17.4 fF on each data line
-     - 244.1
-     - 255.9
-     - 99.3
-     - 245.8
-     - 794.7
-   * - ss_cold, full rate
+     - 458.2
+     - 466.9
+     - 98.6
+     - 463.8
+     - 1273.0
+   * - sf_cold, economy
      - schematic slice, 6 fF on each data line
-     - 291.9
-     - 306.6
-     - 99.3
-     - 293.9
-     - 795.0
-   * - tt, full rate
+     - 553.9
+     - 557.0
+     - 95.8
+     - 576.2
+     - 1273.0
+   * - ss_cold, economy
      - drawn slice (extracted)
-     - 287.3
-     - 365.8
+     - 254.9
+     - 319.5
+     - 98.7
+     - 258.3
+     - 1127.8
+   * - ss_cold, economy
+     - schematic slice, 17.4 fF on each data line
+     - 337.2
+     - 338.3
      - 99.8
-     - 287.7
-     - 1353.6
-   * - tt, full rate
-     - schematic slice, 17.4 fF on each data line
-     - 365.8
-     - 365.8
-     - 96.0
-     - 370.4
-     - 1199.4
-   * - tt, full rate
+     - 337.7
+     - 1016.0
+   * - ss_cold, economy
      - schematic slice, 6 fF on each data line
-     - 437.7
-     - 437.9
-     - 95.6
-     - 444.0
-     - 1199.4
-   * - ff_hot, full rate
+     - 399.0
+     - 403.8
+     - 99.8
+     - 399.9
+     - 1015.0
+   * - tt, economy
      - drawn slice (extracted)
-     - 235.2
-     - 305.5
-     - 97.7
-     - 239.6
-     - 1204.1
-   * - ff_hot, full rate
+     - 311.0
+     - 388.4
+     - 98.6
+     - 315.5
+     - 1301.8
+   * - tt, economy
      - schematic slice, 17.4 fF on each data line
-     - 287.2
-     - 288.8
-     - 92.3
-     - 309.5
-     - 1071.0
-   * - ff_hot, full rate
+     - 409.8
+     - 415.7
+     - 99.8
+     - 410.2
+     - 1217.0
+   * - tt, economy
      - schematic slice, 6 fF on each data line
-     - 339.6
-     - 341.6
-     - 91.4
-     - 369.2
-     - 1070.5
-   * - fs_hot, full rate
+     - 489.4
+     - 497.5
+     - 99.8
+     - 489.4
+     - 1217.0
+   * - ff_hot, economy
      - drawn slice (extracted)
-     - 203.5
-     - 243.1
+     - 270.2
+     - 338.7
      - 99.0
-     - 204.7
-     - 935.8
+     - 272.6
+     - 1233.2
+   * - ff_hot, economy
+     - schematic slice, 17.4 fF on each data line
+     - 359.6
+     - 359.7
+     - 99.7
+     - 359.7
+     - 1134.0
+   * - ff_hot, economy
+     - schematic slice, 6 fF on each data line
+     - 429.0
+     - 429.4
+     - 99.8
+     - 428.4
+     - 1133.0
+   * - fs_hot, economy
+     - drawn slice (extracted)
+     - 225.8
+     - 263.8
+     - 98.5
+     - 227.9
+     - 1000.9
+   * - fs_hot, economy
+     - schematic slice, 17.4 fF on each data line
+     - 282.3
+     - 283.1
+     - 98.9
+     - 284.1
+     - 907.3
+   * - fs_hot, economy
+     - schematic slice, 6 fF on each data line
+     - 335.1
+     - 335.4
+     - 98.8
+     - 337.3
+     - 916.0
+   * - sf_cold, full rate
+     - drawn slice (extracted)
+     - 351.7
+     - 446.5
+     - 98.3
+     - 356.8
+     - 1538.8
+   * - sf_cold, full rate
+     - schematic slice, 17.4 fF on each data line
+     - 439.5
+     - 459.9
+     - 97.5
+     - 450.7
+     - 1434.0
+   * - sf_cold, full rate
+     - schematic slice, 6 fF on each data line
+     - 528.2
+     - 554.1
+     - 97.6
+     - 541.2
+     - 1434.0
+   * - ss_cold, full rate
+     - drawn slice (extracted)
+     - 276.1
+     - 347.4
+     - 99.3
+     - 278.1
+     - 1257.2
+   * - ss_cold, full rate
+     - schematic slice, 17.4 fF on each data line
+     - 368.6
+     - 373.2
+     - 99.8
+     - 369.5
+     - 1143.0
+   * - ss_cold, full rate
+     - schematic slice, 6 fF on each data line
+     - 441.2
+     - 446.9
+     - 99.9
+     - 441.8
+     - 1143.0
+   * - tt, full rate
+     - drawn slice (extracted)
+     - 370.6
+     - 469.8
+     - 99.7
+     - 371.4
+     - 1620.5
+   * - tt, full rate
+     - schematic slice, 17.4 fF on each data line
+     - 451.1
+     - 458.9
+     - 96.5
+     - 467.2
+     - 1480.0
+   * - tt, full rate
+     - schematic slice, 6 fF on each data line
+     - 538.8
+     - 548.4
+     - 96.3
+     - 559.4
+     - 1477.0
+   * - ff_hot, full rate
+     - drawn slice (extracted)
+     - 353.2
+     - 448.1
+     - 99.0
+     - 355.6
+     - 1668.1
+   * - ff_hot, full rate
+     - schematic slice, 17.4 fF on each data line
+     - 425.3
+     - 430.5
+     - 93.7
+     - 453.2
+     - 1530.0
+   * - ff_hot, full rate
+     - schematic slice, 6 fF on each data line
+     - 503.6
+     - 511.7
+     - 93.0
+     - 541.2
+     - 1529.0
+   * - fs_hot, full rate
+     - drawn slice (extracted)
+     - 259.4
+     - 312.6
+     - 99.1
+     - 260.5
+     - 1164.2
    * - fs_hot, full rate
      - schematic slice, 17.4 fF on each data line
-     - 258.8
-     - 259.2
-     - 98.3
-     - 260.6
-     - 845.8
+     - 323.9
+     - 324.0
+     - 98.4
+     - 328.2
+     - 1062.0
    * - fs_hot, full rate
      - schematic slice, 6 fF on each data line
-     - 307.8
-     - 308.5
-     - 98.2
-     - 309.9
-     - 845.4
+     - 385.4
+     - 385.6
+     - 98.4
+     - 390.5
+     - 1062.0
 
 Discussion
 ----------
 
 On the schematic slice, 6 fF in place of 17.4 fF on each data line raises the differential at
-SAE by 29 to 30 mV at sf_cold and ss_cold in economy (167.3 to 196.5 and 156.3 to 186.6 mV),
-and by 38 to 72 mV at the other corners and at full rate. The transfer stays between 91 and
-100%, and the bitline differential at SAE rises with the data lines' differential, because the
-selected bitlines share their charge with a smaller load. The bitline swing moves by 7.1 mV
-at most.
+SAE by 18 to 21% at every corner, to 553.9 mV at sf_cold and 399.0 mV at ss_cold in economy, and
+its greatest passes the 500 mV of row sae_swing at tt and ff_hot at full rate and at sf_cold in
+both modes (up to 557.0 mV). The share stays above 93%, and the bitlines' swing does not move,
+since it is set by the unselected bitlines, which the data lines do not load.
 
-The drawn slice gives 45 to 47 mV less than the schematic slice with the same 17.4 fF at
-sf_cold and ss_cold in economy (120.6 against 167.3, and 111.5 against 156.3 mV), and misses
-the differential row's 150 mV at both. Its wiring couples the unselected bitlines into the data
-lines and loads the amplifier's own nets, which the schematic cases leave out, and its bitlines
-swing 40 to 154 mV further. The schematic figures with 6 fF are therefore no prediction for the
-redrawn slice, whose own extraction has to be run before the differential row at ss_cold in
-economy can be taken as met.
+The drawn slice gives less than the schematic slice with the same 17.4 fF, 57 to 112 mV less at
+the five corners in both modes, because its wiring couples the unselected bitlines into the data
+lines and loads the amplifier's own nets, which the schematic cases leave out. The schematic
+figures with 6 fF are therefore an estimate. The read tap is derived again on the redrawn
+slice's own extraction, where a shorter read pulse can take the window back under 500 mV.

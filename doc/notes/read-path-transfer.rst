@@ -102,12 +102,37 @@ share the least, over the corners and modes named.
      - 180 to 395
      - 98.4 to 99.2%
      - five corners, both modes
+   * - the same, the economy extension's rising edge hvt (commit 5ab0c78)
+     - drawn
+     - 209 to 395
+     - 97.3 to 99.2%
+     - five corners, both modes
+   * - the same, the read delay's second pmos at l = 0.18 and the wordline-off detect's off
+       pmos hvt, for leakage in sleep (commit ce0ba23)
+     - drawn
+     - 226 to 470
+     - 92.6 to 99.7%
+     - five corners, both modes
 
 With the first nfet at l = 0.3, WLEN in a full-rate read was 0.134 ns wide at ff and 0 C in the
 timing bench, under the 0.21 ns of row ``timing_wlen_width``. At l = 0.75 it was 0.195 ns and
 the greatest differential at tt 486 mV, at the edge of row ``sae_swing``. The pulse scales with
 the gate delay at every corner, so the two rows cannot both be met by this delay chain; l = 0.5
-(0.168 ns) centres the window, and the row stands in the pending list.
+(0.168 ns, and 0.178 ns with the second pmos at l = 0.18) keeps the window, and the row stands in
+the pending list.
+
+The economy extension first had a standard-vt rising edge, and the read margin row gave 36.1 mV
+at sf_cold in economy in a sign-off run of commit 77554db (mean 163.6 mV, sigma 42.5 mV over
+the 30 seeds), where the cell is fast and the pmos slow. The hvt edge lengthens the extension
+there most, and the same 30 seeds gave 78.6 mV (``signoff sim`` of the margins bench at sf_cold
+in economy with 30 samples, commit 5ab0c78).
+
+Standard-vt pmos in the read delay and the wordline-off detect stand off in sleep. Standby at
+ff_hot rose from 0.270 to 0.411 uA (sign-off run of commit 4d30750), 143 nA of it in the timing
+block (a one-block deck at ff_hot in sleep). The read delay's second pmos at l = 0.18 and an hvt
+pmos in the detect took the block back to 104 nA and standby to 0.294 uA. The read tap's own pmos
+at l = 0.18 instead gave 0.280 uA but moved the margins bench's SAE 31 ps from the macro's in
+economy at tt, past row ``sae_match``.
 
 The bitlines' swing is still large. The unselected bitlines of the read row are not on the data
 lines, so they fall about (C_bitline + C_dataline) / C_bitline times as far as the shared

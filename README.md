@@ -21,46 +21,47 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 4badd18, every corner of each row, with
+Figures from the sign-off run in a fresh clone (commit 3d9425c, every corner of each row, with
 the bit slice's extracted layout and the other blocks' schematics; `doc/run_records.rst` holds
 every figure and its run, and `doc/datasheet.rst` is the datasheet). The drawn slice is signed
-off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 37 of 39 rows met. The
-margins bench reads each value with the neighbours in its row that take the most from it, and
-the drawn slice's wiring couples those neighbours' bitlines into the data lines, so the
-differential at SAE misses its 150 mV at ss_cold; these rows are open in `signoff/pending` until
-the slice is redrawn:
+off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 39 of 40 rows met and the
+four planted faults caught. A read now fires SAE after the wordline has fallen, so the data
+lines carry the selected bitlines' differential, and the read pulse scales with the gate delay:
+a pulse long enough for the timing block's WLEN row at the fastest corner puts the differential
+at tt past 500 mV on the routed slice, so that row is open in `signoff/pending` until the read
+tap is derived again on the redrawn slice:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Full rate, bits wrong (64 words) | 0 | 0 | every corner |
-| Full-rate access | 4.5 ns | 1.83 ns | ss_cold |
+| Full-rate access | 4.5 ns | 2.16 ns | ss_cold |
 | Economy, bits wrong (32 words) | 0 | 0 | every corner |
-| Economy access | 12 ns | 3.98 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 47.4 mV, met without margin (open) | sf_cold, economy |
-| Differential at SAE, nominal (project rows) | 150 to 500 mV | 116.5 to 385.8 mV, unmet at ss_cold (open) | ss_cold and sf_cold, economy |
-| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 16.8 ps | ss_cold |
-| Write level, every seed | 80% | 98.9% | sf_cold at full rate, tt in economy |
+| Economy access | 12 ns | 4.47 ns | ss_cold |
+| Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 109.7 mV | fs_hot, economy |
+| Differential at SAE, nominal (project rows) | 150 to 500 mV | 225.8 to 469.8 mV | fs_hot economy, tt full rate |
+| Data lines' share of the bitlines' differential at SAE, nominal (project row) | 70% | 92.6% | sf_cold, economy |
+| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 26.9 ps | tt |
+| Write level, every seed | 80% | 99.0% | sf_cold at full rate |
 | Half-select disturb, every seed | 30% | 13.9% | ff_hot, full rate (project row) |
 | Half-selected cells that flip | 0 | 0 | every seed |
-| Wake time | 30 ns | 26.2 ns | ss_cold |
+| Wake time | 30 ns | 26.5 ns | ss_cold |
 | Wake data, bits wrong | 0 | 0 | every corner |
-| Standby current | 2 uA | 0.270 uA | ff_hot |
-| Active power | 0.6 mW | 0.421 mW | tt |
-| Model against the transistors' access, as measured and as shipped | 10% | 5.3%, 5.3% | fs_hot |
+| Standby current | 2 uA | 0.294 uA | ff_hot |
+| Active power | 0.6 mW | 0.471 mW | tt |
+| Model against the transistors' access, as measured and as shipped | 10% | 6.1%, 6.1% | ff_hot |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Sequencer's flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.135 ns, 0.199 ns | slow corner |
 | Sequencer in economy: setup and hold slack (project rows) | 0 ns, 0 ns | 0.501 ns, 0.210 ns | ss, 1.28 V |
 | Address check, bits wrong | 0 | 0 | tt |
-| Timing block rows (setup, SAE, WLEN, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
-| Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.35 ns | ss_cold, economy |
+| Timing block rows (setup, SAE, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
+| Timing block, WLEN width in a read (project row) | 0.21 ns | 0.178 ns, unmet (open) | ff, 0 C, full rate |
+| Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.36 ns | ss_cold, economy |
 
-The run took 52.4 minutes on 8 cores, three runs at a time, and 153.8 CPU minutes. The same
-decks took a fifth less CPU time after a restart of the machine than before it: the run of
-commit 6697080, whose margins bench read every value beside neighbours at 0, 1, 0 and gave a
-read margin of 61.9 mV and SIGNOFF PASS, took 196.9 CPU minutes and 67.3 minutes, and the same
-decks on commit 3ee4aa3 after the restart 159.4. The budget of 200 CPU minutes is judged on the
-slower machine, where this run was not measured (about 190 at the same ratio), so the margin is
-thin. What is still open is listed in `signoff/pending`.
+The run took 24.6 minutes on 8 cores, eight runs at a time, and 164.3 CPU minutes against the
+budget of 200. The same decks have varied by a fifth in CPU time between machines of this kind
+(196.9 and 159.4 CPU minutes for one commit before and after a restart, in the run records), so
+on the slower of those this run would come near the budget; that was not measured. What is still
+open is listed in `signoff/pending`.
 
 ## Commands
 
