@@ -557,7 +557,7 @@ crossings and stand in the pending list until that work is done.
    * - V4
      - The bitlines swung nearly fully and SAE came about 0.5 ns before the wordline fell.
      - moderate
-     - The wordline now falls 0.13 to 0.40 ns before SAE and the selected bitlines stop at the
+     - The wordline now falls 0.12 to 0.40 ns before SAE and the selected bitlines stop at the
        shared differential. The unselected bitlines of the row still fall further, since the
        data lines' load is not on them, and the power split is redone with the swing measured.
      - margins prints ``bl_swing_mv`` and ``wl_off_to_sae_ns``; the note on active power over

@@ -32,7 +32,7 @@ Fix
 ---
 
 - SAE's NAND takes a wordline-off signal, three inverters after WLEN (two for the decoder and
-  one for the wordline's fall), so SAE rises 0.13 to 0.40 ns after the selected wordline falls.
+  one for the wordline's fall), so SAE rises 0.12 to 0.40 ns after the selected wordline falls.
 - The read delay starts from PCH_B, which also opens the wordline, so the pulse is its own
   stages. Its falling edges carry the delay in nfets and its rising edges are fast, and the
   read tap is rd2 at full rate and rd4 in economy.
