@@ -88,8 +88,8 @@ xtapp   tap     tap_b   vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=2.0 l=0.15 ad=
 xrd1n   rd1     pch_b   vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ l sets the full-rate read pulse: 0.3 left wlen 0.13 ns wide at ff, 0 C and 0.75 put 486 mV at tt
 xrd1p   rd1     pch_b   vdd     vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd2n   rd2     rd1     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge, at l = 0.3 the slow-pmos corners read 540 to 690 mV; l = 0.18 takes 80 na of leakage in sleep off at ff_hot
-xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the economy extension; l = 0.3 put 410 mV at sf_cold in economy
+xrd2p   rd2     rd1     vdd     vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ fast rising edge: w = 0.84, l = 0.3 put 590 to 720 mV at sf_cold; l = 0.18 takes 80 na of leakage in sleep off at ff_hot
+xrd3n   rd3     rd2     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd3p   rd3     rd2     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xrd4n   rd4     rd3     vss     vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrd4p   rd4     rd3     vdd     vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hvt lengthens the economy extension where the pmos is slow and the cell fast: standard vt left a read margin of 36 mV at sf_cold in economy
