@@ -26,6 +26,11 @@ at ff_hot to 0.411 uA. Commit ce0ba23 took that back to 0.294 uA and lengthened 
 and 3d9425c regenerated the model's parameter sets for it. The records below this section, up
 to the one headed "Sign-off run of commit 4badd18", are of the run of commit 3d9425c.
 
+A second clean-clone run, of commit 5408ec0 (this section's records added, the circuits and
+benches unchanged), gave the same tables to the last digit and exit status 0, in 26.7 minutes and
+174.0 CPU minutes (10207 s and 233 s), with the machine otherwise idle. The same decks' CPU time
+varies by 6% from one run to the next here.
+
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets at
 the top), the layout fault caught, and its row in both modes:
 
