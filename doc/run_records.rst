@@ -741,6 +741,149 @@ the full-rate runs took 40.9 CPU minutes against 43.2 and the economy runs 25.7 
 The margins runs took 52.4 against 41.5; where their added time goes was not traced. The new fault on the model bench costs
 8.1 CPU minutes, for five model bench runs. The run of commit 4d30750 took 159.0 CPU minutes.
 
+Crossings on this read path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nominal margins runs outside the sign-off run, on a scratch copy of commit 4ef55d1 whose
+configuration adds 20 corners: the five processes at 0 and 85 C, each at both ends of the
+supply of each mode (``signoff sim`` of the margins bench with ``--samples 0 --at
+offset_search=0``, extracted slice, schematic cell). The differential at SAE is the least and the
+greatest of the three reads, and the share the least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode, process, temperature, supply
+     - Differential at SAE (mV)
+     - Share (%)
+   * - full rate, tt, 0 C, 1.62 V
+     - 304.6, 391.1
+     - 99.4
+   * - full rate, tt, 0 C, 1.98 V
+     - 423.7, 534.4
+     - 99.4
+   * - full rate, tt, 85 C, 1.62 V
+     - 309.2, 388.3
+     - 99.0
+   * - full rate, tt, 85 C, 1.98 V
+     - 403.0, 500.9
+     - 99.0
+   * - full rate, ss, 0 C, 1.62 V
+     - 276.1, 347.4
+     - 99.3
+   * - full rate, ss, 0 C, 1.98 V
+     - 390.7, 489.7
+     - 99.8
+   * - full rate, ss, 85 C, 1.62 V
+     - 280.0, 355.3
+     - 99.3
+   * - full rate, ss, 85 C, 1.98 V
+     - 366.1, 458.5
+     - 97.7
+   * - full rate, ff, 0 C, 1.62 V
+     - 175.5, 231.1
+     - 99.8
+   * - full rate, ff, 0 C, 1.98 V
+     - 349.9, 446.8
+     - 99.4
+   * - full rate, ff, 85 C, 1.62 V
+     - 258.0, 321.7
+     - 99.0
+   * - full rate, ff, 85 C, 1.98 V
+     - 353.2, 448.1
+     - 99.0
+   * - full rate, fs, 0 C, 1.62 V
+     - 260.4, 328.5
+     - 99.4
+   * - full rate, fs, 0 C, 1.98 V
+     - 362.4, 452.1
+     - 99.8
+   * - full rate, fs, 85 C, 1.62 V
+     - 259.4, 312.6
+     - 99.1
+   * - full rate, fs, 85 C, 1.98 V
+     - 359.1, 430.5
+     - 98.7
+   * - full rate, sf, 0 C, 1.62 V
+     - 351.7, 446.5
+     - 98.3
+   * - full rate, sf, 0 C, 1.98 V
+     - 441.4, 553.7
+     - 99.5
+   * - full rate, sf, 85 C, 1.62 V
+     - 359.1, 453.6
+     - 98.7
+   * - full rate, sf, 85 C, 1.98 V
+     - 468.4, 577.4
+     - 98.4
+   * - economy, tt, 0 C, 1.33 V
+     - 275.8, 345.6
+     - 98.7
+   * - economy, tt, 0 C, 1.47 V
+     - 349.8, 440.3
+     - 98.4
+   * - economy, tt, 85 C, 1.33 V
+     - 276.6, 344.7
+     - 98.8
+   * - economy, tt, 85 C, 1.47 V
+     - 322.1, 403.4
+     - 98.8
+   * - economy, ss, 0 C, 1.33 V
+     - 254.9, 319.5
+     - 98.7
+   * - economy, ss, 0 C, 1.47 V
+     - 313.0, 392.3
+     - 98.4
+   * - economy, ss, 85 C, 1.33 V
+     - 264.3, 329.5
+     - 98.7
+   * - economy, ss, 85 C, 1.47 V
+     - 310.2, 386.5
+     - 98.7
+   * - economy, ff, 0 C, 1.33 V
+     - 129.5, 176.1
+     - 99.3
+   * - economy, ff, 0 C, 1.47 V
+     - 219.9, 279.1
+     - 99.2
+   * - economy, ff, 85 C, 1.33 V
+     - 207.3, 258.8
+     - 98.9
+   * - economy, ff, 85 C, 1.47 V
+     - 270.2, 338.7
+     - 99.0
+   * - economy, fs, 0 C, 1.33 V
+     - 229.4, 289.3
+     - 99.1
+   * - economy, fs, 0 C, 1.47 V
+     - 274.0, 344.4
+     - 99.1
+   * - economy, fs, 85 C, 1.33 V
+     - 225.8, 263.8
+     - 98.5
+   * - economy, fs, 85 C, 1.47 V
+     - 273.5, 324.7
+     - 98.6
+   * - economy, sf, 0 C, 1.33 V
+     - 345.8, 427.6
+     - 92.6
+   * - economy, sf, 0 C, 1.47 V
+     - 402.9, 491.9
+     - 93.3
+   * - economy, sf, 85 C, 1.33 V
+     - 347.8, 426.5
+     - 96.7
+   * - economy, sf, 85 C, 1.47 V
+     - 397.7, 486.4
+     - 96.5
+
+The window of rows sae_differential and sae_swing does not hold at every crossing. The least
+differential is 129.5 mV, at ff, 0 C and 1.33 V in economy, under the 150 mV; why the read pulse
+there falls short of the cell's speed was not traced. The greatest is 577.4 mV, at sf, 85 C and
+1.98 V at full rate, past the 500 mV, as are tt and sf at 1.98 V at both temperatures. The share
+stays at 92.6% or more. These runs are a record for the read window's work (pending
+``review_V6``); no row runs at these corners.
+
 Sign-off run of commit 4badd18
 ------------------------------
 
