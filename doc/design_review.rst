@@ -576,8 +576,10 @@ crossings and stand in the pending list until that work is done.
      - A crossing of the specification's ranges off the five locked corners gave under 150 mV
        at SAE at full rate.
      - moderate
-     - Open: the crossings are run again on the new read path with the read window's work.
-     - pending ``review_V6``
+     - Open. On the new read path the crossings give 129.5 mV at ff, 0 C and 1.33 V in economy
+       and 577.4 mV at sf, 85 C and 1.98 V at full rate; mending them goes with the read
+       window's work.
+     - crossings in the run records; pending ``review_V6``
    * - V7
      - The sign-off run took 52 to 67 minutes on 8 cores, three benches at a time.
      - minor
