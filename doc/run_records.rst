@@ -741,6 +741,55 @@ the full-rate runs took 40.9 CPU minutes against 43.2 and the economy runs 25.7 
 The margins runs took 52.4 against 41.5; where their added time goes was not traced. The new fault on the model bench costs
 8.1 CPU minutes, for five model bench runs. The run of commit 4d30750 took 159.0 CPU minutes.
 
+Spread of the differential by source
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Margins runs in economy with 30 samples and without the offset search, outside the sign-off run,
+on a scratch copy of commit 0580bae whose margins bench passes the kit's mismatch switch
+(MC_MM_SWITCH, times the run's own) to each block as an instance parameter, so that mismatch is
+on in the blocks named and off in the rest. The nominal runs of that copy gave the sign-off run's
+figures to the last digit. "Cell" is the margins bench's 64 cells (the read cells and their
+neighbours), "timing block" the timing block alone, "every device" the sign-off run's own
+mismatch (at sf_cold its runs with the offset search, whose main run is the same).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mismatch on
+     - Differential at SAE, mean and sigma (mV)
+     - Least and greatest (mV)
+     - Sigma of wordline to SAE (ps)
+   * - sf_cold, timing block
+     - 349.7, 19.6
+     - 305.9, 388.0
+     - 22.2
+   * - sf_cold, cells
+     - 342.8, 35.9
+     - 208.2, 395.2
+     - 0.2
+   * - sf_cold, every device (sign-off run of commit 3d9425c)
+     - 345.6, 51.5
+     - 229.1, 428.5
+     - 27.7
+   * - ss_cold, timing block
+     - 259.2, 14.7
+     - 225.9, 295.2
+     - 32.8
+   * - ss_cold, cells
+     - 249.7, 32.3
+     - 134.2, 312.0
+     - 0.1
+   * - ss_cold, every device
+     - 256.4, 44.5
+     - 139.0, 327.6
+     - 40.3
+
+On this read path the cells set the larger share of the spread, about twice the timing block's,
+and the two together (40.9 and 35.5 mV in quadrature) leave 31 and 27 mV of the whole to the
+other blocks (the slice, the decoders and the input buffers), which were not run apart. The
+amplifier's offset sigma, 7.9 mV at sf_cold in economy, is the smallest of these. The read
+delay is not yet sized for its timing sigma (pending ``review_V2``).
+
 Crossings on this read path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
