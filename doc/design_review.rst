@@ -543,9 +543,10 @@ crossings and stand in the pending list until that work is done.
      - The differential at SAE spread 72 mV sigma over 30 seeds at sf_cold in economy, because
        SAE landed where the mux nfet turned on.
      - serious
-     - SAE now lands after the wordline's fall, where the data lines have settled. The read
-       delay's own mismatch and the split of the spread by source are open.
-     - pending ``review_V2``
+     - SAE now lands after the wordline's fall, where the data lines have settled. Split by
+       source at sf_cold in economy, the cells give 35.9 mV and the timing block 19.6 mV of the
+       51.5 mV sigma. Sizing the read delay for its timing sigma is open.
+     - the split in the run records; pending ``review_V2``
    * - V3
      - The read tap chosen for the routed slice would not hold after the redraw: with 6 fF on
        each data line the differential at sf_cold in economy was 695 to 704 mV.
