@@ -741,6 +741,38 @@ the full-rate runs took 40.9 CPU minutes against 43.2 and the economy runs 25.7 
 The margins runs took 52.4 against 41.5; where their added time goes was not traced. The new fault on the model bench costs
 8.1 CPU minutes, for five model bench runs. The run of commit 4d30750 took 159.0 CPU minutes.
 
+Read margin at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` of the margins bench at ss_cold with 30 samples and the offset search, in each
+mode, outside the sign-off run, on a clone whose circuits and benches are those of commit
+3d9425c (only comments differ). No row runs there (pending ``read_margin_ss_cold``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Read margin, mean minus 3 sigma (mV)
+     - Read margin, mean and sigma (mV)
+     - Differential at SAE, mean and sigma (mV)
+     - Offset, mean and sigma (mV)
+     - Least read margin of a seed (mV)
+   * - full rate
+     - 167.9
+     - 270.6, 34.2
+     - 275.9, 30.3
+     - 10.9, 10.4
+     - 185.1
+   * - economy
+     - 84.4
+     - 234.6, 50.1
+     - 256.4, 44.5
+     - 38.1, 7.3
+     - 106.7
+
+Every seed read and wrote without error. The economy offset's mean of 38.1 mV is the drawn
+slice's pairs again (pending ``review_T5``), larger here than at the margin rows' corners.
+
 Spread of the differential by source
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
