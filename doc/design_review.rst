@@ -396,8 +396,8 @@ runs are in the run records.
        faulted macro met every row that a user sees.
      - moderate
      - The economy read tap exists to give vdd_eco its differential at SAE at the slowest
-       corner; with the full-rate tap in economy the nominal margins run at ss_cold gives 71 mV
-       and an undecided output latch on the read path that fires SAE after the wordline's fall.
+       corner; with the full-rate taps in economy the nominal margins run at ss_cold gives
+       103.7 mV on the read path that fires SAE after the wordline's fall.
        The fault is remade on both tap selects and aimed at that row.
      - row ``economy_read_tap``; fault ``mode_tap_inverted``
    * - T11
