@@ -28,8 +28,9 @@ to the one headed "Sign-off run of commit 4badd18", are of the run of commit 3d9
 
 A second clean-clone run, of commit 5408ec0 (this section's records added, the circuits and
 benches unchanged), gave the same tables to the last digit and exit status 0, in 26.7 minutes and
-174.0 CPU minutes (10207 s and 233 s), with the machine otherwise idle. The same decks' CPU time
-varies by 6% from one run to the next here.
+174.0 CPU minutes (10207 s and 233 s), with the machine otherwise idle, and a third, of commit
+a965890 (records and comments only added), the same in 26.2 minutes and 170.1 CPU minutes (9971 s
+and 234 s). The same decks' CPU time varies by 6% from one run to the next here.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets at
 the top), the layout fault caught, and its row in both modes:
