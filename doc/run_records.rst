@@ -30,7 +30,10 @@ A second clean-clone run, of commit 5408ec0 (this section's records added, the c
 benches unchanged), gave the same tables to the last digit and exit status 0, in 26.7 minutes and
 174.0 CPU minutes (10207 s and 233 s), with the machine otherwise idle, and a third, of commit
 a965890 (records and comments only added), the same in 26.2 minutes and 170.1 CPU minutes (9971 s
-and 234 s). The same decks' CPU time varies by 6% from one run to the next here.
+and 234 s). A fourth, of commit fa7323d, gave the same tables in 29.3 minutes and 196.6 CPU
+minutes (11527 s and 266 s), 4 minutes under the budget. The same decks' CPU time thus varies by
+a fifth from one run to the next on this machine, and the budget's margin is thin; the cause
+was not traced.
 
 The slice's own configuration: zero DRC errors, an LVS match (netgen: 97 devices and 45 nets at
 the top), the layout fault caught, and its row in both modes:

@@ -58,7 +58,8 @@ tap is derived again on the redrawn slice:
 | Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.36 ns | ss_cold, economy |
 
 The run took 24.6 minutes on 8 cores, eight runs at a time, and 164.3 CPU minutes against the
-budget of 200; two more runs of the same decks took 174.0 and 170.1. The same decks have varied by a fifth
+budget of 200; three more runs of the same decks took 174.0, 170.1 and 196.6, so the margin to
+the budget is thin. The same decks have varied by a fifth
 in CPU time between machines of this kind (196.9 and 159.4 CPU minutes for one commit before and
 after a restart, in the run records), so on the slower of those this run would come near the
 budget; that was not measured. What is still
