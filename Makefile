@@ -29,7 +29,9 @@ corner_eco_sf_cold := 1.33
 corner_temp_sf_cold := 0
 CORNERS := tt ss_cold ff_hot fs_hot sf_cold
 
-CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads)
+CASES := $(foreach bench,fullrate addressing economy wake standby power,tests/cases/$(bench).vec tests/cases/$(bench).reads) \
+	$(foreach bench,column_change_full column_change_economy,tests/cases/$(bench).vec tests/cases/$(bench).words \
+	tests/cases/$(bench)_saves.spice)
 BACKGROUNDS := tests/cases/array_ic_inverse.spice tests/cases/array_ic_checker.spice tests/cases/array_saves.spice \
 	tests/cases/array_ic_inverse_slice.spice tests/cases/array_ic_margins_slice.spice
 

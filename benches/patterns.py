@@ -4,6 +4,8 @@
 Every bench drives its pins from a d_source vector file through dac bridges and the kit's
 buffers. A, D, WEN and CEN carry their inverted values from each falling edge of CLK and
 their true values from 0.5 ns before the next rising edge, the setup that the ports allow.
+The column-change bench holds A at the previous access's address until that setup instead, so
+that the column left behind is the one accessed before.
 """
 import argparse
 import pathlib
@@ -42,6 +44,7 @@ class Stimulus:
         self.reads = []
         self.releases = []
         self.windows = {}
+        self.words = {}
         self.stop_ns = 0.0
 
     def rising(self, cycle):
@@ -61,11 +64,14 @@ class Stimulus:
             self.set(self.falling(cycle), clk=0)
         self.stop_ns = max(self.stop_ns, self.rising(last + 1))
 
-    def access(self, cycle, write, row, column, data=0, expect=None, toggles=False, record=True):
-        """Inputs for the access at rising edge `cycle`: inverted from the falling edge before, true at setup."""
+    def access(self, cycle, write, row, column, data=0, expect=None, toggles=False, record=True,
+               hold_address=False):
+        """Inputs for the access at rising edge `cycle`: inverted from the falling edge before, true at
+        setup; with hold_address, A keeps the address before until setup."""
         address = (row << 2) | column
         true = dict(cen=0, wen=0 if write else 1, **bits("a", address, 6), **bits("d", data, 4))
-        self.set(self.falling(cycle - 1), **{pin: 1 - level for pin, level in true.items()})
+        early = {pin: 1 - level for pin, level in true.items() if not (hold_address and pin[0] == "a")}
+        self.set(self.falling(cycle - 1), **early)
         self.set(self.rising(cycle) - SETUP_NS, **true)
         if not write and record:
             self.reads.append((self.rising(cycle), expect, toggles, row, column))
@@ -231,7 +237,49 @@ def power():
     return stimulus
 
 
-WRITERS = {"fullrate": fullrate, "addressing": addressing, "economy": economy, "wake": wake, "standby": standby, "power": power}
+# each row's order of columns: read the first, then write the other three in turn, so that every
+# ordered pair of columns is one write's change of column once (a read before a write in four of
+# them, a write before a write in the other eight)
+COLUMN_PATHS = ((0, 1, 2, 3), (1, 3, 0, 2), (2, 0, 3, 1), (3, 2, 1, 0))
+COLUMN_ROWS = (2, 5, 10, 13)
+
+
+def column_change(mode):
+    """Writes that follow an access to another column of the same row, whose word holds other data,
+    with A held at the address before until the setup time.
+
+    The array starts as the checkerboard. In each row the path's first word x is read, and the next
+    three words are written with the inverse of x, x and the inverse of x in turn, so that every
+    word left behind holds the inverse of the data written next. None of the words is written
+    again, so the cells' final levels show whether a write also reached the word left behind."""
+    period, wake = (10.0, 2) if mode == 0 else (40.0, 1)
+    stimulus = Stimulus(period_ns=period, mode=mode, wake=wake)
+    cycle = wake_from_reset(stimulus) - mode
+    for row, path in zip(COLUMN_ROWS, COLUMN_PATHS):
+        first, written = path[0], path[1:]
+        kept = checker(row, first)
+        stimulus.access(cycle, False, row, first, record=False, hold_address=True)
+        stimulus.words[(row, first)] = (kept, True)
+        cycle += 1
+        for step, column in enumerate(written):
+            data = kept ^ (0b1111 if step % 2 == 0 else 0)
+            stimulus.access(cycle, True, row, column, data, hold_address=True)
+            stimulus.words[(row, column)] = (data, step < len(written) - 1)
+            cycle += 1
+    stimulus.idle(cycle)
+    stimulus.clock(1, cycle + 1)
+    return stimulus
+
+
+def cell_saves(stimulus, path="xram.xarray"):
+    """.save lines for the storage nodes of the words that the bench scores; bit b of word column c
+    lies in the array's column 4 b + c, under slice b."""
+    nodes = [f"v({path}.xr{row}c{4 * bit + column}.q)" for row, column in sorted(stimulus.words) for bit in range(4)]
+    return "".join(f".save {' '.join(nodes[start:start + 4])}\n" for start in range(0, len(nodes), 4))
+
+
+WRITERS = {"fullrate": fullrate, "addressing": addressing, "economy": economy, "wake": wake, "standby": standby, "power": power,
+           "column_change_full": lambda: column_change(0), "column_change_economy": lambda: column_change(1)}
 
 
 def main(argv=None):
@@ -245,11 +293,21 @@ def main(argv=None):
         header = f"* pin vectors of the {name} bench, written by benches/patterns.py, do not edit\n"
         header += f"* pins: {' '.join(PINS)}\n* stop_ns {stimulus.stop_ns:g}\n"
         (out / f"{name}.vec").write_text(header + stimulus.vectors())
-        (out / f"{name}.reads").write_text(
-            f"# expected reads of the {name} bench, written by benches/patterns.py, do not edit\n"
-            + "".join(f"# release_ns {time:.3f}\n" for time in stimulus.releases)
-            + "".join(f"# {name} {start:.3f} {stop:.3f}\n" for name, (start, stop) in stimulus.windows.items())
-            + stimulus.expected_reads())
+        if stimulus.reads:
+            (out / f"{name}.reads").write_text(
+                f"# expected reads of the {name} bench, written by benches/patterns.py, do not edit\n"
+                + "".join(f"# release_ns {time:.3f}\n" for time in stimulus.releases)
+                + "".join(f"# {name} {start:.3f} {stop:.3f}\n" for name, (start, stop) in stimulus.windows.items())
+                + stimulus.expected_reads())
+        if stimulus.words:
+            (out / f"{name}_saves.spice").write_text(
+                f"* storage nodes that the {name} bench scores, written by benches/patterns.py, do not edit\n"
+                + cell_saves(stimulus))
+            (out / f"{name}.words").write_text(
+                f"# words at the end of the {name} bench, written by benches/patterns.py, do not edit\n"
+                "# row column expected left_behind\n"
+                + "".join(f"{row} {column} {value:04b} {int(left)}\n"
+                          for (row, column), (value, left) in sorted(stimulus.words.items())))
 
 
 if __name__ == "__main__":

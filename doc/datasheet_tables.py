@@ -21,6 +21,8 @@ SOURCE = {
     "fullrate": "whole macro, extracted slice",
     "economy": "whole macro, extracted slice",
     "addressing": "whole macro, extracted slice",
+    "column_change": "whole macro, extracted slice",
+    "column_change_economy": "whole macro, extracted slice",
     "wake": "whole macro, extracted slice",
     "standby": "whole macro, extracted slice",
     "power": "whole macro, extracted slice",

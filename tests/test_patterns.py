@@ -53,3 +53,32 @@ def test_wake_releases_lie_just_after_a_rising_and_a_falling_edge():
     for release in stimulus.releases:
         assert levels_at(stimulus, release)["sleep"] == 0
         assert levels_at(stimulus, release - 1.0)["sleep"] == 1
+
+
+def test_column_change_covers_every_ordered_pair_of_columns_once():
+    for mode in (0, 1):
+        stimulus = patterns.column_change(mode)
+        changes = []
+        for row, path in zip(patterns.COLUMN_ROWS, patterns.COLUMN_PATHS):
+            changes += list(zip(path, path[1:]))
+            left = [column for column in path if stimulus.words[(row, column)][1]]
+            assert left == list(path[:-1])
+        assert sorted(changes) == sorted((a, b) for a in range(4) for b in range(4) if a != b)
+
+
+def test_column_change_writes_the_inverse_of_the_word_left_behind():
+    stimulus = patterns.column_change(0)
+    for row, path in zip(patterns.COLUMN_ROWS, patterns.COLUMN_PATHS):
+        for before, after in zip(path, path[1:]):
+            assert stimulus.words[(row, before)][0] ^ stimulus.words[(row, after)][0] == 0b1111
+
+
+def test_column_change_holds_the_address_before_until_the_setup_time():
+    stimulus = patterns.column_change(1)
+    edges = sorted({when + patterns.SETUP_NS for when, _, pin, _ in stimulus.changes
+                    if pin == "a0" and when > 20.0})
+    assert edges
+    for edge in edges:
+        before = levels_at(stimulus, edge - patterns.SETUP_NS - 0.01)
+        held = levels_at(stimulus, edge - stimulus.period / 2 + 0.01)
+        assert all(before[f"a{bit}"] == held[f"a{bit}"] for bit in range(6))
