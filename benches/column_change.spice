@@ -13,9 +13,9 @@ save clk vdd xram.wden xram.cs0 xram.cs1 xram.cs2 xram.cs3
 * gear integration, as in the full-rate and economy benches, and in economy their 0.4 ns step limit
 set xtrtol=7
 if mode < 0.5
-  tran 0.5n 210n
+  tran 0.5n 190n
 else
-  tran 1n 800n 0 0.4n
+  tran 1n 720n 0 0.4n
 end
 let wden = v(xram.wden)
 let cs0 = v(xram.cs0)

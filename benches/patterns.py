@@ -267,7 +267,7 @@ def column_change(mode):
             stimulus.words[(row, column)] = (data, step < len(written) - 1)
             cycle += 1
     stimulus.idle(cycle)
-    stimulus.clock(1, cycle + 1)
+    stimulus.clock(1, cycle - 1)
     return stimulus
 
 
