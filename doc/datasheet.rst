@@ -124,7 +124,12 @@ with their bitlines floating near VDD.
 
 A, D, WEN and CEN must be stable from 0.5 ns before the rising edge of CLK until its falling
 edge. An access requested while READY is low, or with CEN high, is ignored, and the cells and Q
-keep their values.
+keep their values. A0 and A1 select the column without a latch, so after a change of column the
+old column is deselected while the new access has begun. With the address settling 0.5 ns before
+CLK, a write that follows an access to another word of the same row writes its own word alone:
+the old column's select falls at least 0.23 ns before the write driver is enabled, in both modes
+at every corner (rows column_change_write and column_change_write_economy, sign-off run of commit
+d463466).
 
 Sleep and wake
 ~~~~~~~~~~~~~~
@@ -267,17 +272,18 @@ temperature range in both modes.
    :alt: read margin and sense amplifier offset of every seed
 
 The margins bench reads each value with the neighbours in its row that take the most from it.
-In the sign-off run of commit 3d9425c the data lines carried 92.6 to 99.7% of the selected
-bitlines' differential at SAE at the five corners in both modes, and the differential was 225.8
+In the sign-off run of commit d463466 the data lines carried 92.7 to 99.7% of the selected
+bitlines' differential at SAE at the five corners in both modes, and the differential was 226.0
 to 469.8 mV (nominal runs). Over the 30 seeds of each margin corner and mode the sense
 amplifier's offset had a sigma of 7.8 to 9.3 mV, within the 12 mV that it is sized for, and a
 mean of -1.2 and 6.2 mV at full rate and 16.7 and 24.2 mV in economy (fs_hot and sf_cold), where
 the drawn slice's pairs add a systematic part. The read margin, mean minus three sigma, is 109.7
-mV at its worst (fs_hot in economy) against the row's 40 mV. Its spread over the seeds (27.7 to
-53.9 mV sigma) is mostly that of the differential at SAE, through the mismatch of the cell and of
-the timing block's read delay, which were not run apart (open items below), not that of the
-offset. The nominal runs put the least differential at fs_hot in economy, a corner of the margin
-rows.
+mV at the worse of its corners (fs_hot in economy) against the row's 40 mV. It has not been run
+at ff, 0 C and 1.33 V in economy, where the nominal differential is least over the
+specification's ranges (129.5 mV, crossings in the run records). Its spread over the seeds (27.8
+to 54.0 mV sigma) is mostly that of the differential at SAE, through the mismatch of the cell and
+of the timing block's read delay, which were not run apart (open items below), not that of the
+offset. Of the five corners, the nominal runs put the least differential at fs_hot in economy.
 
 Benches simulate the whole macro: the timing block, decoders, array and wake sequencer as
 their schematics with estimated wire loads, and the four bit slices as the extracted netlist of
@@ -306,7 +312,7 @@ The pending list of the sign-off configuration:
 
 .. include:: open_items.rst
 
-Every stretch row is met. The margins bench fires SAE within 26.9 ps of the whole macro's reads,
+Every stretch row is met. The margins bench fires SAE within 23.7 ps of the whole macro's reads,
 from the wordline, at tt, ss_cold and ff_hot in both modes once both take fine steps around the
 reads (the project's row sae_match). The full-rate and economy benches keep their coarser steps,
 which place SAE late, so their access times err on the slow side and the differentials at SAE

@@ -587,3 +587,31 @@ crossings and stand in the pending list until that work is done.
      - The Makefile takes its sign-off jobs from the machine's core count.
      - wall time and CPU minutes of the clean-clone sign-off run, in the run records: 24.6
        minutes and 164.3 CPU minutes on 8 cores for commit 3d9425c
+
+Found after the small-swing read
+--------------------------------
+
+Two cases were worked through the landed macro: a write at the datasheet's setup after a change
+of column, and the corner at which the documents placed the worst read margin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A write 0.5 ns after its column changed also wrote the old column's word at ss_cold and
+       sf_cold: the decoder's pull-ups were sized for 15 fF, not the mux's 100 fF.
+     - serious
+     - Pull-ups six times wider.
+     - rows ``column_change_write`` and ``column_change_write_economy``
+   * - W2
+     - The documents called 109.7 mV at fs_hot the worst read margin; the least nominal
+       differential lies at ff, 0 C, 1.33 V in economy, unrun over seeds.
+     - moderate
+     - Claims narrowed to the rows' corners.
+     - datasheet, README, pending ``read_margin_ss_cold``

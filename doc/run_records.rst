@@ -7,6 +7,521 @@ the drawn slice's capacitance extraction and every other block is its hand-writt
 Sign-off run
 ------------
 
+``bash .ci/run`` in a fresh clone of commit d463466, with a copy of ``shared/`` beside it, CI set,
+HOME naming a folder that did not exist and nothing else running on the machine. It ran the unit
+tests (172 passed), then the slice's and the macro's configurations with eight runs at a time.
+The run took 39.6 minutes and 263.9 CPU minutes (user and system time of the whole of
+``.ci/run`` as ``/usr/bin/time`` gave them: 15551 s and 285 s) and ended with exit status 0. The
+slice's configuration ended SIGNOFF PASS with the same figures as the run of commit 3d9425c
+below. The macro's ended SIGNOFF OPEN: 41 of its 42 rows are met, and timing_wlen_width misses
+as before (0.178 ns at ff and 0 C at full rate against 0.21 ns). The four planted faults were
+caught at every corner of their rows: ``sae_read_end`` at -0.0003 to 0.00004 ns of SAE width,
+``sae_driver_dropped_digit`` at 31.0 to 46.4% of shipped model error, ``mode_tap_inverted`` at
+103.7 mV and ``wake_count_zero`` at 16 failed checks.
+
+In this run the column decoder's pull-ups are 5.04 um (note on a write after a change of column),
+and the two column-change benches run at every corner. The other figures moved little against
+the run of commit 3d9425c: economy access at ss_cold from 4.471 to 4.549 ns, power at tt from
+0.4705 to 0.4738 mW, standby at ff_hot from 0.2939 to 0.2942 uA, sae_match at tt from 26.9 to
+23.7 ps, the least nominal differential at SAE from 225.85 to 225.96 mV, and the read margin
+at fs_hot in economy from 109.66 to 109.70 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Full rate at 100 MHz: bits read back wrong after a checkerboard is written to all 64 words (whole circuit)
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Full rate: clock edge to data out at 50% into 20 fF, slowest of the 64 reads (whole circuit)
+     - at most 4.5
+     - 2.1659
+     - ns
+     - ss_cold
+     - 1.1399
+     - 2.1659
+     - met on the schematic
+   * - Economy at 25 MHz and vdd_eco: bits read back wrong after the inverse checkerboard is written to 32 words
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Economy: clock edge to data out at 50% into 20 fF, slowest of the 32 reads
+     - at most 12
+     - 4.549
+     - ns
+     - ss_cold
+     - 1.9733
+     - 4.549
+     - met on the schematic
+   * - Bitline differential at sense enable minus the sense amplifier's offset, mean minus 3 sigma of 30 seeds
+     - at least 40
+     - 109.7
+     - mV
+     - fs_hot mode=1, 3sigma of 30 samples
+     - 109.7
+     - 493.77
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed
+     - at least 80
+     - 98.99
+     - %
+     - sf_cold mode=0 sample 15
+     - 98.99
+     - 99.681
+     - met on the schematic
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed
+     - at most 30
+     - 12.535
+     - %
+     - fs_hot mode=0 sample 26
+     - 8.8111
+     - 12.535
+     - met on the schematic
+   * - Half-selected cells that flip, every seed
+     - at most 0
+     - 0
+     - cells
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - At 100 MHz: sleep release to the retained data out of the first read, 50% into 20 fF
+     - at most 30
+     - 26.504
+     - ns
+     - ss_cold
+     - 25.515
+     - 26.504
+     - met on the schematic
+   * - At 100 MHz: bits of the first read after sleep that differ from the data written before sleep
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Current from every supply in sleep with CLK held low and inputs static, from the settled end of a transient
+     - at most 2
+     - 0.2942
+     - uA
+     - ff_hot
+     - 0.2942
+     - 0.2942
+     - met on the schematic
+   * - Power at 100 MHz with an alternating pattern, the well-bias source included
+     - at most 0.6
+     - 0.4738
+     - mW
+     - tt
+     - 0.4738
+     - 0.4738
+     - met on the schematic
+   * - Full rate at typical: bits read back wrong after the checkerboard
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Real-number model's access time against the transistors', worse of the two modes
+     - at most 10
+     - 5.832
+     - %
+     - ff_hot
+     - 3.026
+     - 5.832
+     - met on the schematic
+   * - Failed checks of the self-checking bench around the model
+     - at most 0
+     - 0
+     - checks
+     - tt
+     - 0
+     - 0
+     - met
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - outputs
+     - tt
+     - 0
+     - 0
+     - met
+   * - Violations of the routed wake sequencer: router DRC and antenna
+     - at most 0
+     - 0
+     - violations
+     - tt
+     - 0
+     - 0
+     - met
+   * - Worst setup slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.135
+     - ns
+     - tt
+     - 0.135
+     - 0.135
+     - met
+   * - Worst hold slack at the slow and fast corners with a 5% derate
+     - at least 0
+     - 0.1988
+     - ns
+     - tt
+     - 0.1988
+     - 0.1988
+     - met
+   * - Stretch: full-rate access at typical, drawn core extracted
+     - at most 3
+     - 1.4373
+     - ns
+     - tt
+     - 1.4373
+     - 1.4373
+     - met on the schematic (stretch)
+   * - Stretch: standby current at typical, 1.8 V and 85 C
+     - at most 0.5
+     - 0.0575
+     - uA
+     - tt temp=85
+     - 0.0575
+     - 0.0575
+     - met on the schematic (stretch)
+   * - Full rate at 100 MHz, A held at the address before until 0.5 ns ahead of CLK: bits wrong at the end of the run in the words left behind by writes that follow an access to another column of the same row holding the inverse data, all twelve ordered pairs of columns, from the cells' storage nodes
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Economy at 25 MHz and vdd_eco, as column_change_write: bits wrong in the words left behind
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Nominal margins run: data-line differential at SAE's rise in the reading direction, the lesser of a read of 0 and a read of 1, each with the neighbours in its row that take the most from it
+     - at least 150
+     - 225.96
+     - mV
+     - fs_hot mode=1 offset_search=0
+     - 225.96
+     - 370.62
+     - met on the schematic
+   * - Nominal margins run: data-line differential at SAE's rise, the greatest of its three reads
+     - at most 500
+     - 469.78
+     - mV
+     - tt mode=0 offset_search=0
+     - 264.61
+     - 469.78
+     - met on the schematic
+   * - Nominal margins run: data lines' differential over the selected bitlines' differential at SAE's rise, the least of its three reads
+     - at least 70
+     - 92.67
+     - %
+     - sf_cold mode=1 offset_search=0
+     - 92.67
+     - 99.693
+     - met on the schematic
+   * - Nominal margins run at ss_cold in economy without the offset search: least data-line differential at SAE
+     - at least 150
+     - 255.01
+     - mV
+     - ss_cold mode=1 offset_search=0
+     - 255.01
+     - 255.01
+     - met on the schematic
+   * - Worst setup and recovery slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.5009
+     - ns
+     - tt
+     - 0.5009
+     - 0.5009
+     - met
+   * - Worst hold and removal slack in economy at 25 MHz, ss at -40 C and 1.28 V with a 5% derate, SLEEP settled outside 2 ns of a falling edge and RST_N released no nearer than 5 ns to one
+     - at least 0
+     - 0.2101
+     - ns
+     - tt
+     - 0.2101
+     - 0.2101
+     - met
+   * - Model bench, block run at full rate: selected wordline at half supply to SAE at half supply, the slower of a read of 1 and a read of 0
+     - at most 1.5
+     - 0.6112
+     - ns
+     - ss_cold
+     - 0.6112
+     - 0.6112
+     - met on the schematic
+   * - Real-number model with its committed parameter set for the corner, against the transistors' access time, worse of the two modes
+     - at most 10
+     - 5.832
+     - %
+     - ff_hot
+     - 3.026
+     - 5.832
+     - met on the schematic
+   * - Wordline to SAE of the margins bench without its offset search, against the slowest of the whole macro's three reads, the larger difference of the two modes in either direction
+     - at most 30
+     - 23.7
+     - ps
+     - tt
+     - 13.8
+     - 23.7
+     - met on the schematic
+   * - Full rate at typical: bits read back wrong when each row's column 0 word holds the row's number and one row holds four distinct words
+     - at most 0
+     - 0
+     - bits
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: cycles with a wrong WLEN, SAE, WDEN or PCH_B when CEN and WEN take their values 0.5 ns before the edge (accesses, a CEN that rises at setup, READY low, CLAMP high)
+     - at most 0
+     - 0
+     - cycles
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: peak of SAE in a read that follows a write, as a share of the supply of the mode
+     - at least 90
+     - 100.95
+     - %
+     - ff_hot mode=0 temp=85
+     - 100.95
+     - 101.89
+     - met on the schematic
+   * - Timing block: width of SAE in a read that follows a write, its area over the supply
+     - at least 0.45
+     - 0.84679
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.84679
+     - 5.1775
+     - met on the schematic
+   * - Timing block with one sense amplifier on SAE: reads with the data lines 110 mV apart that leave the output latch wrong
+     - at most 0
+     - 0
+     - reads
+     - tt mode=0 temp=0
+     - 0
+     - 0
+     - met on the schematic
+   * - Timing block: width of WLEN in a read, the narrower of two, its area over the supply
+     - at least 0.21, at most 5
+     - 0.17791
+     - ns
+     - ff_hot mode=0 temp=0
+     - 0.17791
+     - 0.79243
+     - missed on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed
+     - at most 0
+     - 0
+     - errors
+     - fs_hot mode=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Stretch: read margin of each seed against the row's 40 mV
+     - at least 40
+     - 120.76
+     - mV
+     - fs_hot mode=1 sample 20
+     - 120.76
+     - 414.72
+     - met on the schematic (stretch)
+   * - Stretch: sense amplifier offset of each seed, within four times the plan's sigma
+     - at least -60, at most 60
+     - 37.319
+     - mV
+     - sf_cold mode=1 sample 4
+     - -21.506
+     - 37.319
+     - met on the schematic (stretch)
+   * - Highest low storage node of a half-selected cell during a write, as a share of VDD, every seed, at ff_hot at full rate
+     - at most 30
+     - 13.941
+     - %
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 12.208
+     - 13.941
+     - met on the schematic
+   * - Half-selected cells that flip, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - cells
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at ff_hot at full rate
+     - at most 0
+     - 0
+     - errors
+     - ff_hot mode=0 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+   * - Written storage node at the end of the wordline pulse, as a share of VDD, every seed, at tt in economy
+     - at least 80
+     - 99.1
+     - %
+     - tt mode=1 offset_search=0 sample 22
+     - 99.1
+     - 99.705
+     - met on the schematic
+   * - Reads whose output latch 1 ns after SAE differs from the stored value, and writes whose cell has lost the value 1 ns after the wordline falls, every seed, at tt in economy
+     - at most 0
+     - 0
+     - errors
+     - tt mode=1 offset_search=0 sample 1
+     - 0
+     - 0
+     - met on the schematic
+
+Column change
+~~~~~~~~~~~~~
+
+Each run's ``post.log`` (``spec/column_change/CORNER`` and ``spec/column_change_economy/CORNER``).
+The lead is the least time from the old column's select falling through half supply to WDEN
+rising through it, over the writes that change column. No two selects were high together in any
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full rate: bits wrong, deselect lead (ns)
+     - Economy: bits wrong, deselect lead (ns)
+   * - tt
+     - 0, 0.4165
+     - 0, 0.3827
+   * - ss_cold
+     - 0, 0.3808
+     - 0, 0.2680
+   * - ff_hot
+     - 0, 0.3533
+     - 0, 0.2331
+   * - fs_hot
+     - 0, 0.4125
+     - 0, 0.4278
+   * - sf_cold
+     - 0, 0.3804
+     - 0, 0.2754
+
+On commit a45e349, with the decoder's pull-ups at 0.84 um and these benches run with ``signoff
+sim`` ten at a time, the same benches gave 32 bits wrong at full rate at ss_cold and sf_cold and
+32 in economy at tt, ss_cold and sf_cold, 8 at ff_hot, with the deselect up to 2.49 ns after WDEN
+(the note on a write after a change of column has the table).
+
+CPU time of this run
+~~~~~~~~~~~~~~~~~~~~
+
+CPU time of each process whose working folder was in the clone, read every 2 s from the process
+table, so each process is undercounted by up to 2 s. The processes read add up to 256.3 of the
+263.9 CPU minutes; the flow, the logic bench, pip and the unit tests are in the rest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs (bench, corner)
+     - CPU minutes
+   * - fullrate, 5 corners
+     - 66.53
+   * - margins, 120 runs with mismatch and the offset search
+     - 59.53
+   * - economy, 5 corners
+     - 40.04
+   * - margins, 60 runs with mismatch, without the offset search
+     - 16.46
+   * - model, 5 corners
+     - 13.09
+   * - fault sae_driver_dropped_digit
+     - 12.94
+   * - wake, 5 corners
+     - 11.41
+   * - column_change_economy, 5 corners
+     - 9.39
+   * - column_change, 5 corners
+     - 8.47
+   * - addressing, tt
+     - 3.58
+   * - bitslice's own configuration
+     - 3.23
+   * - margins, 10 nominal runs
+     - 3.01
+   * - power, tt
+     - 2.22
+   * - timing, 5 corners (20 runs)
+     - 1.83
+   * - fault sae_read_end
+     - 1.82
+   * - standby, ff_hot and tt at 85 C
+     - 1.71
+   * - fault mode_tap_inverted
+     - 0.28
+   * - signoff itself and the measurement scripts (Python)
+     - 0.71
+   * - all processes read
+     - 256.30
+
+Against the run of commit 3d9425c the full-rate runs took 66.5 CPU minutes against 40.9 and the
+economy runs 40.0 against 25.7. To tell the machine from the circuits, the full-rate and economy
+benches at tt were run with ``signoff sim`` in clones of commits b22d9f9 (the decoder before) and
+d463466, all four at once on the otherwise idle machine after this run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt
+     - Commit b22d9f9 (CPU s)
+     - Commit d463466 (CPU s)
+     - Run of commit 3d9425c (CPU s)
+   * - fullrate
+     - 761.4
+     - 756.8
+     - 499
+   * - economy
+     - 496.4
+     - 480.6
+     - 326
+
+The decoder does not slow the benches. The machine ran the same decks about 1.5 times slower than
+on the day of the run of commit 3d9425c, so by that ratio its 164.3 CPU minutes would have been
+about 245 here. A trial of ``abstol=1e-10 vntol=1e-5`` in the harness, on the full-rate
+column-change bench at tt, took 10176 transient iterations against 10323 and 102.7 CPU s against
+113.5, and was not taken. The budget's miss is pending (``signoff_run_time``).
+
+Sign-off run of commit 3d9425c
+------------------------------
+
 ``bash .ci/run`` in a fresh clone of commit 3d9425c, with a copy of ``shared/`` beside it, CI set,
 HOME naming a folder that did not exist and nothing else running on the machine. It ran the unit
 tests (162 passed), then ``signoff run signoff/bitslice.toml`` and ``signoff run

@@ -7,28 +7,21 @@ import sys
 import numpy as np
 
 from . import waveform
-
-BITS = 4
+from .readback import BITS, word_bits
 
 
 def load_words(path):
     """Words that the bench scores: (row, column, expected bits 0 to 3, left behind)."""
     words = []
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise waveform.WaveformError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#"):
-            continue
+    for number, line in waveform.data_lines(path):
         fields = line.split()
         try:
-            row, column, word, left = int(fields[0]), int(fields[1]), fields[2], int(fields[3])
-            if len(fields) != 4 or len(word) != BITS or set(word) - {"0", "1"} or left not in (0, 1):
+            row, column, bits, left = int(fields[0]), int(fields[1]), word_bits(fields[2]), int(fields[3])
+            if len(fields) != 4 or left not in (0, 1):
                 raise ValueError(line)
         except (IndexError, ValueError) as error:
             raise waveform.WaveformError(f"{path}:{number}: unreadable word line {line!r}") from error
-        words.append((row, column, [int(word[BITS - 1 - bit]) for bit in range(BITS)], bool(left)))
+        words.append((row, column, bits, bool(left)))
     if not any(left for *_, left in words):
         raise waveform.WaveformError(f"{path} lists no word left behind")
     return words

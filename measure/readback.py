@@ -10,24 +10,25 @@ from . import waveform
 BITS = 4
 
 
+def word_bits(word):
+    """Bits 0 to 3 of a word written as four binary digits, bit 3 first."""
+    if len(word) != BITS or set(word) - {"0", "1"}:
+        raise ValueError(word)
+    return [int(word[BITS - 1 - bit]) for bit in range(BITS)]
+
+
 def load_reads(path):
     """Expected reads: rising-edge time in ns, expected word as four binary digits (bit 3 first), toggle flag."""
     reads = []
-    try:
-        lines = open(path).read().splitlines()
-    except OSError as error:
-        raise waveform.WaveformError(f"cannot read {path}: {error}") from error
-    for number, line in enumerate(lines, 1):
-        if not line.strip() or line.startswith("#"):
-            continue
+    for number, line in waveform.data_lines(path):
         fields = line.split()
         try:
-            edge_ns, word, toggles = float(fields[0]), fields[1], int(fields[2])
-            if len(word) != BITS or set(word) - {"0", "1"} or toggles not in (0, 1):
+            edge_ns, bits, toggles = float(fields[0]), word_bits(fields[1]), int(fields[2])
+            if toggles not in (0, 1):
                 raise ValueError(line)
         except (IndexError, ValueError) as error:
             raise waveform.WaveformError(f"{path}:{number}: unreadable read line {line!r}") from error
-        reads.append((edge_ns * 1e-9, [int(word[BITS - 1 - bit]) for bit in range(BITS)], bool(toggles)))
+        reads.append((edge_ns * 1e-9, bits, bool(toggles)))
     if not reads:
         raise waveform.WaveformError(f"{path} lists no reads")
     return reads

@@ -27,6 +27,15 @@ def load(path):
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
+def data_lines(path):
+    """(line number, line) of each line of a text file that is neither blank nor a # comment."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}") from error
+    return [(number, line) for number, line in enumerate(lines, 1) if line.strip() and not line.startswith("#")]
+
+
 def signal(waves, name):
     for key in (name, f"v({name})", name.lower(), f"v({name.lower()})"):
         if key in waves:

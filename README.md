@@ -21,11 +21,11 @@ takes the macro into and out of sleep.
 
 ## Results
 
-Figures from the sign-off run in a fresh clone (commit 3d9425c, every corner of each row, with
+Figures from the sign-off run in a fresh clone (commit d463466, every corner of each row, with
 the bit slice's extracted layout and the other blocks' schematics; `doc/run_records.rst` holds
 every figure and its run, and `doc/datasheet.rst` is the datasheet). The drawn slice is signed
-off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 39 of 40 rows met and the
-four planted faults caught. A read now fires SAE after the wordline has fallen, so the data
+off (SIGNOFF PASS). The macro is not: its run ends SIGNOFF OPEN, with 41 of 42 rows met and the
+four planted faults caught. A read fires SAE after the wordline has fallen, so the data
 lines carry the selected bitlines' differential, and the read pulse scales with the gate delay:
 a pulse long enough for the timing block's WLEN row at the fastest corner puts the differential
 at tt past 500 mV on the routed slice, so that row is open in `signoff/pending` until the read
@@ -36,34 +36,36 @@ tap is derived again on the redrawn slice:
 | Full rate, bits wrong (64 words) | 0 | 0 | every corner |
 | Full-rate access | 4.5 ns | 2.16 ns | ss_cold |
 | Economy, bits wrong (32 words) | 0 | 0 | every corner |
-| Economy access | 12 ns | 4.47 ns | ss_cold |
-| Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 109.7 mV | fs_hot, economy |
-| Differential at SAE, nominal (project rows) | 150 to 500 mV | 225.8 to 469.8 mV | fs_hot economy, tt full rate |
+| Economy access | 12 ns | 4.55 ns | ss_cold |
+| Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 109.7 mV | fs_hot, economy, of the rows' corners (not run at ff, 0 C, 1.33 V in economy) |
+| Differential at SAE, nominal (project rows) | 150 to 500 mV | 226.0 to 469.8 mV | fs_hot economy, tt full rate |
 | Data lines' share of the bitlines' differential at SAE, nominal (project row) | 70% | 92.6% | sf_cold, economy |
-| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 26.9 ps | tt |
+| Wordline to SAE, margins bench against the macro (project row) | 30 ps | 23.7 ps | tt |
 | Write level, every seed | 80% | 99.0% | sf_cold at full rate |
 | Half-select disturb, every seed | 30% | 13.9% | ff_hot, full rate (project row) |
 | Half-selected cells that flip | 0 | 0 | every seed |
 | Wake time | 30 ns | 26.5 ns | ss_cold |
 | Wake data, bits wrong | 0 | 0 | every corner |
 | Standby current | 2 uA | 0.294 uA | ff_hot |
-| Active power | 0.6 mW | 0.471 mW | tt |
-| Model against the transistors' access, as measured and as shipped | 10% | 6.1%, 6.1% | ff_hot |
+| Active power | 0.6 mW | 0.474 mW | tt |
+| Model against the transistors' access, as measured and as shipped | 10% | 5.8%, 5.8% | ff_hot |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus |
 | Sequencer's flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.135 ns, 0.199 ns | slow corner |
 | Sequencer in economy: setup and hold slack (project rows) | 0 ns, 0 ns | 0.501 ns, 0.210 ns | ss, 1.28 V |
 | Address check, bits wrong | 0 | 0 | tt |
+| Writes at 0.5 ns of address setup after an access to another column of the row: bits wrong in the words left behind (project rows) | 0 | 0 | every corner, both modes |
 | Timing block rows (setup, SAE, sense) | see `signoff/akimbo_ram.toml` | all met | every corner, both modes, 0 and 85 C |
 | Timing block, WLEN width in a read (project row) | 0.21 ns | 0.178 ns, unmet (open) | ff, 0 C, full rate |
 | Bit slice: DRC, LVS, SAE to Q in both modes | 0 errors, match, 1.5 ns | 0, match, 1.36 ns | ss_cold, economy |
 
-The run took 24.6 minutes on 8 cores, eight runs at a time, and 164.3 CPU minutes against the
-budget of 200; three more runs of the same decks took 174.0, 170.1 and 196.6, so the margin to
-the budget is thin. The same decks have varied by a fifth
-in CPU time between machines of this kind (196.9 and 159.4 CPU minutes for one commit before and
-after a restart, in the run records), so on the slower of those this run would come near the
-budget; that was not measured. What is still
-open is listed in `signoff/pending`.
+The run took 39.6 minutes on 8 cores, eight runs at a time, and 263.9 CPU minutes, over the
+budget of 200. Side by side on the same machine, the full-rate and economy benches at tt took
+as long on the circuits before this run's column decoder as on its own (761 and 496 CPU s
+against 757 and 481, four runs at a time), and half as long again as in the run records' earlier sign-off runs (499
+and 326 s in the run of commit 3d9425c, which took 164.3 CPU minutes in all). So the machine ran
+the same decks about 1.5 times slower than on those days, and the two column-change benches add
+17.9 CPU minutes. The budget's miss is in `signoff/pending`, with everything else that is still
+open.
 
 ## Commands
 
