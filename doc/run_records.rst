@@ -410,7 +410,7 @@ Column change
 ~~~~~~~~~~~~~
 
 Each run's ``post.log`` (``spec/column_change/CORNER`` and ``spec/column_change_economy/CORNER``).
-The lead is the least time from the old column's select falling through half supply to WDEN
+The deselect's lead is the least time from the old column's select falling through half supply to WDEN
 rising through it, over the writes that change column. No two selects were high together in any
 run.
 
