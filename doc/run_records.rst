@@ -19,6 +19,13 @@ caught at every corner of their rows: ``sae_read_end`` at -0.0003 to 0.00004 ns 
 ``sae_driver_dropped_digit`` at 31.0 to 46.4% of shipped model error, ``mode_tap_inverted`` at
 103.7 mV and ``wake_count_zero`` at 16 failed checks.
 
+A second clean-clone run, of commit 7797046 (one word of these records changed), gave the same
+tables to the last digit and exit status 0 in 48.0 minutes and 326.7 CPU minutes (19288 s and
+312 s), started 20 minutes after the first ended. Read the same way as below, every bench took
+longer than in the first: the margins runs 110.1 CPU minutes against 79.0, the full-rate runs
+75.3 against 66.5. The same decks thus took from 264 to 327 CPU minutes within one hour on this
+machine.
+
 In this run the column decoder's pull-ups are 5.04 um (note on a write after a change of column),
 and the two column-change benches run at every corner. The other figures moved little against
 the run of commit 3d9425c: economy access at ss_cold from 4.471 to 4.549 ns, power at tt from

@@ -39,7 +39,7 @@ tap is derived again on the redrawn slice:
 | Economy access | 12 ns | 4.55 ns | ss_cold |
 | Read margin, mean minus 3 sigma of 30 seeds, each read with its worst neighbours | 40 mV | 109.7 mV | fs_hot, economy, of the rows' corners (not run at ff, 0 C, 1.33 V in economy) |
 | Differential at SAE, nominal (project rows) | 150 to 500 mV | 226.0 to 469.8 mV | fs_hot economy, tt full rate |
-| Data lines' share of the bitlines' differential at SAE, nominal (project row) | 70% | 92.6% | sf_cold, economy |
+| Data lines' share of the bitlines' differential at SAE, nominal (project row) | 70% | 92.7% | sf_cold, economy |
 | Wordline to SAE, margins bench against the macro (project row) | 30 ps | 23.7 ps | tt |
 | Write level, every seed | 80% | 99.0% | sf_cold at full rate |
 | Half-select disturb, every seed | 30% | 13.9% | ff_hot, full rate (project row) |
@@ -61,11 +61,12 @@ tap is derived again on the redrawn slice:
 The run took 39.6 minutes on 8 cores, eight runs at a time, and 263.9 CPU minutes, over the
 budget of 200. Side by side on the same machine, the full-rate and economy benches at tt took
 as long on the circuits before this run's column decoder as on its own (761 and 496 CPU s
-against 757 and 481, four runs at a time), and half as long again as in the run records' earlier sign-off runs (499
-and 326 s in the run of commit 3d9425c, which took 164.3 CPU minutes in all). So the machine ran
-the same decks about 1.5 times slower than on those days, and the two column-change benches add
-17.9 CPU minutes. The budget's miss is in `signoff/pending`, with everything else that is still
-open.
+against 757 and 481, four runs at a time), and half as long again as in the run records'
+earlier sign-off runs (499 and 326 s in the run of commit 3d9425c, which took 164.3 CPU minutes
+in all). So the machine ran the same decks about 1.5 times slower than on those days, and the
+two column-change benches add 17.9 CPU minutes. A second run of the same decks an hour later
+took 326.7 CPU minutes and 48.0 minutes. The budget's miss is in `signoff/pending`, with
+everything else that is still open.
 
 ## Commands
 
